@@ -1,0 +1,51 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+
+KIT := $(PDK_ROOT)/$(PDK)
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+TCLSH ?= tclsh
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
+SEQUENCER := build/rtl/sequencer.spice
+
+.PHONY: all netlists run check test signoff clean
+
+all: netlists
+
+netlists: $(CELL_NETLISTS) $(SEQUENCER)
+
+# LEAF CELLS
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/cells -N $*.spice $<
+	@test -s $@ && grep -q '^\.subckt $*' $@
+
+# SEQUENCER
+$(SEQUENCER): rtl/sequencer.sv rtl/synth.tcl
+	@mkdir -p build/rtl
+	TMPDIR=/tmp STDCELL_LIB=$(STDCELL_LIB) yosys -q -c rtl/synth.tcl
+	$(TCLSH) rtl/verilog2spice.tcl build/rtl/sequencer.v > $@
+
+# MAIN JOB
+run: netlists
+	$(TCLSH) benches/run_modulator.tcl
+
+# CHECKS
+test:
+	$(TCLSH) tests/all.tcl
+
+signoff: netlists
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: netlists test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,338 @@
+package require math::fourier
+
+namespace eval measure {}
+
+# INPUT FILES
+
+proc measure::read_rows {path} {
+    if {![file exists $path]} {
+        error "$path: no such file"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        foreach field $line {
+            if {![string is double -strict $field]} {
+                error "$path:$number: not a number: '$field'"
+            }
+        }
+        lappend rows $line
+    }
+    if {[llength $rows] == 0} {
+        error "$path: no data"
+    }
+    return $rows
+}
+
+proc measure::last_column {rows} {
+    lmap row $rows {lindex $row end}
+}
+
+# Reads ngspice wrdata output written with wr_singlescale and wr_vecnames,
+# and returns a dict from lower-case node name to its list of values.
+proc measure::read_waves {path} {
+    if {![file exists $path]} {
+        error "$path: no such file"
+    }
+    set handle [open $path r]
+    gets $handle header
+    set text [read $handle]
+    close $handle
+
+    set names {}
+    foreach name $header {
+        set name [string tolower $name]
+        regexp {^v\((.*)\)$} $name -> name
+        lappend names $name
+    }
+    if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
+        error "$path: header does not start with time: '$header'"
+    }
+
+    set columns [lrepeat [llength $names] {}]
+    set number 1
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[llength $line] != [llength $names]} {
+            error "$path:$number: [llength $line] fields, expected [llength $names]"
+        }
+        set index 0
+        foreach field $line {
+            if {![string is double -strict $field]} {
+                error "$path:$number: not a number: '$field'"
+            }
+            lset columns $index end+1 $field
+            incr index
+        }
+    }
+    if {[llength [lindex $columns 0]] == 0} {
+        error "$path: no data"
+    }
+
+    set waves [dict create]
+    foreach name $names column $columns {
+        dict set waves $name $column
+    }
+    return $waves
+}
+
+# SPECTRUM
+
+# Spurious-free dynamic range of a coherent record: the largest bin above
+# DC against the next largest, with no window.
+proc measure::sfdr_db {samples} {
+    set count [llength $samples]
+    if {$count < 8} {
+        error "$count samples are too few for a spectrum"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$samples] / double($count)}]
+    set centred [lmap value $samples {expr {$value - $mean}}]
+
+    set magnitudes {}
+    set bin 0
+    foreach term [math::fourier::dft $centred] {
+        if {$bin > 0 && $bin <= $count / 2} {
+            lassign $term re im
+            lappend magnitudes [expr {hypot($re, $im)}]
+        }
+        incr bin
+    }
+
+    set sorted [lsort -real -decreasing $magnitudes]
+    lassign $sorted fundamental spur
+    if {$fundamental <= 0.0} {
+        error "the record has no signal"
+    }
+    set spur [expr {max($spur, $fundamental * 1e-15)}]
+    return [expr {20.0 * log10($fundamental / $spur)}]
+}
+
+# TERMINAL STRESS
+
+proc measure::read_subckts {paths} {
+    set subckts [dict create]
+    foreach path $paths {
+        if {![file exists $path]} {
+            error "$path: no such file"
+        }
+        set handle [open $path r]
+        set text [read $handle]
+        close $handle
+
+        # join continuation lines
+        set lines {}
+        foreach line [split [string tolower $text] \n] {
+            if {[string match +* $line] && [llength $lines] > 0} {
+                lset lines end "[lindex $lines end] [string range $line 1 end]"
+            } else {
+                lappend lines $line
+            }
+        }
+
+        set current ""
+        foreach line $lines {
+            set line [string trim $line]
+            if {$line eq "" || [string match \\** $line]} {
+                continue
+            }
+            set words [regexp -all -inline {\S+} $line]
+            switch -- [lindex $words 0] {
+                .subckt {
+                    set current [lindex $words 1]
+                    set ports [lmap word [lrange $words 2 end] {
+                        if {[string first = $word] >= 0} continue
+                        set word
+                    }]
+                    dict set subckts $current [dict create ports $ports lines {}]
+                }
+                .ends {
+                    set current ""
+                }
+                default {
+                    if {$current ne ""} {
+                        dict with subckts $current {
+                            lappend lines $words
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $subckts
+}
+
+# Splits an instance line into its name, nodes and subcircuit.
+proc measure::parse_instance {words} {
+    set positional [lmap word $words {
+        if {[string first = $word] >= 0} continue
+        set word
+    }]
+    return [list [lindex $positional 0] [lrange $positional 1 end-1] [lindex $positional end]]
+}
+
+# Every lv MOS device below an instance, with its D G S B as ngspice names
+# the nodes: an inner node carries the instance path, a port the outer net.
+proc measure::flatten {subckts words {path ""} {outer {}}} {
+    lassign [parse_instance $words] name nodes model
+    set nodes [lmap node $nodes {
+        if {[dict exists $outer $node]} {
+            dict get $outer $node
+        } elseif {$node in {0 gnd}} {
+            set node 0
+        } elseif {$path eq ""} {
+            set node
+        } else {
+            string cat $path $node
+        }
+    }]
+
+    if {[string match sg13_lv_?mos $model]} {
+        if {[llength $nodes] != 4} {
+            error "$path$name: a MOS device needs four nodes"
+        }
+        return [list [list $path$name {*}$nodes]]
+    }
+    if {![dict exists $subckts $model]} {
+        return {}
+    }
+
+    set ports [dict get $subckts $model ports]
+    if {[llength $ports] != [llength $nodes]} {
+        error "$path$name: [llength $nodes] nodes for the [llength $ports] ports of $model"
+    }
+    set map [dict create]
+    foreach port $ports node $nodes {
+        dict set map $port $node
+    }
+
+    set devices {}
+    foreach line [dict get $subckts $model lines] {
+        if {[string match x* [lindex $line 0]]} {
+            lappend devices {*}[flatten $subckts $line "$path$name." $map]
+        }
+    }
+    return $devices
+}
+
+# The largest voltage between two terminals of any device, over the whole
+# record: gate-source, gate-drain, gate-bulk, drain-source, drain-bulk and
+# source-bulk. Returns the ratio to vdd, the device, the pair, the volts and the time.
+proc measure::stress {devices waves vdd} {
+    set times [dict get $waves time]
+    set zeros [lrepeat [llength $times] 0.0]
+    set worst [list -1.0 "" "" 0.0 0.0]
+
+    foreach device $devices {
+        lassign $device name drain gate source bulk
+        set terminal [dict create]
+        foreach key {d g s b} node [list $drain $gate $source $bulk] {
+            if {$node eq "0"} {
+                dict set terminal $key $zeros
+            } elseif {[dict exists $waves $node]} {
+                dict set terminal $key [dict get $waves $node]
+            } else {
+                error "node $node of $name is not in the waveforms"
+            }
+        }
+        foreach pair {gs gd gb ds db sb} {
+            set first [dict get $terminal [string index $pair 0]]
+            set second [dict get $terminal [string index $pair 1]]
+            foreach a $first b $second time $times {
+                set volts [expr {abs($a - $b)}]
+                if {$volts > [lindex $worst 0]} {
+                    set worst [list $volts $name $pair $volts $time]
+                }
+            }
+        }
+    }
+    if {[lindex $worst 1] eq ""} {
+        error "no MOS device to judge"
+    }
+    lset worst 0 [expr {[lindex $worst 0] / $vdd}]
+    return $worst
+}
+
+# SETTLING
+
+proc measure::value_at {rows time} {
+    set previous ""
+    foreach row $rows {
+        lassign $row t v
+        if {$t >= $time} {
+            if {$previous eq ""} {
+                if {$t == $time} {
+                    return $v
+                }
+                break
+            }
+            lassign $previous t0 v0
+            if {$t == $t0} {
+                return $v
+            }
+            return [expr {$v0 + ($v - $v0) * ($time - $t0) / ($t - $t0)}]
+        }
+        set previous $row
+    }
+    error "time $time is outside the record"
+}
+
+# Error of a step at one instant against its settled value, in percent of
+# the step, and the last instant at which the error lay outside the band.
+proc measure::settling {rows start at final band} {
+    set initial [value_at $rows $start]
+    set settled [value_at $rows $final]
+    set step [expr {$settled - $initial}]
+    if {$step == 0.0} {
+        error "no step between $start and $final"
+    }
+    set error_pct [expr {abs([value_at $rows $at] - $settled) / abs($step) * 100.0}]
+
+    set last $start
+    foreach row $rows {
+        lassign $row t v
+        if {$t < $start || $t > $final} {
+            continue
+        }
+        if {abs($v - $settled) / abs($step) * 100.0 > $band} {
+            set last $t
+        }
+    }
+    return [list $error_pct [expr {($last - $start) * 1e9}]]
+}
+
+# BITSTREAM
+
+proc measure::ones_density {bits} {
+    set count 0
+    foreach bit $bits {
+        if {$bit ni {0 1}} {
+            error "not a bit: '$bit'"
+        }
+        incr count $bit
+    }
+    if {[llength $bits] == 0} {
+        error "no bits"
+    }
+    return [expr {double($count) / [llength $bits]}]
+}
+
+# COMMAND LINE
+
+proc measure::main {script} {
+    if {[catch {uplevel #0 $script} message]} {
+        puts stderr "[file tail $::argv0]: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,179 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl measure.tcl]
+
+set scratch [makeDirectory measure_scratch]
+
+proc write_file {name text} {
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc run_script {script args} {
+    set command [list [info nameofexecutable] [file join $::root tcl $script] {*}$args]
+    set status [catch {exec {*}$command 2>@1} output]
+    return [list $status $output]
+}
+
+# A coherent sine in bin 27 of 128 with spurs given as {bin dBc ...}.
+proc sine_record {spurs} {
+    set samples {}
+    for {set n 0} {$n < 128} {incr n} {
+        set value [expr {0.8 * sin(2 * acos(-1) * 27 * $n / 128.0)}]
+        foreach {bin dbc} $spurs {
+            set value [expr {$value + 0.8 * pow(10, $dbc / 20.0) * cos(2 * acos(-1) * $bin * $n / 128.0)}]
+        }
+        lappend samples $value
+    }
+    return $samples
+}
+
+# SFDR
+
+test sfdr-1 {one spur at -80 dBc gives 80 dB} -body {
+    format %.2f [measure::sfdr_db [sine_record {54 -80}]]
+} -result 80.00
+
+test sfdr-2 {half the spur amplitude gives 6 dB more} -body {
+    format %.2f [measure::sfdr_db [sine_record {54 -86.0206}]]
+} -result 86.02
+
+test sfdr-3 {the largest spur wins, larger one in the lower bin} -body {
+    format %.2f [measure::sfdr_db [sine_record {20 -78 60 -90}]]
+} -result 78.00
+
+test sfdr-4 {the largest spur wins, larger one in the upper bin} -body {
+    format %.2f [measure::sfdr_db [sine_record {20 -90 60 -78}]]
+} -result 78.00
+
+test sfdr-5 {an offset is not a spur} -body {
+    set samples [lmap value [sine_record {54 -80}] {expr {$value + 0.3}}]
+    format %.2f [measure::sfdr_db $samples]
+} -result 80.00
+
+test sfdr-6 {the command prints the figure from the last column} -body {
+    set lines [lmap value [sine_record {81 -77}] {format "1e-9 %.12g" $value}]
+    run_script sfdr.tcl [write_file spectrum.txt [join $lines \n]]
+} -result {0 {sfdr_db = 77.00}}
+
+test sfdr-7 {a missing file fails} -body {
+    lindex [run_script sfdr.tcl [file join $scratch absent.txt]] 0
+} -result 1
+
+test sfdr-8 {an empty file fails} -body {
+    run_script sfdr.tcl [write_file empty.txt ""]
+} -match glob -result {1 *no data*}
+
+test sfdr-9 {a garbled line fails} -body {
+    run_script sfdr.tcl [write_file garbled.txt "0.1\n0.2\nnan(x)\n"]
+} -match glob -result {1 *not a number*}
+
+# TERMINAL STRESS
+
+set cascode_netlist {
+.subckt reset_path g vdda x phi
+xclamp x phi 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xcascode g 0 x x sg13_lv_pmos w=2u l=0.13u
++ ng=1 m=1
+.ends
+.subckt half g vdda phi
+xpath g vdda x phi reset_path
+.ends
+}
+
+test stress-1 {a cascode 1.46 V below its source at 1.2 V reports 1.22} -body {
+    set netlist [write_file cascode.spice $cascode_netlist]
+    set waves [write_file cascode.txt "time v(g) v(vdda) v(xs.x) v(phi)\n0 -0.88 1.2 0.58 0.0\n1e-9 -0.4 1.2 0.9 0.0\n"]
+    run_script stress.tcl -vdd 1.2 -waves $waves -netlist $netlist -top "xs g vdda phi half"
+} -result {0 {stress worst: xs.xpath.xcascode ds 1.460 V at 0 s of 2 devices
+stress_ratio = 1.2167}}
+
+test stress-2 {a grounded-bulk drain at 2.44 V counts against 1.32 V} -body {
+    set netlist [write_file plate.spice ".subckt plate a in phi\nxpull a phi in 0 sg13_lv_nmos w=1u l=0.13u\n.ends\n"]
+    set waves [write_file plate.txt "time a in phi\n0 2.44 0.4 0\n1e-9 0.4 0.4 1.32\n"]
+    lindex [split [lindex [run_script stress.tcl -vdd 1.32 -waves $waves -netlist $netlist -top "xp a in phi plate"] 1] \n] end
+} -result {stress_ratio = 1.8485}
+
+test stress-3 {the worst device wins, worse one first} -body {
+    set devices {{x1 d1 g1 0 0} {x2 d2 g2 0 0}}
+    set waves [dict create time {0 1} d1 {0 0} g1 {1.1 0} d2 {0 0} g2 {0.9 0}]
+    lrange [measure::stress $devices $waves 1.0] 0 2
+} -result {1.1 x1 gs}
+
+test stress-4 {the worst device wins, worse one last} -body {
+    set devices {{x1 d1 g1 0 0} {x2 d2 g2 0 0}}
+    set waves [dict create time {0 1} d1 {0 0} g1 {0 0.9} d2 {0 0} g2 {0 1.1}]
+    lrange [measure::stress $devices $waves 1.0] 0 2
+} -result {1.1 x2 gs}
+
+test stress-5 {a node missing from the waveforms fails} -body {
+    set netlist [write_file cascode2.spice $cascode_netlist]
+    set waves [write_file partial.txt "time v(xs.g) v(vdda)\n0 -0.88 1.2\n"]
+    run_script stress.tcl -vdd 1.2 -waves $waves -netlist $netlist -top "xs g vdda phi half"
+} -match glob -result {1 *not in the waveforms*}
+
+test stress-6 {a garbled waveform line fails} -body {
+    set netlist [write_file cascode3.spice $cascode_netlist]
+    set waves [write_file garbled_waves.txt "time v(g) v(vdda) v(xs.x) v(phi)\n0 -0.88 1.2\n"]
+    run_script stress.tcl -vdd 1.2 -waves $waves -netlist $netlist -top "xs g vdda phi half"
+} -match glob -result {1 *fields, expected 5*}
+
+test stress-7 {a top cell with no MOS device fails} -body {
+    set netlist [write_file empty_cell.spice ".subckt nothing a\n.ends\n"]
+    set waves [write_file nothing.txt "time a\n0 0\n"]
+    run_script stress.tcl -vdd 1.2 -waves $waves -netlist $netlist -top "xn a nothing"
+} -match glob -result {1 *no MOS device*}
+
+# SETTLING
+
+# A first-order step of time constant tau from 0.2 V to 0.6 V, sampled every 0.1 ns.
+proc step_record {tau sign} {
+    set lines {}
+    for {set n 0} {$n <= 2000} {incr n} {
+        set t [expr {$n * 1e-10}]
+        lappend lines [format "%.4e %.12g" $t [expr {0.4 + $sign * 0.2 * (1 - 2 * exp(-$t / $tau))}]]
+    }
+    return [join $lines \n]
+}
+
+test settling-1 {a 10 ns pole leaves exp(-8) of the step at 80 ns} -body {
+    run_script settling.tcl -waves [write_file rise.txt [step_record 10e-9 1]] -start 0 -at 80e-9 -final 200e-9
+} -result {0 {error_pct = 0.03355
+settle_ns = 76.00}}
+
+test settling-2 {a falling step gives the same error} -body {
+    lindex [run_script settling.tcl -waves [write_file fall.txt [step_record 10e-9 -1]] -start 0 -at 80e-9 -final 200e-9] 1
+} -match glob -result {error_pct = 0.03355*}
+
+test settling-3 {twice the time constant is far slower} -body {
+    run_script settling.tcl -waves [write_file slow.txt [step_record 20e-9 1]] -start 0 -at 80e-9 -final 200e-9 -name worst_error_pct
+} -result {0 {worst_error_pct = 1.82711}}
+
+test settling-4 {a time outside the record fails} -body {
+    run_script settling.tcl -waves [write_file short.txt [step_record 10e-9 1]] -start 0 -at 80e-9 -final 300e-9
+} -match glob -result {1 *outside the record*}
+
+test settling-5 {a third column fails} -body {
+    run_script settling.tcl -waves [write_file three.txt "0 0.1 1\n1e-9 0.2 1\n"] -start 0 -at 0.5e-9 -final 1e-9
+} -match glob -result {1 *two columns*}
+
+# ONES DENSITY
+
+test density-1 {five ones in eight bits} -body {
+    run_script density.tcl [write_file bits.txt "1\n0\n1\n1\n0\n1\n0\n1\n"]
+} -result {0 {ones_density = 0.6250}}
+
+test density-2 {a value that is not a bit fails} -body {
+    run_script density.tcl [write_file badbits.txt "1\n0\n2\n"]
+} -match glob -result {1 *not a bit*}
+
+test density-3 {an empty file fails} -body {
+    lindex [run_script density.tcl [write_file nobits.txt "\n"]] 0
+} -result 1
+
+cleanupTests
