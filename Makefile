@@ -5,6 +5,7 @@ export PDK_ROOT PDK
 KIT := $(PDK_ROOT)/$(PDK)
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 TCLSH ?= tclsh
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
@@ -26,10 +27,12 @@ build/cells/%.spice: cells/%.sch
 	@test -s $@ && grep -q '^\.subckt $*' $@
 
 # SEQUENCER
-$(SEQUENCER): rtl/sequencer.sv rtl/synth.tcl
+$(SEQUENCER): rtl/sequencer.sv rtl/synth.tcl rtl/verilog2spice.tcl
 	@mkdir -p build/rtl
 	TMPDIR=/tmp STDCELL_LIB=$(STDCELL_LIB) yosys -q -c rtl/synth.tcl
-	$(TCLSH) rtl/verilog2spice.tcl build/rtl/sequencer.v > $@
+	$(TCLSH) rtl/verilog2spice.tcl -netlist build/rtl/sequencer.v -cells $(STDCELL_SPICE) \
+	  -ports "clk pd d ready bs analog_pd analog_pd_b clock_enable reset reset_b" > $@.tmp
+	mv $@.tmp $@
 
 # MAIN JOB
 run: netlists
