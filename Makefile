@@ -1,5 +1,5 @@
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 KIT := $(PDK_ROOT)/$(PDK)
