@@ -44,8 +44,8 @@ class Sheet:
             self.lines.append(f'T {{{text}}} {x - 60} {y - 80} 0 0 0.2 0.2 {{}}')
 
     def unique(self, name):
-        assert name not in self.names, name
-        self.names.add(name)
+        assert name.lower() not in self.names, name
+        self.names.add(name.lower())
 
     # DEVICES
     def mos(self, kind, name, d, g, s, b, w, l, ng=1, why=''):
@@ -80,6 +80,15 @@ class Sheet:
         self.unique(name)
         x, y = self.place()
         self.lines.append(f'C {{sg13g2_pr/rhigh.sym}} {x} {y} 0 0 {{name={name} w={w}e-6 l={l}e-6 model=rhigh '
+                          f'body={body} spiceprefix=X b=0 m=1}}')
+        self.label(x, y - 30, plus)
+        self.label(x, y + 30, minus)
+        self.note(x, y, why)
+
+    def rppd(self, name, plus, minus, body, w, l, why=''):
+        self.unique(name)
+        x, y = self.place()
+        self.lines.append(f'C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w={w}e-6 l={l}e-6 model=rppd '
                           f'body={body} spiceprefix=X b=0 m=1}}')
         self.label(x, y - 30, plus)
         self.label(x, y + 30, minus)
@@ -127,7 +136,7 @@ class Sheet:
 def supplies(sheet, vdd, vss):
     """Maps the generic rails of the gate helpers onto the cell's supply names."""
     sheet.lines = [line.replace('lab=VDD}', f'lab={vdd}}}').replace('lab=VSS}', f'lab={vss}}}')
-                   for line in sheet.lines]
+                   .replace('body=VSS ', f'body={vss} ') for line in sheet.lines]
 
 
 # STAGE 1 SWITCHES
@@ -137,9 +146,9 @@ def stage1_switches():
                  ('PHI1E', 'in'), ('PHI1EB', 'in'), ('PHI2E', 'in'), ('PHI2EB', 'in'),
                  ('VDDA', 'io'), ('VSSA', 'io')])
     for side in 'PN':
-        sheet.nmos(f'MBOT{side}', f'BOT{side}', 'PHI1E', 'VCMI', 16, ng=4,
-                   why='133 ohm at ss_cold near 0.3 V, Cs1 settles 0.01 % in 20 ns')
-        sheet.nmos(f'MVG{side}', f'BOT{side}', 'PHI2E', f'VG{side}', 16, ng=4,
+        sheet.nmos(f'MBOT{side}', f'BOT{side}', 'PHI1E', 'VCMI', 24, ng=6,
+                   why='90 ohm at ss_cold near 0.3 V, Cs1 settles 0.01 % in 20 ns')
+        sheet.nmos(f'MVG{side}', f'BOT{side}', 'PHI2E', f'VG{side}', 24, ng=6,
                    why='same as the bottom-plate switch, keeps both sides matched')
     sheet.newline()
     for net, value in (('BOTP', '20f'), ('BOTN', '20f'), ('VGP', '10f'), ('VGN', '10f'),
@@ -158,9 +167,9 @@ def stage2_switches():
                  ('PHI2', 'in'), ('PHI2B', 'in'), ('PHI2E', 'in'), ('PHI2EB', 'in'),
                  ('VDDA', 'io'), ('VSSA', 'io')])
     for side in 'PN':
-        sheet.nmos(f'MINN{side}', f'TOP{side}', 'PHI1', f'IN{side}', 6, l=2, ng=2,
+        sheet.nmos(f'MINN{side}', f'TOP{side}', 'PHI1', f'IN{side}', 4, l=2, ng=2,
                    why='L 2 um keeps 0.15 V overdrive up to 0.59 V at ss_cold')
-        sheet.pmos(f'MINP{side}', f'TOP{side}', 'PHI1B', f'IN{side}', 12, l=2, ng=4, b=f'IN{side}',
+        sheet.pmos(f'MINP{side}', f'TOP{side}', 'PHI1B', f'IN{side}', 8, l=2, ng=4, b=f'IN{side}',
                    why='well on the driven input, so Vt stays 0.43 V and it covers 0.57 V upward')
         sheet.nmos(f'MBOT{side}', f'BOT{side}', 'PHI1E', 'VCMI', 8, l=1, ng=2,
                    why='L 1 um for a bottom-plate level up to 0.5 V at ss_cold')
@@ -184,16 +193,16 @@ def dac():
                  ('VDDA', 'io'), ('VSSA', 'io')])
 
     # gate logic
-    sheet.nand2('UP', 'PHI2', 'D', 'refp_b', 2, 2, why='drives 28 um of switch gate in under 1 ns')
+    sheet.nand2('UP', 'PHI2', 'D', 'refp_b', 2, 2, why='drives 44 um of switch gate in under 1 ns')
     sheet.inv('UPI', 'refp_b', 'gndn', 2, 3)
     sheet.nand2('UN', 'PHI2', 'DB', 'refn_b', 2, 2)
     sheet.inv('UNI', 'refn_b', 'gndp', 2, 3)
     sheet.newline()
 
     # stage 1 switches
-    sheet.pmos('MR1P', 'TOP1P', 'refp_b', 'VREF', 24, ng=4,
-               why='270 ohm at 0.8 V and ss_cold, 0.22 V overdrive, settles 4 pF with margin')
-    sheet.pmos('MR1N', 'TOP1N', 'refn_b', 'VREF', 24, ng=4)
+    sheet.pmos('MR1P', 'TOP1P', 'refp_b', 'VREF', 40, ng=8,
+               why='165 ohm at 0.8 V and ss_cold, 0.22 V overdrive, settles 4 pF to 0.01 % in 20 ns')
+    sheet.pmos('MR1N', 'TOP1N', 'refn_b', 'VREF', 40, ng=8)
     sheet.nmos('MG1P', 'TOP1P', 'gndp', 'VSSA', 8, ng=2, why='passes ground, full overdrive')
     sheet.nmos('MG1N', 'TOP1N', 'gndn', 'VSSA', 8, ng=2)
     sheet.nmos('MS1', 'TOP1P', 'SHARE', 'TOP1N', 4,
@@ -215,7 +224,140 @@ def dac():
     sheet.write()
 
 
-CELLS = {'stage1_switches': stage1_switches, 'stage2_switches': stage2_switches, 'dac': dac}
+# CLOCK GENERATOR
+def delay(sheet, name, inp, out, ohms_l, cap_side, resistor='rppd', why=''):
+    """Inverter, resistor into a MIM capacitor, inverter. Both edges are delayed alike."""
+    ramp = f'{name}_rc'
+    drive = f'{name}_in'
+    sheet.inv(f'{name}1', inp, drive, 1, 2, why=why)
+    if resistor == 'rppd':
+        sheet.rppd(f'R{name}', drive, ramp, 'VSS', 0.5, ohms_l)
+    else:
+        sheet.rhigh(f'R{name}', drive, ramp, 'VSS', 0.5, ohms_l)
+    sheet.mim(f'C{name}', ramp, 'VSS', cap_side)
+    sheet.inv(f'{name}2', ramp, out, 0.5, 1, l=0.5, why='long channel limits the crowbar current on the slow ramp')
+
+
+def driver(sheet, name, low, out, outb, wn, wbn=None):
+    """Active-low logic node to a buffered line and, if asked, its complement one stage earlier."""
+    high = f'{name.lower()}_h'
+    sheet.inv(f'{name}H', low, high, max(1, wn / 4), max(2, wn / 2), why=f'tapers into the {wn} um line driver')
+    if outb:
+        sheet.inv(f'{name}B', high, outb, wbn, 2 * wbn, ng=max(1, int(wbn // 2)))
+    mid = f'{name.lower()}_l'
+    sheet.inv(f'{name}L', high, mid, max(1, wn / 4), max(2, wn / 2))
+    sheet.inv(f'{name}D', mid, out, wn, 2 * wn, ng=max(1, int(wn // 2)))
+    sheet.newline()
+
+
+def clockgen():
+    sheet = Sheet('clockgen')
+    sheet.ports([('CLK', 'in'), ('EN', 'in'), ('PHI1', 'out'), ('PHI1B', 'out'), ('PHI1E', 'out'), ('PHI1EB', 'out'),
+                 ('PHI2', 'out'), ('PHI2B', 'out'), ('PHI2E', 'out'), ('PHI2EB', 'out'), ('SHARE', 'out'),
+                 ('SHAREB', 'out'), ('STROBE', 'out'), ('VDDD', 'io'), ('VSSD', 'io')])
+
+    # enable flip-flop, updated on the falling clock edge
+    small = dict(wn=0.15, wp=0.3)
+    sheet.inv('CK', 'CLK', 'clkb', 0.15, 0.3, why='minimum size, because this input toggles in power-down')
+    sheet.inv('EN', 'EN', 'enb', **small)
+    sheet.nand2('MS', 'EN', 'CLK', 'ms', **small)
+    sheet.nand2('MR', 'enb', 'CLK', 'mr', **small)
+    sheet.nand2('MQ', 'ms', 'mb', 'm', **small)
+    sheet.nand2('MB', 'mr', 'm', 'mb', **small)
+    sheet.nand2('SS', 'm', 'clkb', 'ss', **small)
+    sheet.nand2('SR', 'mb', 'clkb', 'sr', **small)
+    sheet.nand2('SQ', 'ss', 'enqb', 'enq', **small)
+    sheet.nand2('SB', 'sr', 'enq', 'enqb', **small)
+    sheet.newline()
+
+    # gated clock
+    sheet.nor2('CG', 'clkb', 'enqb', 'cg', 0.3, 0.6,
+               why='the enable changes only after the falling edge, so neither half is cut short')
+    sheet.nor2('CGB', 'CLK', 'enqb', 'cgb', 0.3, 0.6)
+    sheet.newline()
+
+    # phase 1 waits for phase 2, the gap and the share pulse
+    sheet.nand2('A1', 'cg', 'z3', 'a1n', 1, 2)
+    sheet.inv('A1', 'a1n', 'a1', 1, 2)
+    delay(sheet, 'D1', 'a1', 'd1', 15, 11.5, why='lead of phi1e over phi1, 1 ns or more at ff_hot')
+    sheet.nor2('L1', 'a1', 'd1', 'l1n', 1, 4)
+    sheet.newline()
+
+    # phase 2 waits for phase 1 and the gap
+    sheet.nand2('A2', 'cgb', 'y1', 'a2n', 1, 2)
+    sheet.inv('A2', 'a2n', 'a2', 1, 2)
+    delay(sheet, 'D2', 'a2', 'd2', 15, 11.5, why='lead of phi2e over phi2, 1 ns or more at ff_hot')
+    sheet.nor2('L2', 'a2', 'd2', 'l2n', 1, 4)
+    sheet.newline()
+
+    # non-overlap sensed on the driven lines
+    sheet.inv('Y0', 'PHI1', 'y0', 0.5, 1)
+    delay(sheet, 'Y1', 'y0', 'y1', 17, 11.5, why='gap from phi1 to phi2e, 1.5 ns or more at ff_hot')
+    sheet.inv('Z0', 'PHI2', 'z0', 0.5, 1)
+    delay(sheet, 'Z1', 'z0', 'z1', 17, 11.5, why='gap from phi2 to share')
+    delay(sheet, 'Z2', 'z1', 'z2', 26, 11.5, why='share pulse width, about 3 ns')
+    delay(sheet, 'Z3', 'z2', 'z3', 20, 11.5, why='gap from share to phi1e')
+    sheet.inv('Z2B', 'z2', 'z2b', 0.5, 1)
+    sheet.nand2('SH', 'z1', 'z2b', 'shn', 1, 2)
+    sheet.newline()
+
+    # strobe rises about 18 ns into phase 1 and falls with it
+    delay(sheet, 'DS', 'a1', 'ds', 12, 18.3, resistor='rhigh', why='strobe delay, about 18 ns')
+    sheet.nand2('ST', 'a1', 'ds', 'stn', 1, 2)
+    sheet.newline()
+
+    # line drivers
+    driver(sheet, 'OP1E', 'a1n', 'PHI1E', 'PHI1EB', 4, 2)
+    driver(sheet, 'OP1', 'l1n', 'PHI1', 'PHI1B', 12, 8)
+    driver(sheet, 'OP2E', 'a2n', 'PHI2E', 'PHI2EB', 4, 2)
+    driver(sheet, 'OP2', 'l2n', 'PHI2', 'PHI2B', 4, 4)
+    driver(sheet, 'OSH', 'shn', 'SHARE', 'SHAREB', 2, 2)
+    driver(sheet, 'OST', 'stn', 'STROBE', None, 2)
+
+    for net in ('cg', 'cgb', 'a1', 'a2', 'y0', 'z0'):
+        sheet.wire(net, '5f', 'VSSD')
+    for net in ('PHI1', 'PHI1B', 'PHI1E', 'PHI1EB', 'PHI2', 'PHI2B', 'PHI2E', 'PHI2EB', 'SHARE', 'SHAREB', 'STROBE'):
+        sheet.wire(net, '20f', 'VSSD')
+    supplies(sheet, 'VDDD', 'VSSD')
+    sheet.write()
+
+
+# COMPARATOR
+def comparator():
+    sheet = Sheet('comparator')
+    sheet.ports([('INP', 'in'), ('INN', 'in'), ('STROBE', 'in'), ('Q', 'out'), ('QB', 'out'),
+                 ('VDDD', 'io'), ('VSSD', 'io')])
+
+    # strongarm latch
+    sheet.nmos('MTAIL', 'tail', 'STROBE', 'VSS', 4, ng=2, why='tail switch, fully on within 0.2 ns of the strobe')
+    sheet.nmos('MINP', 'dp', 'INP', 'tail', 4, l=0.3, ng=2,
+               why='L 0.3 um for matching, Vt about 0.45 V at ss_cold leaves drive at 0.54 V common mode')
+    sheet.nmos('MINN', 'dn', 'INN', 'tail', 4, l=0.3, ng=2)
+    sheet.nmos('MXP', 'xn', 'xp', 'dp', 2, why='regenerative pair')
+    sheet.nmos('MXN', 'xp', 'xn', 'dn', 2)
+    sheet.pmos('MYP', 'xn', 'xp', 'VDD', 2)
+    sheet.pmos('MYN', 'xp', 'xn', 'VDD', 2)
+    sheet.newline()
+
+    # reset while the strobe is low
+    sheet.pmos('MRXP', 'xp', 'STROBE', 'VDD', 1, why='precharge of every internal node')
+    sheet.pmos('MRXN', 'xn', 'STROBE', 'VDD', 1)
+    sheet.pmos('MRDP', 'dp', 'STROBE', 'VDD', 1)
+    sheet.pmos('MRDN', 'dn', 'STROBE', 'VDD', 1)
+    sheet.newline()
+
+    # set-reset latch holds the decision through the reset
+    sheet.nand2('SQ', 'xn', 'QB', 'Q', 1, 2, why='drives the DAC gate logic')
+    sheet.nand2('SB', 'xp', 'Q', 'QB', 1, 2)
+    sheet.newline()
+
+    for net in ('xp', 'xn', 'Q', 'QB'):
+        sheet.wire(net, '3f', 'VSSD')
+    supplies(sheet, 'VDDD', 'VSSD')
+    sheet.write()
+
+
+CELLS = {'stage1_switches': stage1_switches, 'stage2_switches': stage2_switches, 'dac': dac, 'clockgen': clockgen, 'comparator': comparator}
 
 if __name__ == '__main__':
     for cell in sys.argv[1:] or CELLS:

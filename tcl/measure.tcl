@@ -328,6 +328,99 @@ proc measure::ones_density {bits} {
     return [expr {double($count) / [llength $bits]}]
 }
 
+# SAMPLED RECORDS
+
+# Linear interpolation in a time list by bisection, for long transient records.
+proc measure::interpolate {times values time} {
+    set last [expr {[llength $times] - 1}]
+    if {$last < 0 || [llength $values] != $last + 1} {
+        error "times and values differ in length"
+    }
+    if {$time < [lindex $times 0] || $time > [lindex $times $last]} {
+        error "time $time is outside the record"
+    }
+    set low 0
+    set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Time average over [start, stop] by the trapezoid rule.
+proc measure::average {times values start stop} {
+    if {!($stop > $start)} {
+        error "empty interval $start to $stop"
+    }
+    set sum 0.0
+    set previous_time $start
+    set previous_value [interpolate $times $values $start]
+    foreach t $times v $values {
+        if {$t <= $start} {
+            continue
+        }
+        if {$t >= $stop} {
+            break
+        }
+        set sum [expr {$sum + 0.5 * ($v + $previous_value) * ($t - $previous_time)}]
+        set previous_time $t
+        set previous_value $v
+    }
+    set v [interpolate $times $values $stop]
+    set sum [expr {$sum + 0.5 * ($v + $previous_value) * ($stop - $previous_time)}]
+    return [expr {$sum / ($stop - $start)}]
+}
+
+# First instant at which a record crosses a level upward, or "" if it never does.
+proc measure::rise_time {times values level} {
+    set previous_time ""
+    foreach t $times v $values {
+        if {$previous_time ne "" && $previous_value < $level && $v >= $level} {
+            return [expr {$previous_time + ($level - $previous_value) * ($t - $previous_time) / ($v - $previous_value)}]
+        }
+        set previous_time $t
+        set previous_value $v
+    }
+    return ""
+}
+
+# Logic levels at given instants, against half the supply.
+proc measure::bits_at {times values instants vdd} {
+    lmap instant $instants {
+        expr {[interpolate $times $values $instant] > 0.5 * $vdd ? 1 : 0}
+    }
+}
+
+# Limit of a geometrically settling sequence from its last three terms
+# (Aitken's delta-squared), or the last term when it has stopped moving.
+proc measure::settled_value {values} {
+    if {[llength $values] < 3} {
+        error "need three values to extrapolate, got [llength $values]"
+    }
+    lassign [lrange $values end-2 end] x0 x1 x2
+    set denominator [expr {$x2 - 2.0 * $x1 + $x0}]
+    if {abs($denominator) < 1e-12 || abs($x2 - $x1) < 1e-9} {
+        return $x2
+    }
+    set ratio [expr {($x2 - $x1) / ($x1 - $x0)}]
+    if {abs($ratio) >= 1.0} {
+        error "sequence does not converge (ratio [format %.3f $ratio])"
+    }
+    return [expr {$x2 - ($x2 - $x1) * ($x2 - $x1) / $denominator}]
+}
+
 # COMMAND LINE
 
 proc measure::main {script} {

@@ -162,6 +162,48 @@ test settling-5 {a third column fails} -body {
     run_script settling.tcl -waves [write_file three.txt "0 0.1 1\n1e-9 0.2 1\n"] -start 0 -at 0.5e-9 -final 1e-9
 } -match glob -result {1 *two columns*}
 
+# SAMPLED RECORDS
+
+test record-1 {interpolation between two points, late and early} -body {
+    list [measure::interpolate {0 1 2 4} {0 10 20 0} 3.0] [measure::interpolate {0 1 2 4} {0 10 20 0} 0.5]
+} -result {10.0 5.0}
+
+test record-2 {a time past the record fails} -body {
+    measure::interpolate {0 1 2} {0 1 2} 2.5
+} -returnCodes error -match glob -result {*outside the record*}
+
+test record-3 {average of a ramp is its midpoint, on an uneven grid} -body {
+    format %.6f [measure::average {0 0.1 0.5 2 3} {0 0.1 0.5 2 3} 0.25 2.25]
+} -result 1.250000
+
+test record-4 {average of a square wave over whole periods is half its height} -body {
+    format %.6f [measure::average {0 0.999 1 1.999 2 2.999 3 3.999 4} {0 0 1 1 0 0 1 1 0} 0 4]
+} -result 0.500000
+
+test record-5 {the first upward crossing, not a later one nor a falling one} -body {
+    measure::rise_time {0 1 2 3 4 5} {1 0 0 1 0 1} 0.5
+} -result 2.5
+
+test record-6 {a record that never crosses gives nothing} -body {
+    measure::rise_time {0 1 2} {0 0.2 0.4} 0.5
+} -result {}
+
+test record-7 {bits against half the supply} -body {
+    measure::bits_at {0 1 2 3} {0 1.2 0.1 0.7} {0.6 1 2 3} 1.2
+} -result {1 1 0 1}
+
+test record-8 {a geometric sequence extrapolates to its limit, rising or ringing} -body {
+    list [format %.6f [measure::settled_value {0.3 0.55 0.675 0.7375}]] [format %.6f [measure::settled_value {1.0 0.2 0.6 0.4}]]
+} -result {0.800000 0.466667}
+
+test record-9 {a diverging sequence fails} -body {
+    measure::settled_value {0.1 0.2 0.4}
+} -returnCodes error -match glob -result {*does not converge*}
+
+test record-10 {two values are not enough} -body {
+    measure::settled_value {0.1 0.2}
+} -returnCodes error -match glob -result {*three values*}
+
 # ONES DENSITY
 
 test density-1 {five ones in eight bits} -body {
