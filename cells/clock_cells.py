@@ -347,8 +347,10 @@ def comparator():
     sheet.newline()
 
     # set-reset latch holds the decision through the reset
-    sheet.nand2('SQ', 'xn', 'QB', 'Q', 1, 2, why='drives the DAC gate logic')
-    sheet.nand2('SB', 'xp', 'Q', 'QB', 1, 2)
+    sheet.inv('BP', 'xp', 'xpb', 0.5, 1, why='equal loads on both latch nodes whatever the stored state')
+    sheet.inv('BN', 'xn', 'xnb', 0.5, 1)
+    sheet.nor2('SQ', 'xpb', 'QB', 'Q', 1, 2, why='drives the DAC gate logic')
+    sheet.nor2('SB', 'xnb', 'Q', 'QB', 1, 2)
     sheet.newline()
 
     for net in ('xp', 'xn', 'Q', 'QB'):

@@ -1,0 +1,20 @@
+Tisma wake-up from power-down, whole macro on transistors
+.include $ROOT/spice/modulator.spice
+.include $ROOT/benches/macro_sources.spice
+
+* INPUT AT MID-SCALE, POWER-DOWN RELEASED AT 100 NS
+vinp inp_s 0 0.4
+rinp inp_s inp 50
+vinn inn_s 0 0.4
+rinn inn_s inn 50
+vpd pd_s 0 PWL(0 {vdd} 100n {vdd} 100.2n 0)
+rpd pd_s pd 50
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(ready) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.d) v(clk) i(vdda) i(vddd)
+tran 0.5n 2u 0 1n
+wrdata wakeup.txt v(ready) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(clk)
+.endc
+.end
