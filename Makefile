@@ -16,7 +16,7 @@ SEQUENCER := build/rtl/sequencer.spice
 
 all: netlists
 
-netlists: $(CELL_NETLISTS) $(SEQUENCER)
+netlists: $(CELL_NETLISTS) $(SEQUENCER) spice/capacitors.spice
 
 # LEAF CELLS
 build/cells/%.spice: cells/%.sch
@@ -34,9 +34,16 @@ $(SEQUENCER): rtl/sequencer.sv rtl/synth.tcl rtl/verilog2spice.tcl
 	  -ports "clk pd d ready bs analog_pd analog_pd_b clock_enable reset reset_b" > $@.tmp
 	mv $@.tmp $@
 
+# LOOP CAPACITORS
+spice/capacitors.spice: spice/capacitors.tcl
+	$(TCLSH) $< > $@.tmp
+	mv $@.tmp $@
+
 # MAIN JOB
-run: netlists
-	$(TCLSH) benches/run_modulator.tcl
+# The whole macro at tt; the bitstream is left in the bench's run folder.
+run: netlists spice/capacitors.spice
+	signoff sim signoff/tisma.toml modulator --corner tt --samples 0
+	@echo "bitstream: build/signoff/tisma.sim.modulator/spec/modulator/tt/bitstream.txt"
 
 # CHECKS
 test:

@@ -12,10 +12,6 @@ vwbsrc vwb_s 0 {vdd - 0.2}
 rwb vwb_s vwb 10
 ibias 0 ibias 10u
 
-* CLOCK, 5.12 MHZ
-vclk clk_s 0 PULSE(0 {vdd} 0 0.2n 0.2n 97.45625n 195.3125n)
-rclk clk_s clk 50
-
 * MACRO
 xdut inp inn vref vwb ibias clk pd ready bs vdda vssa vddd vssd modulator
 cwl_bs bs 0 100f

@@ -1,6 +1,7 @@
 Tisma power-down current with the clock running, whole macro on transistors
 .include $ROOT/spice/modulator.spice
 .include $ROOT/benches/macro_sources.spice
+.include $ROOT/benches/macro_clock.spice
 
 * INPUTS AT FULL SCALE, PD HELD HIGH
 vinp inp_s 0 0.6

@@ -1,6 +1,7 @@
 Tisma wake-up from power-down, whole macro on transistors
 .include $ROOT/spice/modulator.spice
 .include $ROOT/benches/macro_sources.spice
+.include $ROOT/benches/macro_clock.spice
 
 * INPUT AT MID-SCALE, POWER-DOWN RELEASED AT 100 NS
 vinp inp_s 0 0.4
@@ -13,8 +14,12 @@ rpd pd_s pd 50
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(ready) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.d) v(clk) i(vdda) i(vddd)
-tran 0.5n 2u 0 1n
-wrdata wakeup.txt v(ready) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(clk)
+set wr_singlescale
+set wr_vecnames
+save v(ready) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+
+* 42 CLOCKS, READY IS DUE AT ABOUT 38
+tran 0.5n 8.203125u 0 1n
+wrdata wakeup.txt v(ready) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 .endc
 .end

@@ -122,6 +122,15 @@ class Sheet:
         self.pmos(f'MP{name}a', mid, a, 'VDD', wp, l)
         self.pmos(f'MP{name}b', y, b, mid, wp, l)
 
+    def nor3(self, name, a, b, c, y, wn, wp, l=0.13, why=''):
+        first, second = f'{name.lower()}_x', f'{name.lower()}_y'
+        self.nmos(f'MN{name}a', y, a, 'VSS', wn, l, why=why)
+        self.nmos(f'MN{name}b', y, b, 'VSS', wn, l)
+        self.nmos(f'MN{name}c', y, c, 'VSS', wn, l)
+        self.pmos(f'MP{name}a', first, a, 'VDD', wp, l)
+        self.pmos(f'MP{name}b', second, b, first, wp, l)
+        self.pmos(f'MP{name}c', y, c, second, wp, l)
+
     # PORTS
     def ports(self, kinds):
         for index, (net, kind) in enumerate(kinds):
@@ -271,9 +280,9 @@ def clockgen():
     sheet.newline()
 
     # gated clock
-    sheet.nor2('CG', 'clkb', 'enqb', 'cg', 0.3, 0.6,
-               why='the enable changes only after the falling edge, so neither half is cut short')
-    sheet.nor2('CGB', 'CLK', 'enqb', 'cgb', 0.3, 0.6)
+    sheet.nor3('CG', 'clkb', 'enqb', 'enb', 'cg', 0.3, 0.9,
+               why='the enable rises only after a falling edge; a low EN stops both phases at once, without a clock edge')
+    sheet.nor3('CGB', 'CLK', 'enqb', 'enb', 'cgb', 0.3, 0.9)
     sheet.newline()
 
     # phase 1 waits for phase 2, the gap and the share pulse

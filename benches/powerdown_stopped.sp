@@ -1,0 +1,33 @@
+Tisma power-down with the clock stopped as PD rises, whole macro on transistors
+.include $ROOT/spice/modulator.spice
+.include $ROOT/benches/macro_sources.spice
+
+* CLOCK, EIGHT CYCLES THEN HELD LOW
+* PD rises in the low half of the last cycle, so no rising CLK edge follows it.
+vclkrun clk_run 0 PULSE(0 {vdd} 0 0.2n 0.2n 97.45625n 195.3125n)
+bclk clk_s 0 v = time < 1.5625u ? v(clk_run) : 0
+rclk clk_s clk 50
+
+* INPUT AT MID-SCALE, PD LOW FOR SEVEN CLOCKS
+vinp inp_s 0 0.4
+rinp inp_s inp 50
+vinn inn_s 0 0.4
+rinn inn_s inn 50
+vpd pd_s 0 PWL(0 {vdd} 100n {vdd} 100.2n 0 1.4648u 0 1.465u {vdd})
+rpd pd_s pd 50
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save i(vdda) i(vddd) v(xdut.pda) v(clk)
+tran 0.5n 4u 0 2n
+
+* ANALOG POWER-DOWN WAS LOW BEFORE PD ROSE
+meas tran pda_before find v(xdut.pda) at=1.4u
+meas tran idda avg i(vdda) from=3u to=4u
+meas tran iddd avg i(vddd) from=3u to=4u
+let idd_ua = -(idda + iddd) * 1e6
+echo "pda_before_v = $&pda_before"
+echo "idd_ua = $&idd_ua"
+.endc
+.end
