@@ -8,6 +8,8 @@ vssd vssd 0 0
 * VREF and the bias pin come from their own sources, so neither counts in supply current.
 vrefsrc vref_s 0 {vref}
 rref vref_s vref 2
+* Decoupling at the VREF pin; without it the node's 80 fs time constant stalls the time step.
+cref vref 0 1n
 vwbsrc vwb_s 0 {vdd - 0.2}
 rwb vwb_s vwb 10
 ibias 0 ibias 10u

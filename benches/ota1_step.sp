@@ -66,7 +66,7 @@ xsampler inp inn top1p top1n vwb phi1 phi1b phi1e phi1eb vdda vssa sampler
 xcs1p bot1p top1p cs1_array
 xcs1n bot1n top1n cs1_array
 xswitches1 bot1p bot1n vg1p vg1n vcmi1 phi1e phi1eb phi2e phi2eb vdda vssa stage1_switches
-xota1 vg1n vg1p o1p o1n vcmo phi1 phi1b phi2 phi2b rst rstb bias1 pd pdb vdda vssa ota1
+xota1 vg1n vg1p o1p o1n vcmo vcmi1 phi1 phi1b phi2 phi2b rst rstb bias1 pd pdb vdda vssa ota1
 xci1p vg1p o1p ci1_array
 xci1n vg1n o1n ci1_array
 
@@ -77,7 +77,7 @@ xcs2p bot2p top2p cs2_array
 xcs2n bot2n top2n cs2_array
 xcd2p bot2p dac2p cd2_array
 xcd2n bot2n dac2n cd2_array
-xota2 vg2n vg2p o2p o2n vcmo phi1 phi1b phi2 phi2b rst rstb bias2 pd pdb vdda vssa ota2
+xota2 vg2n vg2p o2p o2n vcmo vcmi2 phi1 phi1b phi2 phi2b rst rstb bias2 pd pdb vdda vssa ota2
 xci2p vg2p o2p ci2_array
 xci2n vg2n o2n ci2_array
 xdac d db phi2 phi2b share shareb vref top1p top1n dac2p dac2n vdda vssa dac

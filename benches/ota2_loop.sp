@@ -1,122 +1,187 @@
-OTA2 loop gain, phase margins and noise in the integration phase
+OTA2 loop gain, phase margins and noise in both clock phases
+
+.include $ROOT/spice/capacitors.spice
+
+.param integrate = 1
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 vcmo vcmo 0 {vdd/2}
-vcmi vcmi 0 {0.4 - vdd/12}
-vdac vdac 0 {vref}
-ibias2 bias1 0 5u
+vcmi2 vcmi2 0 {vdd/4}
+vref vref 0 {vref}
+ibias2 bias2 0 5u
 
-* PHASE 2 HELD BY DC GATE LEVELS
-vphi1 phi1 0 0
-vphi1b phi1b 0 {vdd}
-vphi2 phi2 0 {vdd}
-vphi2b phi2b 0 0
+* CLOCK LEVELS
+* integrate = 1 holds phase 2 (Cs2 and Cd2 on the virtual grounds), integrate = 0 holds phase 1.
+vphi1 phi1 0 {vdd * (1 - integrate)}
+vphi1b phi1b 0 {vdd * integrate}
+vphi2 phi2 0 {vdd * integrate}
+vphi2b phi2b 0 {vdd * (1 - integrate)}
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 vpd pd 0 0
 vpdb pdb 0 {vdd}
+vd d 0 {vdd}
+vdb db 0 0
+vshare share 0 0
+vshareb shareb 0 {vdd}
 
-xdut inp inn outp outn vcmo phi1 phi1b phi2 phi2b rst rstb bias1 pd pdb vdda vssa ota2
+xdut inp inn outp outn vcmo vcmi2 phi1 phi1b phi2 phi2b rst rstb bias2 pd pdb vdda vssa ota2
 
-* INTEGRATOR NETWORK IN PHASE 2
-* Switches are their on-resistance: DAC and virtual-ground switches 300 ohm each.
-rdacp dacp vdac 300
-rdacn dacn 0 300
-xcsp dacp botp cap_cmim w=25.82u l=25.82u
-xcsn dacn botn cap_cmim w=25.82u l=25.82u
-xcdp dacn botp cap_cmim w=14.83u l=14.83u
-xcdn dacp botn cap_cmim w=14.83u l=14.83u
-rvgp botp inpn 300
-rvgn botn innn 300
-xcip inpn fbn cap_cmim w=25.82u l=25.82u
-xcip2 inpn fbn cap_cmim w=25.82u l=25.82u
-xcin innn fbp cap_cmim w=25.82u l=25.82u
-xcin2 innn fbp cap_cmim w=25.82u l=25.82u
-* comparator input and wiring
-clp fbp 0 50f
-cln fbn 0 50f
+* STAGE 2 AS IN THE MODULATOR
+* The P path enters at INN. The loop is broken between the OTA pins and fbp/fbn.
+* Stage 1 is held at its output common mode, a low impedance.
+xdac d db phi2 phi2b share shareb vref top1p top1n dac2p dac2n vdda vssa dac
+xswitches2 vcmo vcmo top2p top2n bot2p bot2n vg2p vg2n vcmi2 phi1 phi1b phi1 phi1b phi2 phi2b phi2 phi2b
++ vdda vssa stage2_switches
+xcs2p bot2p top2p cs2_array
+xcs2n bot2n top2n cs2_array
+xcd2p bot2p dac2p cd2_array
+xcd2n bot2n dac2n cd2_array
+xci2p vg2p fbp ci2_array
+xci2n vg2n fbn ci2_array
+rtop1p top1p vcmo 1g
+rtop1n top1n vcmo 1g
 
-* Noise reference: a 0 V source in series with the OTA input.
-vns inpn inp dc 0
-vnsn innn inn dc 0
+* QUANTIZER INPUT
+vddd vddd 0 {vdd}
+vstrobe strobe 0 0
+xcomparator fbp fbn strobe q qb vddd vssa comparator
+
+* WIRE LOADS OF THE MODULATOR
+cwl_top2p top2p 0 15f
+cwl_top2n top2n 0 15f
+cwl_dac2p dac2p 0 10f
+cwl_dac2n dac2n 0 10f
+cwl_bot2p bot2p 0 10f
+cwl_bot2n bot2n 0 10f
+cwl_vg2p vg2p 0 10f
+cwl_vg2n vg2n 0 10f
+cwl_o2p fbp 0 30f
+cwl_o2n fbn 0 30f
+
+* NOISE REFERENCE
+vns vg2n inp dc 0
+vnsn vg2p inn dc 0
 
 * LOOP BREAK AT THE OUTPUTS
-* Middlebrook double injection, differential: series sources and shunt currents at the OTA pins.
+* Middlebrook double injection: series sources and shunt currents at the OTA pins.
 vtp fbp outp dc 0 ac 0
 vtn fbn outn dc 0 ac 0
 itp 0 outp dc 0 ac 0
 itn 0 outn dc 0 ac 0
 
 * DC FEEDS
-* The virtual grounds see the switched-capacitor resistance T/Cs to their bottom-plate level,
-* noiseless because its kT/C is counted apart. The CMFB node is fed the steady state of the
-* switched capacitors, VBN plus the output common-mode error, through 1 GH.
-rfi1 inp vcmi 147k noisy=0
-rfi2 inn vcmi 147k noisy=0
+* The virtual grounds settle to the bottom-plate level through 1 TH, which is open at every
+* frequency of interest and noiseless. The CMFB node is fed the steady state of the switched
+* capacitors, VBN plus the output common-mode error, through 1 GH.
+lfip vg2p vcmi2 1t
+lfin vg2n vcmi2 1t
 bcm cmref 0 v = v(xdut.vbn) + 0.5 * (v(outp) + v(outn)) - v(vcmo)
 lcmc xdut.cmc cmref 1g
 ccmc xdut.cmc 0 1e-18
 
 .control
 set num_threads=1
-op
-let ota_ua = -i(vdda) * 1e6
-echo "supply_ua = $&ota_ua"
-print v(xdut.fp) v(xdut.sp) v(xdut.tail) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbpc) v(bias1) v(xdut.cmc)
+set pm_worst = 1e9
+set unity_worst = 1e9
+set cm_pm_worst = 1e9
+set cm_unity_worst = 1e9
 
-* DIFFERENTIAL VOLTAGE INJECTION
-alter vtp acmag = 0.5
-alter vtn acmag = 0.5
-alter vtn acphase = 180
-ac dec 40 10 2g
-let tv = -(v(outp) - v(outn)) / (v(fbp) - v(fbn))
-let adm = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
-meas ac dc_gain_db find adm at = 10
-echo "dc_gain_db = $&dc_gain_db"
-let tvsave = tv
+foreach phase 1 2
+  if $phase = 1
+    alterparam integrate = 0
+  else
+    alterparam integrate = 1
+  end
+  reset
 
-* DIFFERENTIAL CURRENT INJECTION
-alter vtp acmag = 0
-alter vtn acmag = 0
-alter itp acmag = 0.5
-alter itn acmag = 0.5
-alter itn acphase = 180
-ac dec 40 10 2g
-let ix = i(vtn) - i(vtp)
-let ti = (1 - ix) / ix
-let tv = ac1.tvsave
-let t = (tv * ti - 1) / (tv + ti + 2)
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac unity_hz when tdb = 0
-meas ac phase_deg find tph at = unity_hz
-let unity_mhz = unity_hz / 1e6
-let pm_deg = 180 + phase_deg
-echo "unity_mhz = $&unity_mhz"
-echo "pm_deg = $&pm_deg"
+  * OPERATING POINT
+  op
+  let ota_ua = -i(vdda) * 1e6
+  let vout_cm = (v(outp) + v(outn)) / 2
+  echo "supply_ua_phase$phase = $&ota_ua"
+  echo "out_cm_phase$phase = $&vout_cm"
 
-* COMMON MODE: CLOSED, THEN WITH THE CMFB NODE HELD
-alter itn acphase = 0
-ac dec 40 10 2g
-let zcl = (v(outp) + v(outn)) / 2
-let zclsave = zcl
-alter ccmc = 1
-ac dec 40 10 2g
-let zo = (v(outp) + v(outn)) / 2
-let tcm = zo / ac3.zclsave - 1
-let tcmdb = db(tcm)
-let tcmph = 180 / pi * cph(tcm)
-meas ac cm_unity_hz when tcmdb = 0
-meas ac cm_phase_deg find tcmph at = cm_unity_hz
-let cm_pm_deg = 180 + cm_phase_deg
-let cm_unity_mhz = cm_unity_hz / 1e6
-echo "cm_unity_mhz = $&cm_unity_mhz"
-echo "cm_pm_deg = $&cm_pm_deg"
-alter ccmc = 1e-18
-alter itp acmag = 0
-alter itn acmag = 0
+  * DIFFERENTIAL VOLTAGE INJECTION
+  alter vtp acmag = 0.5
+  alter vtn acmag = 0.5
+  alter vtn acphase = 180
+  ac dec 40 10 2g
+  let tv = -(v(outp) - v(outn)) / (v(fbp) - v(fbn))
+  let adm = db((v(outp) - v(outn)) / (v(inp) - v(inn)))
+  meas ac gain_db find adm at = 10
+  set dc_gain = "$&gain_db"
+  set vplot = $curplot
+
+  * DIFFERENTIAL CURRENT INJECTION
+  alter vtp acmag = 0
+  alter vtn acmag = 0
+  alter itp acmag = 0.5
+  alter itn acmag = 0.5
+  alter itn acphase = 180
+  ac dec 40 10 2g
+  let ix = i(vtn) - i(vtp)
+  let ti = (1 - ix) / ix
+  let tv = {$vplot}.tv
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180 / pi * cph(t)
+  let unity_hz = 0
+  meas ac unity_hz when tdb = 0 fall = 1
+  meas ac phase_deg find tph at = unity_hz
+  let unity_mhz = unity_hz / 1e6
+  let pm_deg = 180 + phase_deg
+  echo "unity_mhz_phase$phase = $&unity_mhz"
+  echo "pm_deg_phase$phase = $&pm_deg"
+  let worst = $pm_worst
+  if pm_deg < worst
+    set pm_worst = "$&pm_deg"
+  end
+  let worst = $unity_worst
+  if unity_mhz < worst
+    set unity_worst = "$&unity_mhz"
+  end
+
+  * COMMON MODE, CLOSED AND WITH THE CMFB NODE HELD
+  alter itn acphase = 0
+  ac dec 40 10 2g
+  let zcl = (v(outp) + v(outn)) / 2
+  set zplot = $curplot
+  alter ccmc = 1
+  ac dec 40 10 2g
+  let zo = (v(outp) + v(outn)) / 2
+  let tcm = zo / {$zplot}.zcl - 1
+  let tcmdb = db(tcm)
+  let tcmph = 180 / pi * cph(tcm)
+  let cm_unity_hz = 0
+  meas ac cm_unity_hz when tcmdb = 0 fall = 1
+  meas ac cm_phase_deg find tcmph at = cm_unity_hz
+  let cm_unity_mhz = cm_unity_hz / 1e6
+  let cm_pm_deg = 180 + cm_phase_deg
+  echo "cm_unity_mhz_phase$phase = $&cm_unity_mhz"
+  echo "cm_pm_deg_phase$phase = $&cm_pm_deg"
+  let worst = $cm_pm_worst
+  if cm_pm_deg < worst
+    set cm_pm_worst = "$&cm_pm_deg"
+  end
+  let worst = $cm_unity_worst
+  if cm_unity_mhz < worst
+    set cm_unity_worst = "$&cm_unity_mhz"
+  end
+  alter ccmc = 1e-18
+  alter itp acmag = 0
+  alter itn acmag = 0
+end
+
+* WORST PHASE
+* Phase 2 carries the integration, so its gain and noise are the ones reported.
+echo "dc_gain_db = $dc_gain"
+echo "pm_deg = $pm_worst"
+echo "unity_mhz = $unity_worst"
+echo "cm_pm_deg = $cm_pm_worst"
+echo "cm_unity_mhz = $cm_unity_worst"
 
 * NOISE
 * Input-referred noise of the OTA in its phase-2 network, an estimate from .noise.

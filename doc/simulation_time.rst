@@ -5,10 +5,10 @@ The plan budgeted 500 time points a clock and 750 devices for the whole macro, a
 
 Measured on one thread at tt, with method=gear and reltol=1e-4:
 
-- the wake-up deck takes 709 points a clock and about 22 s a clock,
-- the modulator bench (244 clocks) therefore takes about 90 minutes,
-- the wake-up bench (42 clocks) takes about 15 minutes.
+- a 10-clock run of the wake-up deck took 709 points a clock and about 22 s a clock,
+- the full wake-up bench (42 clocks) took 927 points a clock and 1154 s, about 27 s a clock,
+- the modulator bench (244 clocks) therefore takes close to two hours at each corner.
 
 A run with reltol=1e-3 was tried to save time. It stopped at 1.18 us with a time step too small on the VREF node, so every deck keeps reltol=1e-4.
 
-Because the three modulator runs are the long pole, CI takes about 1.5 hours of wall time on 8 cores against the aim of 30 minutes. The remedies left are a lighter sequencer (fewer flops with reset) and a shorter wake-up count inside the 64-clock limit, which would shorten every whole-macro bench.
+Because the three modulator runs are the long pole, CI takes about two hours of wall time on 8 cores against the aim of 30 minutes. The remedies left are a lighter sequencer (fewer flops with reset) and a shorter wake-up count inside the 64-clock limit, which would shorten every whole-macro bench.

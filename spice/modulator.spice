@@ -19,7 +19,7 @@ xsampler INP INN TOP1P TOP1N VWB PHI1 PHI1B PHI1E PHI1EB VDDA VSSA sampler
 xcs1p BOT1P TOP1P cs1_array
 xcs1n BOT1N TOP1N cs1_array
 xswitches1 BOT1P BOT1N VG1P VG1N VCMI1 PHI1E PHI1EB PHI2E PHI2EB VDDA VSSA stage1_switches
-xota1 VG1N VG1P O1P O1N VCMO PHI1 PHI1B PHI2 PHI2B RST RSTB BIAS1 PDA PDAB VDDA VSSA ota1
+xota1 VG1N VG1P O1P O1N VCMO VCMI1 PHI1 PHI1B PHI2 PHI2B RST RSTB BIAS1 PDA PDAB VDDA VSSA ota1
 xci1p VG1P O1P ci1_array
 xci1n VG1N O1N ci1_array
 
@@ -30,7 +30,7 @@ xcs2p BOT2P TOP2P cs2_array
 xcs2n BOT2N TOP2N cs2_array
 xcd2p BOT2P DAC2P cd2_array
 xcd2n BOT2N DAC2N cd2_array
-xota2 VG2N VG2P O2P O2N VCMO PHI1 PHI1B PHI2 PHI2B RST RSTB BIAS2 PDA PDAB VDDA VSSA ota2
+xota2 VG2N VG2P O2P O2N VCMO VCMI2 PHI1 PHI1B PHI2 PHI2B RST RSTB BIAS2 PDA PDAB VDDA VSSA ota2
 xci2p VG2P O2P ci2_array
 xci2n VG2N O2N ci2_array
 
