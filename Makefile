@@ -16,7 +16,7 @@ SEQUENCER := build/rtl/sequencer.spice
 
 all: netlists
 
-netlists: $(CELL_NETLISTS) $(SEQUENCER) spice/capacitors.spice
+netlists: $(CELL_NETLISTS) $(SEQUENCER) spice/capacitors.spice benches/dac_pattern.spice
 
 # LEAF CELLS
 build/cells/%.spice: cells/%.sch
@@ -36,6 +36,11 @@ $(SEQUENCER): rtl/sequencer.sv rtl/synth.tcl rtl/verilog2spice.tcl
 
 # LOOP CAPACITORS
 spice/capacitors.spice: spice/capacitors.tcl
+	$(TCLSH) $< > $@.tmp
+	mv $@.tmp $@
+
+# SAMPLER TESTBENCH PATTERN
+benches/dac_pattern.spice: benches/dac_pattern.tcl
 	$(TCLSH) $< > $@.tmp
 	mv $@.tmp $@
 

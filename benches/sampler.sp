@@ -22,8 +22,7 @@ rsn srcn inn 25
 * CLOCK GENERATOR
 vclk clk_s 0 PULSE(0 {vdd} 0 0.2n 0.2n {period / 2 - 0.2n} {period})
 rclk clk_s clk 50
-* EN rises after the first falling CLK edge, as the sequencer raises it, so no phase starts from the power-up state
-ven en 0 PWL(0 0 150n 0 150.2n {vdd})
+ven en 0 {vdd}
 xclock clk en phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb share shareb strobe vddd 0 clockgen
 
 * PHASE LOADS

@@ -55,3 +55,27 @@ Findings of the plan review
      - minor
      - A is returned to a fixed level before every boost.
      - sampler_sfdr (bench sampler)
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 26 36
+
+   * - No.
+     - Case
+     - State
+     - Covered by
+   * - 1
+     - Plate A reaches 2 VDDA - Vwb (2.44 V at ff_hot). An NMOS that pulls A down in track would have that voltage from drain to a grounded bulk, and the stress figure did not count junctions.
+     - Already handled in the circuit: the NMOS on A has its bulk on the stack's middle node Y, in an isolated p-well. The stress script now counts drain-bulk and source-bulk voltages.
+     - sampler_stress at ff_hot (bench sampler), the stress script's junction tests
+   * - 2
+     - A host that stops CLK as it raises PD never reaches power-down, because PD passed only through clocked synchroniser flops.
+     - Fixed: PD sets the synchroniser and clears the counter asynchronously, and a low EN stops the clock generator without a clock edge.
+     - own row powerdown_clock_stopped (bench powerdown_stopped), 0.052 uA at tt
+   * - 3
+     - When G is reset from Vin = 0 at ss_cold, the grounded-gate cascode sees 1.46 V until X reaches the PMOS threshold.
+     - Already handled: A is raised when phi1e falls, 1.7 ns before X is released, so C_gate lifts G first. The cascode's drain-source peak is 0.94 V at tt and 0.92 V at ss_cold.
+     - sampler_stress at ss_cold (bench sampler)
