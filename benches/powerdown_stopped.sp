@@ -8,10 +8,11 @@ vclkrun clk_run 0 PULSE(0 {vdd} 0 0.2n 0.2n 97.45625n 195.3125n)
 bclk clk_s 0 v = time < 1.5625u ? v(clk_run) : 0
 rclk clk_s clk 50
 
-* INPUT AT MID-SCALE, PD LOW FOR SEVEN CLOCKS
-vinp inp_s 0 0.4
+* INPUT AT +0.25 FS, PD LOW FOR SEVEN CLOCKS
+* A perfectly symmetric input leaves the latches without an operating point at ss_cold, so the input sits at +0.25 FS, as in the modulator bench.
+vinp inp_s 0 0.5
 rinp inp_s inp 50
-vinn inn_s 0 0.4
+vinn inn_s 0 0.3
 rinn inn_s inn 50
 vpd pd_s 0 PWL(0 {vdd} 100n {vdd} 100.2n 0 1.4648u 0 1.465u {vdd})
 rpd pd_s pd 50

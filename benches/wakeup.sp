@@ -3,10 +3,11 @@ Tisma wake-up from power-down, whole macro on transistors
 .include $ROOT/benches/macro_sources.spice
 .include $ROOT/benches/macro_clock.spice
 
-* INPUT AT MID-SCALE, POWER-DOWN RELEASED AT 100 NS
-vinp inp_s 0 0.4
+* INPUT AT +0.25 FS, POWER-DOWN RELEASED AT 100 NS
+* A perfectly symmetric input leaves the latches without an operating point at ss_cold, so the input sits at +0.25 FS, as in the modulator bench.
+vinp inp_s 0 0.5
 rinp inp_s inp 50
-vinn inn_s 0 0.4
+vinn inn_s 0 0.3
 rinn inn_s inn 50
 vpd pd_s 0 PWL(0 {vdd} 100n {vdd} 100.2n 0)
 rpd pd_s pd 50

@@ -30,7 +30,7 @@ Every figure below is from the schematic (leaf cells as xschem netlists with est
 | ota2_stability, ota2_cm_stability | 60 deg, 45 deg | 65.8 deg, 54.4 deg | tt | schematic | ota2_loop |
 | sampler_sfdr | at least 76 dB | 79.2 dB, 80.2 dB, 75.9 dB | tt, ss_cold, ff_hot | schematic | sampler |
 | sampler_stress | at most 1.0 | 1.07, 1.18, 1.69 | tt, ss_cold, ff_hot | schematic | sampler |
-| sampler_advantage (stretch) | at least 6 dB | 5.7 dB | tt | schematic | sampler_compare |
+| sampler_advantage (stretch) | at least 6 dB | 5.9 dB | tt | schematic | sampler_compare |
 | sndr, model_agreement, model_sfdr | | not built | | model | |
 
 The ss_cold sampler figures and the ff_hot OTA figures are from the block helpers' runs of the same benches on the same cells; the CI run of `make check` on a clean clone repeats every row at every corner and its figures replace these in the next revision of this table.
