@@ -4,8 +4,11 @@ Tisma power-down with the clock stopped as PD rises, whole macro on transistors
 
 * CLOCK, EIGHT CYCLES THEN HELD LOW
 * PD rises in the low half of the last cycle, so no rising CLK edge follows it.
-vclkrun clk_run 0 PULSE(0 {vdd} 0 0.2n 0.2n 97.45625n 195.3125n)
-bclk clk_s 0 v = time < 1.5625u ? v(clk_run) : 0
+vclk clk_s 0 PWL( 0 0 0.2000n {vdd} 97.6562n {vdd} 97.8563n 0 195.3125n 0 195.5125n {vdd} 292.9688n {vdd}
++ 293.1687n 0 390.6250n 0 390.8250n {vdd} 488.2812n {vdd} 488.4812n 0 585.9375n 0 586.1375n {vdd}
++ 683.5938n {vdd} 683.7938n 0 781.2500n 0 781.4500n {vdd} 878.9062n {vdd} 879.1063n 0 976.5625n 0
++ 976.7625n {vdd} 1074.2188n {vdd} 1074.4188n 0 1171.8750n 0 1172.0750n {vdd} 1269.5312n {vdd}
++ 1269.7313n 0 1367.1875n 0 1367.3875n {vdd} 1464.8438n {vdd} 1465.0438n 0 )
 rclk clk_s clk 50
 
 * INPUT AT +0.25 FS, PD LOW FOR SEVEN CLOCKS

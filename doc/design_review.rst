@@ -49,7 +49,7 @@ Findings of the plan review
      - The power-down budget left out the running clock, which reaches 5.0 to 5.7 uA at ff_hot.
      - serious
      - A clock gate stops every flop but the two PD synchronisers, and EN gates CLK at the clock generator's input.
-     - powerdown_current at every corner, with the clock running (bench powerdown)
+     - powerdown_current at every corner, with the clock running (bench powerdown); ff_hot fails at 331 uA once the macro has run, listed as pending
    * - 8
      - Swamping booster memory with a large booster capacitor needs 300 to 500 pF.
      - minor
@@ -74,7 +74,7 @@ Cases from a second reading of the plan
    * - 2
      - A host that stops CLK as it raises PD never reaches power-down, because PD passed only through clocked synchroniser flops.
      - Fixed: PD sets the synchroniser and clears the counter asynchronously, and a low EN stops the clock generator without a clock edge.
-     - own row powerdown_clock_stopped (bench powerdown_stopped), 0.052 uA at tt
+     - own row powerdown_clock_stopped (bench powerdown_stopped): 0.084 uA at tt and 0.0067 uA at ss_cold; 331 uA at ff_hot from the sampler fault that also fails powerdown_current, listed as pending
    * - 3
      - When G is reset from Vin = 0 at ss_cold, the grounded-gate cascode sees 1.46 V until X reaches the PMOS threshold.
      - Already handled: A is raised when phi1e falls, 1.7 ns before X is released, so C_gate lifts G first. The cascode's drain-source peak is 0.94 V at tt and 0.92 V at ss_cold.

@@ -5,4 +5,6 @@ A host that duty-cycles Tisma will often stop CLK in the same cycle that it rais
 
 The sequencer now lets PD set the synchroniser and clear every counting flop asynchronously, so power-down needs no clock. Only the release of PD is synchronised, which keeps the wake-up count exact.
 
-The case is kept as a row of the project's configuration, powerdown_clock_stopped, with its own bench. The bench runs the macro for seven clocks, raises PD in the low half of the eighth and holds CLK low from then on. At tt the analog power-down was low (bias on) before PD rose, and the supply current 1.5 to 2.5 us later was 0.052 uA (`signoff sim signoff/tisma.toml powerdown_stopped --corner tt`, 2026-12-24).
+The case is kept as a row of the project's configuration, powerdown_clock_stopped, with its own bench. The bench runs the macro for eight clocks, raises PD as the last one falls and holds CLK low from then on. The analog power-down was low (bias on) before PD rose, and the supply current 1.5 to 2.5 us later was 0.084 uA at tt and 0.0067 uA at ss_cold, so the sequencer's part of the case holds. At ff_hot the same bench gives 331 uA, drawn by the sampler once its phases have parked, which is the open fault of the power-down row (`signoff sim signoff/tisma.toml powerdown_stopped`, 2026-12-25).
+
+The bench's clock is a PWL of eight cycles. A first version gated a PULSE source with a behavioural source, and at ss_cold ngspice found no operating point for it.
