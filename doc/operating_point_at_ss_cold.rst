@@ -8,3 +8,5 @@ Many nodes of a switched-capacitor circuit have no DC path once the phases are p
 A second failure looked alike but was in the benches. With the VREF pin fed through 2 ohm and loaded only by about 40 fF of wiring and switch drains, its time constant was 80 fs. Runs stopped with a time step too small on that node at random instants (1.2 us with reltol=1e-3 at tt, 2.6 us at ss_cold and 4.6 us at tt after the OTA changes). The whole-macro benches now decouple VREF with 1 nF at the pin, as a board would. With it a 3.2 us run at ss_cold passed the instant where the same deck had stopped.
 
 A third case was the input itself. With INP and INN both at exactly 0.40 V the circuit is perfectly symmetric, the comparator and the SR latch have no preferred state, and the wake-up deck found no operating point at ss_cold (the same deck with 0.50 and 0.30 V converged at once). The wake-up and power-down-with-stopped-clock decks now hold the input at +0.25 FS, as the modulator bench does.
+
+The decoupling did not end the problem. In the CI run of 2026-12-25 the modulator bench stopped at 26.6 us (clock 136 of 244) at ss_cold and at 36.2 us (clock 185) at tt, both times with a time step too small on VREF, so function_typical, function_corners and power have no figure at those corners. The clocks after READY that were simulated give a ones density of 0.6395 at tt (147 clocks) and 0.643 at ss_cold (98 clocks), and 0.805 mW of supply power at tt, so the loop itself works. The stall is still to be traced. The DAC's 40 um reference switches meet VREF at every edge of phase 2, and the next thing to try is a series resistance of a few ohms in each DAC reference path, as the routing will have anyway.

@@ -14,26 +14,29 @@ Both integrators sample in phase 1 and integrate in phase 2, and the comparator 
 
 ## Results
 
-Every figure below is from the schematic (leaf cells as xschem netlists with estimated wire loads, the sequencer as synthesised kit cells), simulated by `signoff sim signoff/tisma.toml BENCH --corner CORNER` on 2026-12-24 unless the run column says otherwise. No figure comes from an extracted layout or from the model yet.
+Every figure below is from the schematic (leaf cells as xschem netlists with estimated wire loads, the sequencer as synthesised kit cells). No figure comes from an extracted layout or from the model yet.
 
-| Row | Limit | Figure | Corner | View | Run |
+| Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| function_typical, ones density at +0.25 FS | 0.61 to 0.64 | see CI | tt | schematic | CI |
-| power | at most 1.0 mW | see CI | tt | schematic | CI |
-| powerdown_current | at most 5 uA | 0.30 uA, 1.80 uA | tt, ff_hot | schematic | powerdown |
-| powerdown_clock_stopped (own row) | at most 5 uA | 0.052 uA | tt | schematic | powerdown_stopped |
-| wakeup_ready | at most 64 clocks | 36 | tt | schematic | wakeup |
-| wakeup_ota1, startup_ota2 | at most 10 mV | 0.68 mV, 0.68 mV | tt | schematic | wakeup |
-| ota1_settling | at most 0.05 % | 1.2e-4 %, 1.2e-4 %, 4.5e-5 % | tt, ss_cold, ff_hot | schematic | ota1_step |
-| ota1_gain | at least 60 dB | 65.4 dB | ss_cold | schematic | ota1_loop |
-| ota1_stability, ota1_cm_stability | 60 deg, 45 deg | 75.9 deg, 87.0 deg | tt | schematic | ota1_loop |
-| ota2_stability, ota2_cm_stability | 60 deg, 45 deg | 65.8 deg, 54.4 deg | tt | schematic | ota2_loop |
-| sampler_sfdr | at least 76 dB | 79.2 dB, 80.2 dB, 75.9 dB | tt, ss_cold, ff_hot | schematic | sampler |
-| sampler_stress | at most 1.0 | 1.07, 1.18, 1.69 | tt, ss_cold, ff_hot | schematic | sampler |
-| sampler_advantage (stretch) | at least 6 dB | 5.9 dB | tt | schematic | sampler_compare |
-| sndr, model_agreement, model_sfdr | | not built | | model | |
+| function_typical, function_corners (ones density at +0.25 FS) | 0.61 to 0.64 | no figure (0.6395 over the 147 clocks simulated) | no figure (0.643 over 98 clocks) | see CI log | schematic |
+| power | at most 1.0 mW | no figure (0.805 mW over 147 clocks) | | | schematic |
+| powerdown_current | at most 5 uA | 0.35 uA | 0.24 uA | 330.8 uA | schematic |
+| powerdown_clock_stopped (own row) | at most 5 uA | 0.084 uA | 0.0067 uA | 330.6 uA | schematic |
+| wakeup_ready | at most 64 clocks | 36 | 36 | 36 | schematic |
+| wakeup_ota1 | at most 10 mV | 0.67 mV | 0.17 mV | 1.44 mV | schematic |
+| startup_ota2 | at most 10 mV | 0.66 mV | 0.24 mV | 1.47 mV | schematic |
+| ota1_settling | at most 0.05 % | 1.2e-4 % | 1.5e-4 % | 1.5e-4 % | schematic |
+| ota1_settling_mismatch (8 samples) | at most 0.05 % | 2.5e-4 % worst | | | schematic |
+| ota1_gain | at least 60 dB | | 65.4 dB | | schematic |
+| ota1_stability, ota1_cm_stability | 60 deg, 45 deg | 75.9, 87.0 deg | 72.7, 88.3 deg | 74.1, 85.3 deg | schematic |
+| ota2_stability, ota2_cm_stability | 60 deg, 45 deg | 65.8, 54.4 deg | 66.2, 52.2 deg | 64.7, 56.6 deg | schematic |
+| sampler_sfdr | at least 76 dB | 79.2 dB | 80.2 dB | 75.9 dB | schematic |
+| sampler_sfdr_mismatch (8 samples) | at least 76 dB | 78.8 dB worst | | | schematic |
+| sampler_stress | at most 1.0 | 1.07 | 1.18 | 1.69 | schematic |
+| sampler_advantage (stretch) | at least 6 dB | 5.9 dB | | | schematic |
+| sndr, model_agreement, model_sfdr | | not built | | | model |
 
-The ss_cold sampler figures and the ff_hot OTA figures are from the block helpers' runs of the same benches on the same cells; the CI run of `make check` on a clean clone repeats every row at every corner and its figures replace these in the next revision of this table.
+Figures are from the CI run of `.ci/run` on a clean clone on 2026-12-25, except the two power-down rows, whose benches were changed after that run started and were rerun with `signoff sim signoff/tisma.toml BENCH --corner CORNER` on the same day. The modulator bench stopped short at tt and ss_cold with a time step too small on the VREF node, so the function and power rows have no figure there; the values in parentheses are read from the clocks that were simulated and are not row figures.
 
 Rows that are not met, and every part not built yet, are listed in signoff/pending with their best figure and reason.
 
