@@ -35,14 +35,8 @@ measure::main {
             foreach earlier [lrange $samples 0 end-1] later [lrange $samples 1 end] {
                 lappend averages [expr {0.5 * ($earlier + $later)}]
             }
-            # A record already flat to within half a millivolt is not geometric, and
-            # its last average stands as the settled value.
-            lassign [lrange $averages end-2 end] x0 x1 x2
-            if {abs($x2 - $x1) < 0.5e-3 && abs($x1 - $x0) < 0.5e-3} {
-                set settled $x2
-            } else {
-                set settled [measure::settled_value $averages]
-            }
+            # Averages already flat to half a millivolt stand as settled
+            set settled [measure::settled_value $averages 0.5e-3]
             set at_ready [measure::interpolate $times $values $ready]
             set error [expr {abs($at_ready - $settled) * 1e3}]
             if {$error > $worst} {

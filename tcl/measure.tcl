@@ -405,11 +405,19 @@ proc measure::bits_at {times values instants vdd} {
 
 # Limit of a geometrically settling sequence from its last three terms
 # (Aitken's delta-squared), or the last term when it has stopped moving.
-proc measure::settled_value {values} {
+# A record whose last two steps are both within the tolerance is taken as
+# settled; its ripple is not geometric, and extrapolating it would amplify noise.
+proc measure::settled_value {values {tolerance 1e-9}} {
     if {[llength $values] < 3} {
         error "need three values to extrapolate, got [llength $values]"
     }
+    if {$tolerance < 0} {
+        error "tolerance must not be negative, got $tolerance"
+    }
     lassign [lrange $values end-2 end] x0 x1 x2
+    if {abs($x2 - $x1) <= $tolerance && abs($x1 - $x0) <= $tolerance} {
+        return $x2
+    }
     set denominator [expr {$x2 - 2.0 * $x1 + $x0}]
     if {abs($denominator) < 1e-12 || abs($x2 - $x1) < 1e-9} {
         return $x2

@@ -200,6 +200,19 @@ test record-9 {a diverging sequence fails} -body {
     measure::settled_value {0.1 0.2 0.4}
 } -returnCodes error -match glob -result {*does not converge*}
 
+test record-11 {a record flat within the tolerance stands at its last value, not its extrapolation} -body {
+    set record {0.6001 0.6004 0.6002}
+    list [format %.6f [measure::settled_value $record 0.5e-3]] [format %.6f [measure::settled_value $record]]
+} -result {0.600200 0.600280}
+
+test record-12 {one step beyond the tolerance is enough to extrapolate, rising or falling} -body {
+    list [format %.6f [measure::settled_value {0.3 0.55 0.675} 0.2]] [format %.6f [measure::settled_value {0.8 0.55 0.425} 0.2]]
+} -result {0.800000 0.300000}
+
+test record-13 {a negative tolerance fails} -body {
+    measure::settled_value {0.1 0.2 0.25} -1
+} -returnCodes error -match glob -result {*must not be negative*}
+
 test record-10 {two values are not enough} -body {
     measure::settled_value {0.1 0.2}
 } -returnCodes error -match glob -result {*three values*}
