@@ -3,12 +3,45 @@ Simulation time of the whole macro
 
 The plan budgeted 500 time points a clock and 750 devices for the whole macro, about 14 minutes of one core for the 240 clocks of the modulator bench. The macro as built has 938 MOS devices and 224 cap_cmim units. 526 of the MOS devices belong to the 46 standard cells of the sequencer, which are simulated as the kit's transistor netlists even though most of them are idle after READY.
 
-Measured on one thread at tt, with method=gear and reltol=1e-4:
+Points a clock
+--------------
 
-- a 10-clock run of the wake-up deck took 709 points a clock and about 22 s a clock,
-- the full wake-up bench (42 clocks) took 927 points a clock and 1154 s, about 27 s a clock,
-- the modulator bench (244 clocks) therefore takes close to two hours at each corner.
+We ran the first 12 clocks of the modulator deck at tt on one thread with several settings (2026-12-25). Points a clock are counted over clocks 6 to 11, where the clock generator runs.
 
-A run with reltol=1e-3 was tried to save time. It stopped at 1.18 us with a time step too small on the VREF node, so every deck keeps reltol=1e-4.
+.. list-table::
+   :header-rows: 1
 
-Because the three modulator runs are the long pole, CI takes about two hours of wall time on 8 cores against the aim of 30 minutes. The remedies left are a lighter sequencer (fewer flops with reset) and a shorter wake-up count inside the 64-clock limit, which would shorten every whole-macro bench.
+   * - Settings
+     - Points a clock
+     - CPU for 12 clocks
+   * - gear, reltol=1e-4, tmax 1 ns (first CI run)
+     - 996
+     - 298 s
+   * - the same with KLU
+     - 996
+     - 251 s
+   * - reltol=3e-4, tmax 5 ns, KLU
+     - 626
+     - 169 s
+   * - reltol=5e-4, tmax 10 ns, KLU
+     - 505
+     - 149 s
+   * - reltol=1e-3, tmax 5 ns, KLU
+     - 350
+     - 129 s
+
+About 40 % of the points fall in the first 20 ns of each clock and 30 % around the falling CLK edge, where the clock generator, the comparator and the sequencer switch. Between the edges the step is held by tmax.
+
+Stalled runs
+------------
+
+With reltol=1e-4 the first CI run stopped with a time step too small at 36.2 us at tt and 26.6 us at ss_cold. Looser tolerances stall sooner: reltol=5e-4 stopped at 10.2 us at tt and 4.0 us at ss_cold, reltol=3e-4 at 4.0 us at tt and 8.0 us at ss_cold. The stalls fall at CLK edges and comparator strobes at no fixed clock, and ngspice names a different node each time (VREF, VWB, IBIAS, RST). Changing the VREF feed (2 ohm with 1 nF, 10 ohm with 20 pF, an ideal source) or adding 1 pF at IBIAS only moved them. Every setting leaves the time step at about 1e-20 s, so we read them as Newton failures that no smaller step can cure, not as a fault of the circuit.
+
+KLU was dropped. With it, runs stopped with singular matrices at sequencer and resistor nodes, and the kit's own ngspice start-up file warns that KLU does not yet work for every simulation. Sparse with reltol=5e-4 and tmax 10 ns is used instead.
+
+The modulator bench therefore restarts a stalled run. Every node is saved on a grid of 40 points a clock (`.options interp`), and when ngspice stalls the bench takes the full state from the grid point three quarters into the clock before the stall, while CLK is low, and starts a new segment from it with every node as an initial condition. Supply charge is integrated by two current-controlled sources into 10 nF, so the power figure does not depend on the output grid. The bench allows 20 restarts and prints how many it took. A stall within the first clock of a segment fails the run.
+
+CI time
+-------
+
+The signoff run starts the sampler runs first, so the modulator runs begin about 20 minutes in. With the restarts the modulator bench is the long pole at about an hour a corner, so CI takes about an hour and a half on 8 cores against the aim of 30 minutes. The remedies left are a lighter sequencer (fewer flops with reset) and a shorter wake-up count inside the 64-clock limit, which would shorten every whole-macro bench.

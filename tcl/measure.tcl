@@ -33,6 +33,72 @@ proc measure::read_rows {path} {
     return $rows
 }
 
+# Reads the header of an ngspice binary raw file (real data only) and returns
+# a dict of its vector names, point count and the byte offset of its data.
+proc measure::raw_header {path} {
+    if {![file exists $path]} {
+        error "$path: no such file"
+    }
+    set handle [open $path rb]
+    set names {}
+    set points ""
+    set variables ""
+    set offset ""
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^Flags:\s*(.*)$} $line -> flags] && [string match *complex* $flags]} {
+            close $handle
+            error "$path: complex data is not read"
+        }
+        regexp {^No\. Variables:\s*(\d+)} $line -> variables
+        regexp {^No\. Points:\s*(\d+)} $line -> points
+        if {$line eq "Variables:"} {
+            if {$variables eq ""} {
+                close $handle
+                error "$path: variable list before its count"
+            }
+            for {set index 0} {$index < $variables} {incr index} {
+                if {[gets $handle entry] < 0 || [llength $entry] < 3} {
+                    close $handle
+                    error "$path: variable list cut short at $index of $variables"
+                }
+                lappend names [string tolower [lindex $entry 1]]
+            }
+        }
+        if {$line eq "Binary:"} {
+            set offset [tell $handle]
+            break
+        }
+    }
+    set size [file size $path]
+    close $handle
+    if {$offset eq "" || $points eq "" || [llength $names] == 0} {
+        error "$path: not an ngspice binary raw file"
+    }
+    set needed [expr {$offset + 8 * $points * [llength $names]}]
+    if {$size < $needed} {
+        error "$path: $size bytes, the header promises $needed"
+    }
+    dict create path $path names $names points $points offset $offset
+}
+
+# One point of a binary raw file as a dict of name and value.
+proc measure::raw_point {header index} {
+    set names [dict get $header names]
+    if {$index < 0 || $index >= [dict get $header points]} {
+        error "point $index is outside 0 to [expr {[dict get $header points] - 1}]"
+    }
+    set handle [open [dict get $header path] rb]
+    seek $handle [expr {[dict get $header offset] + 8 * $index * [llength $names]}]
+    set bytes [read $handle [expr {8 * [llength $names]}]]
+    close $handle
+    binary scan $bytes q* values
+    set point [dict create]
+    foreach name $names value $values {
+        dict set point $name $value
+    }
+    return $point
+}
+
 proc measure::last_column {rows} {
     lmap row $rows {lindex $row end}
 }

@@ -217,6 +217,47 @@ test record-10 {two values are not enough} -body {
     measure::settled_value {0.1 0.2}
 } -returnCodes error -match glob -result {*three values*}
 
+# BINARY RAW FILES
+
+# A raw file as ngspice writes it, with three points of time and two nodes.
+proc write_raw {name points {cut 0}} {
+    set header "Title: test\nDate: today\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: $points\nVariables:\n\t0\ttime\ttime\n\t1\tV(XDUT.A)\tvoltage\n\t2\tv(b)\tvoltage\nBinary:\n"
+    set values {}
+    for {set index 0} {$index < 3} {incr index} {
+        lappend values [expr {$index * 1e-9}] [expr {0.1 + $index}] [expr {-0.5 * $index}]
+    }
+    set bytes [binary format q* $values]
+    set bytes [string range $bytes 0 end-$cut]
+    set path [file join $::scratch $name]
+    set handle [open $path wb]
+    puts -nonewline $handle [encoding convertto ascii $header]$bytes
+    close $handle
+    return $path
+}
+
+test raw-1 {names are read in lower case and a point is read whole, first and last} -body {
+    set header [measure::raw_header [write_raw three.raw 3]]
+    set last [measure::raw_point $header 2]
+    set first [measure::raw_point $header 0]
+    list [dict get $header names] [dict get $last time] [dict get $last v(xdut.a)] [dict get $last v(b)] [dict get $first v(b)]
+} -result {{time v(xdut.a) v(b)} 2e-9 2.1 -1.0 -0.0}
+
+test raw-2 {a point outside the file fails} -body {
+    measure::raw_point [measure::raw_header [write_raw outside.raw 3]] 3
+} -returnCodes error -match glob -result {*outside 0 to 2*}
+
+test raw-3 {a file cut short fails} -body {
+    measure::raw_header [write_raw cut.raw 3 8]
+} -returnCodes error -match glob -result {*bytes, the header promises*}
+
+test raw-4 {a text file is not a raw file} -body {
+    measure::raw_header [write_file notraw.raw "time v(a)\n0 1\n"]
+} -returnCodes error -match glob -result {*not an ngspice binary raw file*}
+
+test raw-5 {a missing file fails} -body {
+    measure::raw_header [file join $scratch none.raw]
+} -returnCodes error -match glob -result {*no such file*}
+
 # ONES DENSITY
 
 test density-1 {five ones in eight bits} -body {
