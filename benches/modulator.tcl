@@ -6,6 +6,7 @@ set clocks_after_ready 200
 set clocks_simulated 240
 set points_per_clock 40
 set restarts_allowed 40
+set tolerances {1e-3 7e-4 1.4e-3 5e-4}
 
 # Copies a SPICE file into the deck with its $ROOT includes expanded, because
 # ngspice itself does not expand $ROOT.
@@ -29,7 +30,7 @@ set driven {vdda vddd vssa vssd vref_s vwb_s clk_s inp_s inn_s pd_s}
 
 # One segment of the run, from start (absolute) to the stop time. A segment
 # after a restart takes every node from the state of the one before.
-proc write_deck {path segment start stop state} {
+proc write_deck {path segment start stop state tolerance} {
     global env root period points_per_clock driven
     set vdd $env(SIGNOFF_VDD)
     set deck [open $path w]
@@ -38,7 +39,7 @@ proc write_deck {path segment start stop state} {
     puts $deck ".include $env(SIGNOFF_NETLIST)"
     puts $deck [inline $root/spice/modulator.spice $root]
     puts $deck [inline $root/benches/macro_sources.spice $root]
-    if {$segment == 0} {
+    if {[dict size $state] == 0} {
         puts $deck [inline $root/benches/macro_clock.spice $root]
         set pd "PWL(0 {vdd} 100n {vdd} 100.2n 0)"
     } else {
@@ -62,7 +63,7 @@ fcharge_a 0 charge_a vdda 1
 ccharge_a charge_a 0 10n
 fcharge_d 0 charge_d vddd 1
 ccharge_d charge_d 0 10n"
-    if {$segment == 0} {
+    if {[dict size $state] == 0} {
         puts $deck ".ic v(charge_a)=0 v(charge_d)=0"
     } else {
         dict for {name value} $state {
@@ -74,8 +75,9 @@ ccharge_d charge_d 0 10n"
     # Every node is saved, but only on a grid of 40 points a clock, so that a
     # stalled run can restart from its last full state.
     set step [expr {$period / $points_per_clock}]
-    # reltol=1e-3 takes a third of the points a clock of 1e-4; the stalls it brings are restarted.
-    puts $deck ".options interp reltol=1e-3"
+    # reltol=1e-3 takes a third of the points a clock of 1e-4; the stalls it
+    # brings are restarted, each segment with the next tolerance of the list.
+    puts $deck ".options interp reltol=$tolerance"
     puts $deck ".control
 set num_threads=1
 set wr_singlescale
@@ -107,37 +109,55 @@ measure::main {
     set start 0.0
     set state {}
     set columns {time ready xdut.d charge_a charge_d}
+    set recorded -1.0
     set record [dict create]
     foreach name $columns {
         dict set record $name {}
     }
     while 1 {
-        write_deck $dir/modulator$segment.sp $segment $start $stop $state
+        set tolerance [lindex $tolerances [expr {$segment % [llength $tolerances]}]]
+        write_deck $dir/modulator$segment.sp $segment $start $stop $state $tolerance
         catch {exec ngspice -b $dir/modulator$segment.sp > $dir/ngspice$segment.log 2>@1}
         set handle [open $dir/ngspice$segment.log r]
         set text [read $handle]
         close $handle
         set stalled [regexp {Timestep too small; time = ([0-9.eE+-]+)} $text -> failed]
+        if {!$stalled && [regexp {Timestep too small; initial timepoint} $text]} {
+            set stalled 1
+            set failed 0.0
+        }
         if {!$stalled && [regexp -line {^.*(Error|error:|aborted).*$} $text line]} {
             error "ngspice reported: $line (see $dir/ngspice$segment.log)"
         }
-        set waves [measure::read_waves $dir/segment$segment.txt]
+        if {[catch {measure::read_waves $dir/segment$segment.txt} waves]} {
+            if {!$stalled} {
+                error $waves
+            }
+            set waves [dict create]
+            foreach name $columns {
+                dict set waves $name {}
+            }
+        }
         if {!$stalled} {
             set restart $stop
         } else {
             set failed [expr {$start + $failed}]
             set restart [expr {(floor($failed / $period - 0.75) - 1 + 0.75) * $period}]
-            if {$restart <= $start} {
-                error "ngspice stalled twice within a clock, at [format %.4f [expr {$failed * 1e6}]] us"
-            }
             if {$segment >= $restarts_allowed} {
                 error "ngspice stalled more than $restarts_allowed times, last at [format %.4f [expr {$failed * 1e6}]] us"
             }
-            set header [measure::raw_header $dir/segment$segment.raw]
-            set index [expr {round(($restart - $start) / $step)}]
-            set state [measure::raw_point $header $index]
-            if {abs([dict get $state time] + $start - $restart) > 1e-3 * $step} {
-                error "no saved point at the restart instant [format %.4f [expr {$restart * 1e6}]] us"
+            # A stall within a clock of the segment's start repeats the segment
+            # from the same state with the next tolerance.
+            if {$restart <= $start + 0.5 * $step} {
+                set restart $start
+            } else {
+                set header [measure::raw_header $dir/segment$segment.raw]
+                set index [expr {round(($restart - $start) / $step)}]
+                set point [measure::raw_point $header $index]
+                if {abs([dict get $point time] + $start - $restart) > 1e-3 * $step} {
+                    error "no saved point at the restart instant [format %.4f [expr {$restart * 1e6}]] us"
+                }
+                set state $point
             }
             puts stderr [format "segment %d stalled at %.4f us, restarting at %.4f us" \
                 $segment [expr {$failed * 1e6}] [expr {$restart * 1e6}]]
@@ -149,9 +169,10 @@ measure::main {
             if {$time > $restart + 1e-3 * $step} {
                 break
             }
-            if {$segment > 0 && $time < $start + 0.5 * $step} {
+            if {$time < $recorded + 0.5 * $step} {
                 continue
             }
+            set recorded $time
             foreach name $columns value [list $time $ready $d $charge_a $charge_d] {
                 dict lappend record $name $value
             }

@@ -35,13 +35,15 @@ About 40 % of the points fall in the first 20 ns of each clock and 30 % around t
 Stalled runs
 ------------
 
-With reltol=1e-4 the first CI run stopped with a time step too small at 36.2 us at tt and 26.6 us at ss_cold. Looser tolerances stall sooner: reltol=5e-4 stopped at 10.2 us at tt and 4.0 us at ss_cold, reltol=3e-4 at 4.0 us at tt and 8.0 us at ss_cold. The stalls fall at CLK edges and comparator strobes at no fixed clock, and ngspice names a different node each time (VREF, VWB, IBIAS, RST). Changing the VREF feed (2 ohm with 1 nF, 10 ohm with 20 pF, an ideal source) or adding 1 pF at IBIAS only moved them. Every setting leaves the time step at about 1e-20 s, so we read them as Newton failures that no smaller step can cure, not as a fault of the circuit.
+With reltol=1e-4 the first CI run stopped with a time step too small at 36.2 us at tt and 26.6 us at ss_cold. Looser tolerances stall sooner: reltol=5e-4 stopped at 10.2 us at tt and 4.0 us at ss_cold, reltol=3e-4 at 4.0 us at tt and 8.0 us at ss_cold. The stalls fall shortly after CLK edges and at comparator strobes, at no fixed clock, and ngspice names a different node each time (VREF, VWB, IBIAS, RST). Changing the VREF feed (2 ohm with 1 nF, 10 ohm with 20 pF, an ideal source) or adding 1 pF at IBIAS only moved them, and at ss_cold the 1 pF at IBIAS cost the Sparse solver its operating point. Every stall leaves the time step at about 1e-20 s, so we read them as Newton failures that no smaller step cures. The cause inside the models was not found.
 
-KLU was dropped. With it, runs stopped with singular matrices at sequencer and resistor nodes, and the kit's own ngspice start-up file warns that KLU does not yet work for every simulation. Sparse with reltol=5e-4 and tmax 10 ns is used instead.
+KLU was dropped. With it, runs stopped with singular matrices at sequencer and resistor nodes, and the kit's own ngspice start-up file warns that KLU does not yet work for every simulation.
 
-The modulator bench therefore restarts a stalled run. Every node is saved on a grid of 40 points a clock (`.options interp`), and when ngspice stalls the bench takes the full state from the grid point three quarters into the clock before the stall, while CLK is low, and starts a new segment from it with every node as an initial condition. Supply charge is integrated by two current-controlled sources into 10 nF, so the power figure does not depend on the output grid. The bench allows 20 restarts and prints how many it took. A stall within the first clock of a segment fails the run.
+The modulator bench therefore restarts a stalled run. Every node is saved on a grid of 40 points a clock (`.options interp`). When ngspice stalls, the bench takes the full state at the grid point three quarters into the clock before the stall, while CLK is low, and starts a new segment from it with every node as an initial condition. A stall within a clock of a segment's start repeats that segment from the same state. Each segment takes the next reltol of the list 1e-3, 7e-4, 1.4e-3 and 5e-4, so a repeat does not meet the same stall again. The bench allows 40 segments and prints how many restarts it took. Supply charge is integrated by two current-controlled sources into 10 nF, so the power figure does not depend on the output grid.
+
+A 46-clock run at tt with one forced restart at clock 38.75 gave the same bits after READY as the run without it, and 0.8086 mW against 0.8088 mW (reltol=5e-4, 2026-12-25).
 
 CI time
 -------
 
-The signoff run starts the sampler runs first, so the modulator runs begin about 20 minutes in. With the restarts the modulator bench is the long pole at about an hour a corner, so CI takes about an hour and a half on 8 cores against the aim of 30 minutes. The remedies left are a lighter sequencer (fewer flops with reset) and a shorter wake-up count inside the 64-clock limit, which would shorten every whole-macro bench.
+The signoff run starts the sampler runs first, so the modulator runs begin about 20 minutes in. The modulator bench is the long pole at about an hour a corner, so CI takes well over an hour on 8 cores against the aim of 30 minutes. The remedies left are a lighter sequencer (fewer flops with reset) and a shorter wake-up count inside the 64-clock limit, which would shorten every whole-macro bench.

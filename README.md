@@ -87,11 +87,11 @@ make check    # the tcltest suites, then signoff run on every configuration in s
 
 ## CPU time
 
-Measured on one thread of this machine with method=gear and reltol=1e-4. Points a clock were read from ngspice's data rows; the modulator bench was sized from a 10-clock run of the wake-up deck (709 points a clock, 22 s a clock).
+Measured on one thread of this machine with method=gear. Every deck runs at reltol=1e-4 except the modulator bench, which runs at reltol=1e-3 and restarts from its saved state where ngspice stalls (note "Simulation time of the whole macro" in doc/). Points a clock were read from ngspice's data rows.
 
 | Bench | Clocks | Points a clock | CPU a run | Runs in CI |
 |---|---|---|---|---|
-| modulator | 244 | about 930 | about 115 min | 3 |
+| modulator | 240 | about 350 | MODCPU | 3 |
 | wakeup | 42 | 927 | 19 min | 3 |
 | powerdown | 20 | 246 | 1.6 min | 3 |
 | powerdown_stopped | 20 | 276 | 2.5 min | 3 |
@@ -100,4 +100,4 @@ Measured on one thread of this machine with method=gear and reltol=1e-4. Points 
 | ota1_step | 8 | 960 | 45 s | 3 + 8 mismatch at tt |
 | ota1_loop, ota2_loop | .ac and .noise | | 3 s | 3 each |
 
-That is about 10 core-hours, and the modulator runs are the long pole: CI takes about two hours on 8 cores against the aim of 30 minutes. The cause and the remedies are in the note "Simulation time of the whole macro" in doc/. The clockgen, comparator and dac benches carry no row, so `signoff run` does not run them; they are run with `signoff sim` while designing.
+That is about 7 core-hours. The signoff run starts the eleven sampler runs first, so the modulator runs begin about 20 minutes in and are the long pole: CI takes CITIME on 8 cores against the aim of 30 minutes. The clockgen, comparator and dac benches carry no row, so `signoff run` does not run them; they are run with `signoff sim` while designing.
