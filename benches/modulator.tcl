@@ -5,8 +5,8 @@ set period 195.3125e-9
 set clocks_after_ready 200
 set clocks_simulated 240
 set points_per_clock 40
-set restarts_allowed 40
-set tolerances {1e-3 7e-4 1.4e-3 5e-4}
+set restarts_allowed 20
+set tolerances {{reltol=1e-3} {reltol=7e-4} {reltol=1.4e-3} {reltol=5e-4}}
 
 # Copies a SPICE file into the deck with its $ROOT includes expanded, because
 # ngspice itself does not expand $ROOT.
@@ -76,8 +76,8 @@ ccharge_d charge_d 0 10n"
     # stalled run can restart from its last full state.
     set step [expr {$period / $points_per_clock}]
     # reltol=1e-3 takes a third of the points a clock of 1e-4; the stalls it
-    # brings are restarted, each segment with the next tolerance of the list.
-    puts $deck ".options interp reltol=$tolerance"
+    # brings are restarted, each segment with the next settings of the list.
+    puts $deck ".options interp $tolerance"
     puts $deck ".control
 set num_threads=1
 set wr_singlescale

@@ -39,7 +39,9 @@ With reltol=1e-4 the first CI run stopped with a time step too small at 36.2 us 
 
 KLU was dropped. With it, runs stopped with singular matrices at sequencer and resistor nodes, and the kit's own ngspice start-up file warns that KLU does not yet work for every simulation.
 
-The modulator bench therefore restarts a stalled run. Every node is saved on a grid of 40 points a clock (`.options interp`). When ngspice stalls, the bench takes the full state at the grid point three quarters into the clock before the stall, while CLK is low, and starts a new segment from it with every node as an initial condition. A stall within a clock of a segment's start repeats that segment from the same state. Each segment takes the next reltol of the list 1e-3, 7e-4, 1.4e-3 and 5e-4, so a repeat does not meet the same stall again. The bench allows 40 segments and prints how many restarts it took. Supply charge is integrated by two current-controlled sources into 10 nF, so the power figure does not depend on the output grid.
+The modulator bench therefore restarts a stalled run. Every node is saved on a grid of 40 points a clock (`.options interp`). When ngspice stalls, the bench takes the full state at the grid point three quarters into the clock before the stall, while CLK is low, and starts a new segment from it with every node as an initial condition. A stall within a clock of a segment's start repeats that segment from the same state. Each segment takes the next reltol of the list 1e-3, 7e-4, 1.4e-3 and 5e-4, so a repeat takes another path. The bench allows 20 restarts and prints how many it took. Supply charge is integrated by two current-controlled sources into 10 nF, so the power figure does not depend on the output grid.
+
+At ss_cold the run stalls about every 1.2 us. The run with `signoff sim signoff/tisma.toml modulator` (2026-12-25) had restarted 14 times by 17.3 us, once from a state at 10.0 us that stalled again under all four tolerances before a fresh segment passed it, so ss_cold exceeds the 20 restarts and gives no figure. It stays on the pending list until the cause of the stalls is found.
 
 A 46-clock run at tt with one forced restart at clock 38.75 gave the same bits after READY as the run without it, and 0.8086 mW against 0.8088 mW (reltol=5e-4, 2026-12-25).
 
