@@ -39,7 +39,7 @@ Findings of the plan review
      - Minimum-length switches passing mid-supply are subthreshold at ss_cold, so the stage-2 input, reset and SC-CMFB switches are far too slow.
      - serious
      - Every switch keeps 0.15 V of overdrive at ss_cold. Mid-supply switches are 1 um or longer, or boosted.
-     - function_corners (bench modulator), wakeup_ota1 and startup_ota2 (bench wakeup), all at ss_cold
+     - wakeup_ota1 and startup_ota2 (bench wakeup) and function_corners (bench modulator), all at ss_cold; the modulator run there still stops short after 20 restarts and is listed as pending
    * - 6
      - The CPU budget counted only the modulator bench and CI came to 155 to 200 core-minutes.
      - serious

@@ -41,11 +41,11 @@ KLU was dropped. With it, runs stopped with singular matrices at sequencer and r
 
 The modulator bench therefore restarts a stalled run. Every node is saved on a grid of 40 points a clock (`.options interp`). When ngspice stalls, the bench takes the full state at the grid point three quarters into the clock before the stall, while CLK is low, and starts a new segment from it with every node as an initial condition. A stall within a clock of a segment's start repeats that segment from the same state. Each segment takes the next reltol of the list 1e-3, 7e-4, 1.4e-3 and 5e-4, so a repeat takes another path. The bench allows 20 restarts and prints how many it took. Supply charge is integrated by two current-controlled sources into 10 nF, so the power figure does not depend on the output grid.
 
-At ss_cold the run stalls about every 1.2 us. The run with `signoff sim signoff/tisma.toml modulator` (2026-12-25) had restarted 14 times by 17.3 us, once from a state at 10.0 us that stalled again under all four tolerances before a fresh segment passed it, so ss_cold exceeds the 20 restarts and gives no figure. It stays on the pending list until the cause of the stalls is found.
+At ss_cold the run stalls about every 1.6 us. The run with `signoff sim signoff/tisma.toml modulator` (2026-12-25) stalled for the 21st time at 32.8 us of 46.9 us, and once a state at 10.0 us stalled again under all four tolerances before a fresh segment passed it, so ss_cold exceeds the 20 restarts and gives no figure. It stays on the pending list until the cause of the stalls is found.
 
 A 46-clock run at tt with one forced restart at clock 38.75 gave the same bits after READY as the run without it, and 0.8086 mW against 0.8088 mW (reltol=5e-4, 2026-12-25).
 
 CI time
 -------
 
-The signoff run starts the sampler runs first, so the modulator runs begin about 20 minutes in. The modulator bench is the long pole at about an hour a corner, so CI takes well over an hour on 8 cores against the aim of 30 minutes. The remedies left are a lighter sequencer (fewer flops with reset) and a shorter wake-up count inside the 64-clock limit, which would shorten every whole-macro bench.
+The signoff run starts the sampler runs first, so the modulator runs begin about 20 minutes in. The modulator bench is the long pole at 70 to 80 minutes a corner, and the CI run on 6ae28db took 99 minutes on 8 cores (460 CPU minutes) against the aim of 30 minutes and the 120-minute limit of the project's CI. The remedies left are a lighter sequencer (fewer flops with reset) and a shorter wake-up count inside the 64-clock limit, which would shorten every whole-macro bench.

@@ -18,8 +18,8 @@ Every figure below is from the schematic (leaf cells as xschem netlists with est
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| function_typical, function_corners (ones density at +0.25 FS) | 0.61 to 0.64 | no figure (0.6395 over the 147 clocks simulated) | no figure (0.643 over 98 clocks) | 0.625 | schematic |
-| power | at most 1.0 mW | no figure (0.805 mW over 147 clocks) | | | schematic |
+| function_typical, function_corners (ones density at +0.25 FS) | 0.61 to 0.64 | 0.615 | no figure (the run stops after 20 restarts) | 0.630 | schematic |
+| power | at most 1.0 mW | 0.806 mW | | 1.15 mW (no row) | schematic |
 | powerdown_current | at most 5 uA | 0.35 uA | 0.24 uA | 330.8 uA | schematic |
 | powerdown_clock_stopped (own row) | at most 5 uA | 0.084 uA | 0.0067 uA | 330.6 uA | schematic |
 | wakeup_ready | at most 64 clocks | 36 | 36 | 36 | schematic |
@@ -36,7 +36,7 @@ Every figure below is from the schematic (leaf cells as xschem netlists with est
 | sampler_advantage (stretch) | at least 6 dB | 5.9 dB | | | schematic |
 | sndr, model_agreement, model_sfdr | | not built | | | model |
 
-Figures are from the CI run of `.ci/run` on a clean clone on 2026-12-25, except the two power-down rows, whose benches were changed after that run started and were rerun with `signoff sim signoff/tisma.toml BENCH --corner CORNER` on the same day. The modulator bench stopped short at tt and ss_cold with a time step too small on the VREF node, so the function and power rows have no figure there; the values in parentheses are read from the clocks that were simulated and are not row figures.
+Every figure is from the CI run of `.ci/run` on a clean clone of 6ae28db with an empty HOME on 2026-12-25, which ended SIGNOFF OPEN after 99 minutes. The ff_hot ones density and power have no row and are read from that run's modulator command log. At tt the modulator run restarted 8 times from its saved state where ngspice stalled, at ff_hot none; at ss_cold it stalled more than the 20 restarts allowed and gave no figure (note "Simulation time of the whole macro" in doc/).
 
 Rows that are not met, and every part not built yet, are listed in signoff/pending with their best figure and reason.
 
@@ -91,7 +91,7 @@ Measured on one thread of this machine with method=gear. Every deck runs at relt
 
 | Bench | Clocks | Points a clock | CPU a run | Runs in CI |
 |---|---|---|---|---|
-| modulator | 240 | about 350 | MODCPU | 3 |
+| modulator | 240 | about 350 | 70 to 80 min | 3 |
 | wakeup | 42 | 927 | 19 min | 3 |
 | powerdown | 20 | 246 | 1.6 min | 3 |
 | powerdown_stopped | 20 | 276 | 2.5 min | 3 |
@@ -100,4 +100,4 @@ Measured on one thread of this machine with method=gear. Every deck runs at relt
 | ota1_step | 8 | 960 | 45 s | 3 + 8 mismatch at tt |
 | ota1_loop, ota2_loop | .ac and .noise | | 3 s | 3 each |
 
-That is about 7 core-hours. The signoff run starts the eleven sampler runs first, so the modulator runs begin about 20 minutes in and are the long pole: CI takes CITIME on 8 cores against the aim of 30 minutes. The clockgen, comparator and dac benches carry no row, so `signoff run` does not run them; they are run with `signoff sim` while designing.
+The CI run used 460 CPU minutes. The signoff run starts the eleven sampler runs first, so the modulator runs begin about 20 minutes in and are the long pole: CI took 99 minutes on 8 cores against the aim of 30 minutes. The clockgen, comparator and dac benches carry no row, so `signoff run` does not run them; they are run with `signoff sim` while designing.
