@@ -30,12 +30,14 @@ We ran the first 12 clocks of the modulator deck at tt on one thread with severa
      - 350
      - 129 s
 
+The bench itself runs reltol=1e-3 with the default Sparse solver and tmax 10 ns; its points a clock were not counted separately. Every run in this note is of the schematic.
+
 About 40 % of the points fall in the first 20 ns of each clock and 30 % around the falling CLK edge, where the clock generator, the comparator and the sequencer switch. Between the edges the step is held by tmax.
 
 Stalled runs
 ------------
 
-With reltol=1e-4 the first CI run stopped with a time step too small at 36.2 us at tt and 26.6 us at ss_cold. Looser tolerances stall sooner: reltol=5e-4 stopped at 10.2 us at tt and 4.0 us at ss_cold, reltol=3e-4 at 4.0 us at tt and 8.0 us at ss_cold. The stalls fall shortly after CLK edges and at comparator strobes, at no fixed clock, and ngspice names a different node each time (VREF, VWB, IBIAS, RST). Changing the VREF feed (2 ohm with 1 nF, 10 ohm with 20 pF, an ideal source) or adding 1 pF at IBIAS only moved them, and at ss_cold the 1 pF at IBIAS cost the Sparse solver its operating point. Every stall leaves the time step at about 1e-20 s, so we read them as Newton failures that no smaller step cures. The cause inside the models was not found.
+With reltol=1e-4 the first CI run stopped with a time step too small at 36.2 us at tt and 26.6 us at ss_cold. Looser tolerances stall sooner in single runs of the bench deck (2026-12-25): reltol=5e-4 stopped at 10.2 us at tt and 4.0 us at ss_cold, reltol=3e-4 at 4.0 us at tt and 8.0 us at ss_cold. The stalls fall shortly after CLK edges and at comparator strobes, at no fixed clock, and ngspice names a different node each time (VREF, VWB, IBIAS, RST). Changing the VREF feed (2 ohm with 1 nF, 10 ohm with 20 pF, an ideal source) or adding 1 pF at IBIAS only moved them, and at ss_cold the 1 pF at IBIAS cost the Sparse solver its operating point. Every stall leaves the time step at about 1e-20 s, so we read them as Newton failures that no smaller step cures. The cause inside the models was not found.
 
 KLU was dropped. With it, runs stopped with singular matrices at sequencer and resistor nodes, and the kit's own ngspice start-up file warns that KLU does not yet work for every simulation.
 
