@@ -7,6 +7,7 @@ set clocks_simulated 240
 set points_per_clock 40
 set restarts_allowed 20
 set tolerances {{reltol=1e-3} {reltol=7e-4} {reltol=1.4e-3} {reltol=5e-4}}
+set step [expr {$period / $points_per_clock}]
 
 # Copies a SPICE file into the deck with its $ROOT includes expanded, because
 # ngspice itself does not expand $ROOT.
@@ -31,8 +32,7 @@ set driven {vdda vddd vssa vssd vref_s vwb_s clk_s inp_s inn_s pd_s}
 # One segment of the run, from start (absolute) to the stop time. A segment
 # after a restart takes every node from the state of the one before.
 proc write_deck {path segment start stop state tolerance} {
-    global env root period points_per_clock driven
-    set vdd $env(SIGNOFF_VDD)
+    global env root period step driven
     set deck [open $path w]
     puts $deck "Tisma modulator at +0.25 FS DC, whole macro on transistors"
     puts $deck ".include $env(SIGNOFF_HEADER)"
@@ -74,9 +74,8 @@ ccharge_d charge_d 0 10n"
     }
     # Every node is saved, but only on a grid of 40 points a clock, so that a
     # stalled run can restart from its last full state.
-    set step [expr {$period / $points_per_clock}]
     # reltol=1e-3 takes a third of the points a clock of 1e-4; the stalls it
-    # brings are restarted, each segment with the next settings of the list.
+    # brings are restarted, each segment with the next tolerance of the list.
     puts $deck ".options interp $tolerance"
     puts $deck ".control
 set num_threads=1
@@ -100,7 +99,6 @@ measure::main {
     set dir $env(SIGNOFF_DIR)
     set vdd $env(SIGNOFF_VDD)
     set stop [expr {$clocks_simulated * $period}]
-    set step [expr {$period / $points_per_clock}]
 
     # SIMULATION, RESTARTED WHERE THE TIME STEP STALLS
     # SG13G2's MOS stops now and then with a time step too small, at random

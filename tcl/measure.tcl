@@ -481,7 +481,7 @@ proc measure::settled_value {values {tolerance 1e-9}} {
         error "tolerance must not be negative, got $tolerance"
     }
     lassign [lrange $values end-2 end] x0 x1 x2
-    if {abs($x2 - $x1) <= $tolerance && abs($x1 - $x0) <= $tolerance} {
+    if {abs($x2 - $x1) < $tolerance && abs($x1 - $x0) < $tolerance} {
         return $x2
     }
     set denominator [expr {$x2 - 2.0 * $x1 + $x0}]
