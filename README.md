@@ -76,7 +76,7 @@ make check    # the tcltest suites, then signoff run on every configuration in s
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf schematics (cells/clock_cells.py writes the switch, DAC, clock generator and comparator sheets) |
+| cells/ | xschem leaf schematics |
 | spice/ | hand-written levels above the leaves (sampler, modulator) and the loop capacitor arrays, typed out by spice/capacitors.tcl |
 | rtl/ | the wake-up sequencer, its synthesis script and the Verilog-to-SPICE writer |
 | benches/ | ngspice decks, the modulator command bench and their Tcl post scripts |
