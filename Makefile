@@ -12,7 +12,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 SEQUENCER := build/rtl/sequencer.spice
 
-.PHONY: all netlists run check test signoff clean
+.PHONY: all netlists run check test signoff crossings clean
 
 all: netlists
 
@@ -61,6 +61,19 @@ signoff: netlists
 	done
 
 check: netlists test signoff
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the ranges, outside CI; make -j6 crossings.
+CROSSING_CORNERS := ss_hot_low ss_cold_high ff_hot_low ff_cold_high ss_cold_passives_bcs ff_hot_passives_wcs
+CROSSING_BENCHES := clockgen comparator dac ota1_loop ota2_loop ota1_step powerdown sampler
+
+build/crossings/%.log: netlists benches/crossings.toml
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $* -j 1 --out build/crossings/$* > $@.tmp 2>&1
+	mv $@.tmp $@
+
+crossings: $(CROSSING_CORNERS:%=build/crossings/%.log)
+	@grep -h '^row ' $^
 
 clean:
 	rm -rf build

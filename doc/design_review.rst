@@ -79,3 +79,116 @@ Cases from a second reading of the plan
      - When G is reset from Vin = 0 at ss_cold, the grounded-gate cascode sees 1.46 V until X reaches the PMOS threshold.
      - Already handled: A is raised when phi1e falls, 1.7 ns before X is released, so C_gate lifts G first. The cascode's drain-source peak is 0.94 V at tt and 0.92 V at ss_cold.
      - sampler_stress at ss_cold (bench sampler)
+
+Findings of the review of the first circuit
+-------------------------------------------
+
+The first circuit was read as netlists and waveforms, and its short benches were run again at one corner each. Findings 3 and 5 of the plan review turned out not to hold in that circuit and come back here as findings 10 and 20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The stage-2 DAC kept about 77 % of the previous bit, because Cd2's top plates were shorted only during the share pulse while their bottom plates floated. An ideal model of that loop gives about 28 dB, yet the ones density at +0.25 FS still fell inside the function rows, and the DAC bench hid it by holding Cd2's bottom plate on a source.
+     - fatal
+     - Cd2's top plates are shorted for the whole of phase 1 while the stage-2 switches hold their bottom plates. The DAC bench feeds Cd2 through the real stage-2 switches and OTA2's input.
+     - @F9@
+   * - 10
+     - Shorting the Cs1 top plates while the bottom plates float moves no charge, so M1's drain still started 24 of 130 tracks 0.54 V above its well.
+     - serious
+     - The share pulse sits in phase 1, after phi1e holds the bottom plates and before phi1 turns M1 on.
+     - @F10@
+   * - 11
+     - The reset of the plate switches' own bootstrap (HG) was a ratio fight that it lost at ff_hot, so C_well remembered the last sample, gate to well reached 2.24 V and 331 uA flowed in power-down.
+     - fatal
+     - A PMOS on phi1 turns the latch's PMOS off before the pull-down acts, and the pull-down follows a locally delayed phi1b.
+     - @F11@
+   * - 12
+     - Plate A returned on the early phase, so M1 opened 0.15 ns before the bottom plate and booster charge kicked INP by 14 to 20 mV. This set the SFDR of 79.2, 80.2 and 75.9 dB.
+     - serious
+     - A returns on phi1's fall, and W returns after G and before phi2.
+     - @F12@
+   * - 13
+     - The node table left no margin against the terminal bound: gate to well was VDDA by design, C_gate was charged through a ratio that moves with supply, and a booster inverter undershot VSSA by 82 mV.
+     - serious
+     - C_gate's voltage is set by a level, and no non-boosted node of the booster leaves the rails.
+     - @F13@
+   * - 14
+     - OTA1's folding sinks and gain-boost output device left saturation at the corners, and the gain was 55.3 dB at ff_hot.
+     - serious
+     - Longer sinks, a larger gain-boost pair and a higher folding-node level.
+     - @F14@
+   * - 15
+     - The OTA loop benches integrated the leakage and gate-current noise of the virtual grounds on Ci1, which the clocked circuit never sees (99 uV at ff_hot).
+     - serious
+     - The .noise pass holds each virtual ground with a large noiseless capacitor.
+     - @F15@
+   * - 16
+     - The noise budget had under 1 dB of margin and left out OTA1's wideband noise sampled at the end of phase 2.
+     - serious
+     - More flicker area in the gain-boost pair and the sinks, and the sampled term in the budget.
+     - @F16@
+   * - 17
+     - With gear a time step longer than the latch's regeneration time held the comparator balanced for 70 ns with +99 mV at its input.
+     - serious
+     - Every strobe is resolved and every bit is checked against OTA2's output.
+     - @F17@
+   * - 18
+     - The whole-macro stalls are NaN Newton iterates in the MOS models, helped by floating nodes, and the restart states came from interpolated output, which wrote +212 V on a source node.
+     - serious
+     - Every node has a DC path in every state, and restarts and bits come from simulated points.
+     - @F18@
+   * - 19
+     - CI took 99 minutes, and 60 % of the whole-macro device load was the idle standard cells of the sequencer.
+     - serious
+     - In the modulator bench the sequencer runs in Icarus, its outputs entering through kit buffer cells, and its supply current comes from a short transistor deck.
+     - @F19@
+   * - 20
+     - The stage-2 input switches had their PMOS wells on OTA1's outputs, so their drain junctions were forward-biased by up to 0.3 V in phase 2.
+     - minor
+     - Their wells go to VDDA.
+     - @F20@
+
+Findings of the review of the changed plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - With phi1e 5 ns ahead of phi1, plate switches set on phi1e would pull B to Vin while W is still at VDDA, charging C_well to VDDA - Vin.
+     - fatal
+     - phi1e drives the bottom-plate switches only, and every sampler and booster switch follows phi1 or delays built from it.
+     - @F21@
+   * - 22
+     - A pull-down of HG on phi2 never fires once the phases are parked, so HG floats high with PD raised in phase 1.
+     - serious
+     - The pull-down follows a locally delayed phi1b, which is high in hold and in power-down. Both power-down benches have a case with PD rising in phase 1.
+     - @F22@
+   * - 23
+     - A restarted segment with a fresh Icarus starts the co-simulated sequencer at X.
+     - serious
+     - The bench restores the flops with the analog state and checks the outputs after every restart.
+     - @F23@
+   * - 24
+     - Clearing Cd2 only during a 3 ns pulse leaves 5 to 12 % of the last bit at ss_cold.
+     - serious
+     - Cd2's top plates are shorted for the whole of phase 1.
+     - @F24@
+   * - 25
+     - The CI estimate ignored scheduling: configurations ran one after the other and the long runs started late.
+     - serious
+     - Every configuration starts at once and the whole-macro rows come first.
+     - @F25@
