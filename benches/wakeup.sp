@@ -17,10 +17,10 @@ rpd pd_s pd 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ready) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+save v(ready) v(xdut.xcore.o1p) v(xdut.xcore.o1n) v(xdut.xcore.o2p) v(xdut.xcore.o2n)
 
 * 42 CLOCKS, READY IS DUE AT ABOUT 38
 tran 0.5n 8.203125u 0 1n
-wrdata wakeup.txt v(ready) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+wrdata wakeup.txt v(ready) v(xdut.xcore.o1p) v(xdut.xcore.o1n) v(xdut.xcore.o2p) v(xdut.xcore.o2n)
 .endc
 .end

@@ -26,7 +26,7 @@ measure::main {
     foreach stage {1 2} {
         set worst 0.0
         foreach side {p n} {
-            set values [dict get $waves xdut.o$stage$side]
+            set values [dict get $waves xdut.xcore.o$stage$side]
             set samples {}
             for {set back 8} {$back >= 1} {incr back -1} {
                 lappend samples [measure::interpolate $times $values [expr {$ready - $back * $period}]]

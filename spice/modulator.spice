@@ -4,10 +4,11 @@
 .include $ROOT/spice/sampler.spice
 .include $ROOT/build/rtl/sequencer.spice
 
-.subckt modulator INP INN VREF VWB IBIAS CLK PD READY BS VDDA VSSA VDDD VSSD
+* ANALOG CORE
+* Everything but the sequencer, so that the modulator bench can run the sequencer in Icarus.
+.subckt modulator_core INP INN VREF VWB IBIAS CLK D PDA PDAB EN RST RSTB VDDA VSSA VDDD VSSD
 
-* SEQUENCER AND CLOCKS
-xsequencer CLK PD D READY BS PDA PDAB EN RST RSTB VDDD VSSD sequencer
+* CLOCKS AND BIAS
 xclockgen CLK EN PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB SHARE SHAREB STROBE VDDD VSSD clockgen
 xbias IBIAS PDA PDAB VREF BIAS1 BIAS2 VCMI1 VCMI2 VCMO VDDA VSSA bias
 
@@ -70,4 +71,10 @@ cwl_phi2eb PHI2EB VSSD 100f
 cwl_share SHARE VSSD 50f
 cwl_shareb SHAREB VSSD 50f
 cwl_strobe STROBE VSSD 30f
+.ends modulator_core
+
+* MACRO
+.subckt modulator INP INN VREF VWB IBIAS CLK PD READY BS VDDA VSSA VDDD VSSD
+xsequencer CLK PD D READY BS PDA PDAB EN RST RSTB VDDD VSSD sequencer
+xcore INP INN VREF VWB IBIAS CLK D PDA PDAB EN RST RSTB VDDA VSSA VDDD VSSD modulator_core
 .ends modulator
