@@ -6,17 +6,19 @@ KIT := $(PDK_ROOT)/$(PDK)
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 STDCELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+STDCELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 TCLSH ?= tclsh
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 SEQUENCER := build/rtl/sequencer.spice
+COSIM := build/rtl/sequencer.vvp
 
 .PHONY: all netlists run check test signoff clean
 
 all: netlists
 
-netlists: $(CELL_NETLISTS) $(SEQUENCER) spice/capacitors.spice benches/dac_pattern.spice
+netlists: $(CELL_NETLISTS) $(SEQUENCER) $(COSIM) spice/capacitors.spice benches/dac_pattern.spice
 
 # LEAF CELLS
 build/cells/%.spice: cells/%.sch
@@ -33,6 +35,14 @@ $(SEQUENCER): rtl/sequencer.sv rtl/synth.tcl rtl/verilog2spice.tcl
 	$(TCLSH) rtl/verilog2spice.tcl -netlist build/rtl/sequencer.v -cells $(STDCELL_SPICE) \
 	  -ports "clk pd d ready bs analog_pd analog_pd_b clock_enable reset reset_b" > $@.tmp
 	mv $@.tmp $@
+
+# The modulator bench runs the same netlist in Icarus; the kit's cell models
+# draw warnings for their specify blocks, which Icarus does not use.
+$(COSIM): $(SEQUENCER) rtl/cosim_wrapper.tcl
+	$(TCLSH) rtl/cosim_wrapper.tcl build/rtl/sequencer.v > build/rtl/sequencer_cosim.v.tmp
+	mv build/rtl/sequencer_cosim.v.tmp build/rtl/sequencer_cosim.v
+	iverilog -g2012 -s sequencer_cosim -o $@ build/rtl/sequencer_cosim.v build/rtl/sequencer.v \
+	  $(STDCELL_VERILOG) 2> build/rtl/iverilog.log || { cat build/rtl/iverilog.log; exit 1; }
 
 # LOOP CAPACITORS
 spice/capacitors.spice: spice/capacitors.tcl
@@ -54,11 +64,25 @@ run: netlists spice/capacitors.spice
 test:
 	$(TCLSH) tests/all.tcl
 
+# Every configuration starts at once, so that the whole-macro runs of each
+# begin together; each one's log and verdict are printed when all have ended.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlists
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+	  pid=$${entry%%:*}; name=$${entry#*:}; \
+	  if wait $$pid; then result=0; else result=$$?; status=1; fi; \
+	  cat build/logs/$$name.log; \
+	  echo "$$name: $$(tail -n 1 build/logs/$$name.log) (exit $$result)"; \
+	done; \
+	test -n "$$pids" || { echo "no configuration in signoff/"; exit 1; }; \
+	exit $$status
 
 check: netlists test signoff
 

@@ -4,14 +4,23 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set period 195.3125e-9
 set clocks_after_ready 200
 set clocks_simulated 240
-set points_per_clock 40
-set restarts_allowed 20
+set segment_clocks 8
+set restarts_allowed 60
 set tolerances {{reltol=1e-3} {reltol=7e-4} {reltol=1.4e-3} {reltol=5e-4}}
-set step [expr {$period / $points_per_clock}]
+set input 0.2                          ;# differential, +0.25 FS
+set capacitors {cs1 12 ci1 72 cs2 3 cd2 1 ci2 6}
+set decision_bound 2e-3                ;# V at OTA2's output, well above the comparator's offset
+set sequencer_clocks 46
+set strobe_marks {}                    ;# s after CLK rises, each a breakpoint
+
+# Sequencer outputs, most significant first as d_cosim orders its vectors
+set sequencer_outputs {rstb rst en pdab pda bs ready}
+set powerdown_levels 0100100
+set vvp $root/build/rtl/sequencer.vvp
 
 # Copies a SPICE file into the deck with its $ROOT includes expanded, because
-# ngspice itself does not expand $ROOT.
-proc inline {path root} {
+# ngspice itself does not expand $ROOT. Lines matching skip are left out.
+proc inline {path root {skip ""}} {
     set handle [open $path r]
     set text [read $handle]
     close $handle
@@ -19,35 +28,83 @@ proc inline {path root} {
     foreach line [split $text \n] {
         if {[regexp -nocase {^\.include\s+\$ROOT/(\S+)} $line -> relative]} {
             lappend lines "* from $relative" [inline [file join $root $relative] $root]
-        } else {
+        } elseif {$skip eq "" || ![regexp -nocase $skip $line]} {
             lappend lines $line
         }
     }
     return [join $lines \n]
 }
 
-# Nodes held by a source never take an initial condition
+# Nodes held by a source or a bridge never take an initial condition
 set driven {vdda vddd vssa vssd vref_s vwb_s clk_s inp_s inn_s pd_s}
+foreach name $sequencer_outputs {
+    lappend driven seq_$name
+}
+
+# SEQUENCER IN ICARUS
+# The sequencer runs as its gate-level netlist under d_cosim. Its outputs reach
+# the core through kit cells on transistors, and an output saved high goes
+# through an inverter fed with its complement, so that no net of the core moves
+# while d_cosim outputs start at 0.
+proc sequencer_lines {segment state levels} {
+    global vvp vdd dir sequencer_outputs
+    set arguments [list \"$vvp\" \"+log:$dir/sequencer$segment.log\" \"+invert:$levels\"]
+    if {$state ne ""} {
+        lappend arguments \"+state:$state\" \"+expect:$levels\"
+    }
+    set outputs [lmap name $sequencer_outputs {string cat seq_$name}]
+    set analog [lmap name $sequencer_outputs {string cat seq_${name}_a}]
+    set lines [list "* SEQUENCER IN ICARUS" \
+        "xdsense dsense d vddd vssd sg13g2_buf_1" \
+        "aseqin \[dsense pd clk\] \[seq_d seq_pd seq_clk\] seqin" \
+        ".model seqin adc_bridge in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}] rise_delay=1p fall_delay=1p" \
+        "aseq \[seq_d seq_pd seq_clk\] \[$outputs\] null seq" \
+        ".model seq d_cosim simulation=\"ivlng\" sim_args=\[[join $arguments { }]\] delay=1p" \
+        "aseqout \[$outputs\] \[$analog\] seqout" \
+        ".model seqout dac_bridge out_low=0 out_high=$vdd t_rise=20p t_fall=20p"]
+    foreach name $sequencer_outputs level [split $levels ""] {
+        set cell [expr {$level ? "sg13g2_inv_1" : "sg13g2_buf_1"}]
+        lappend lines "xseq_$name $name seq_${name}_a vddd vssd $cell"
+    }
+    return [join $lines \n]
+}
 
 # One segment of the run, from start (absolute) to the stop time. A segment
-# after a restart takes every node from the state of the one before.
+# after the first takes every node and the sequencer's flops from a simulated
+# point of the one before.
 proc write_deck {path segment start stop state tolerance} {
-    global env root period step driven
+    global env root period driven
     set deck [open $path w]
-    puts $deck "Tisma modulator at +0.25 FS DC, whole macro on transistors"
+    puts $deck "Tisma modulator at +0.25 FS DC, analog core on transistors, sequencer in Icarus"
     puts $deck ".include $env(SIGNOFF_HEADER)"
     puts $deck ".include $env(SIGNOFF_NETLIST)"
     puts $deck [inline $root/spice/modulator.spice $root]
-    puts $deck [inline $root/benches/macro_sources.spice $root]
-    if {[dict size $state] == 0} {
+    puts $deck [inline $root/benches/macro_sources.spice $root {^(\* MACRO|xdut )}]
+    puts $deck "xdut inp inn vref vwb ibias clk d pda pdab en rst rstb vdda vssa vddd vssd modulator_core"
+    if {$start == 0} {
         puts $deck [inline $root/benches/macro_clock.spice $root]
         set pd "PWL(0 {vdd} 100n {vdd} 100.2n 0)"
+        puts $deck [sequencer_lines $segment "" $::powerdown_levels]
     } else {
-        # A restart falls three quarters into a clock, while CLK is low
+        # A segment starts while CLK is low
         set delay [expr {$period - fmod($start, $period)}]
         puts $deck "vclk clk_s 0 PULSE(0 {vdd} $delay 0.2n 0.2n 97.45625n $period)"
         puts $deck "rclk clk_s clk 50"
         set pd 0
+        puts $deck [sequencer_lines $segment [dict get $state flops] [dict get $state levels]]
+    }
+    if {[llength $::strobe_marks] > 0} {
+        set delay [expr {$start == 0 ? 0 : $period - fmod($start, $period)}]
+        set corners {0 0}
+        set level 0
+        foreach mark $::strobe_marks {
+            set level [expr {1 - $level}]
+            lappend corners $mark $level
+        }
+        lappend corners $period 0
+        puts $deck "* BREAKPOINTS THROUGH THE COMPARATOR'S REGENERATION"
+        puts $deck "vmarks marks 0 PWL([join $corners { }]) r=0 td=$delay"
+        puts $deck "rmarks marks 0 1k"
     }
     puts $deck "
 * INPUT AT +0.25 FS, POWER-DOWN RELEASED AT 100 NS
@@ -63,58 +120,153 @@ fcharge_a 0 charge_a vdda 1
 ccharge_a charge_a 0 10n
 fcharge_d 0 charge_d vddd 1
 ccharge_d charge_d 0 10n"
-    if {[dict size $state] == 0} {
+    if {$start == 0} {
         puts $deck ".ic v(charge_a)=0 v(charge_d)=0"
     } else {
-        dict for {name value} $state {
+        dict for {name value} [dict get $state nodes] {
             if {[regexp {^v\(([^#()]+)\)$} $name -> node] && $node ni $driven} {
                 puts $deck ".ic v($node)=$value"
             }
         }
     }
-    # Every node is saved, but only on a grid of 40 points a clock, so that a
-    # stalled run can restart from its last full state.
-    # reltol=1e-3 takes a third of the points a clock of 1e-4; the stalls it
-    # brings are restarted, each segment with the next tolerance of the list.
-    puts $deck ".options interp $tolerance"
+    # Every node is saved at every simulated point, so that the segment's last
+    # point, or any point before a stall, can start the next segment.
+    # d_cosim would cut trtol to 1 and more than double the points a clock
+    puts $deck ".options $tolerance xtrtol=7"
     puts $deck ".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save all
-tran $step [expr {$stop - $start}] 0 10n
-wrdata [file dirname $path]/segment$segment.txt v(ready) v(xdut.d) v(charge_a) v(charge_d)
+tran [expr {$period / 40}] [expr {$stop - $start}] 0 10n
+wrdata [file dirname $path]/segment$segment.txt v(clk) v(d) v(xdut.strobe) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(charge_a) v(charge_d) [lmap name $::sequencer_outputs {string cat v($name)}]
 write [file dirname $path]/segment$segment.raw
 .endc
 .end"
     close $deck
 }
 
+# The last simulated point of a raw file at or before an instant
+proc raw_state {path time} {
+    set header [measure::raw_header $path]
+    set names [dict get $header names]
+    set column [lsearch -exact $names time]
+    if {$column != 0} {
+        error "$path: time is not the first vector"
+    }
+    set low 0
+    set high [expr {[dict get $header points] - 1}]
+    if {$high < 0} {
+        error "$path: no points"
+    }
+    if {[dict get [measure::raw_point $header 0] time] > $time} {
+        error "$path: no point at or before $time s"
+    }
+    while {$high > $low} {
+        set middle [expr {($low + $high + 1) / 2}]
+        if {[dict get [measure::raw_point $header $middle] time] <= $time} {
+            set low $middle
+        } else {
+            set high [expr {$middle - 1}]
+        }
+    }
+    return [measure::raw_point $header $low]
+}
+
+# The sequencer's own supply current from its transistors, with D replaying the
+# recorded bits, averaged over clocks after READY.
+proc sequencer_current {bits} {
+    global env root dir period vdd sequencer_clocks
+    set path $dir/sequencer_current.sp
+    set deck [open $path w]
+    puts $deck "Tisma sequencer on transistors, supply current after READY"
+    puts $deck ".include $env(SIGNOFF_HEADER)"
+    puts $deck [inline $root/build/rtl/sequencer.spice $root]
+    set points {}
+    set time [expr {($sequencer_clocks - [llength $bits]) * $period}]
+    foreach bit $bits {
+        set level [expr {$bit ? $vdd : 0}]
+        lappend points [format %.6e [expr {$time + 25e-9}]] $level [format %.6e [expr {$time + 25.2e-9}]] $level
+        set time [expr {$time + $period}]
+    }
+    puts $deck "vclk clk 0 PULSE(0 {vdd} 0 0.2n 0.2n 97.45625n $period)
+vpd pd 0 PWL(0 {vdd} 100n {vdd} 100.2n 0)
+vd d 0 PWL(0 0 [join $points { }])
+vddd vddd 0 {vdd}
+xsequencer clk pd d ready bs pda pdab en rst rstb vddd 0 sequencer
+cready ready 0 100f
+cbs bs 0 100f
+.control
+set num_threads=1
+tran 0.1n [expr {$sequencer_clocks * $period}] 0 10n
+meas tran iddd avg i(vddd) from=[expr {($sequencer_clocks - 8) * $period}] to=[expr {$sequencer_clocks * $period}]
+meas tran ready_at when v(ready)=[expr {0.5 * $vdd}] rise=1
+echo \"sequencer_current \$&iddd ready \$&ready_at\"
+.endc
+.end"
+    close $deck
+    catch {exec ngspice -b $path > $dir/sequencer_current.log 2>@1}
+    set handle [open $dir/sequencer_current.log r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^sequencer_current (\S+) ready (\S+)$} $text -> current ready]} {
+        error "the sequencer's current deck gave no figure (see $dir/sequencer_current.log)"
+    }
+    if {![string is double -strict $current] || ![string is double -strict $ready]} {
+        error "the sequencer's current deck measured '$current' and READY at '$ready'"
+    }
+    if {$ready > ($sequencer_clocks - 8) * $period} {
+        error "the transistor sequencer raised READY at $ready s, inside the averaged clocks"
+    }
+    return [expr {-$current}]
+}
+
 measure::main {
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VREF} {
         if {![info exists env($name)]} {
             error "$name is not set"
         }
     }
+    if {[llength $argv] == 1} {
+        # a shorter run while designing: clocks after READY
+        set clocks_after_ready [lindex $argv 0]
+        set clocks_simulated [expr {$clocks_after_ready + 40}]
+    } elseif {[llength $argv] > 1} {
+        error "usage: modulator.tcl ?CLOCKS_AFTER_READY?"
+    }
+    if {![file exists $vvp]} {
+        error "$vvp: no such file (run make)"
+    }
     set dir $env(SIGNOFF_DIR)
     set vdd $env(SIGNOFF_VDD)
+    set vref $env(SIGNOFF_VREF)
     set stop [expr {$clocks_simulated * $period}]
 
-    # SIMULATION, RESTARTED WHERE THE TIME STEP STALLS
-    # SG13G2's MOS stops now and then with a time step too small, at random
-    # clock edges. The run then restarts from the full state of the clock before.
+    # SIMULATION IN SEGMENTS
+    # Each segment ends three quarters into a clock, while CLK is low. SG13G2's
+    # MOS stops now and then with a time step too small; the run then restarts
+    # from the last simulated point three quarters into a clock at least one
+    # clock before the stall, or repeats the segment with the next tolerance.
     set segment 0
+    set restarts 0
+    set repeats 0
     set start 0.0
     set state {}
-    set columns {time ready xdut.d charge_a charge_d}
-    set recorded -1.0
+    set columns [list time clk d xdut.strobe xdut.o1p xdut.o1n xdut.o2p xdut.o2n charge_a charge_d {*}$sequencer_outputs]
     set record [dict create]
     foreach name $columns {
         dict set record $name {}
     }
+    set points 0
+    set tolerance_index 0
     while 1 {
-        set tolerance [lindex $tolerances [expr {$segment % [llength $tolerances]}]]
-        write_deck $dir/modulator$segment.sp $segment $start $stop $state $tolerance
+        set boundary [expr {(floor(($start / $period - 0.75) / $segment_clocks + 1e-6) + 1) * $segment_clocks + 0.75}]
+        set target [expr {min($boundary * $period, $stop)}]
+        if {$target - $start < $period} {
+            set target [expr {min(($boundary + $segment_clocks) * $period, $stop)}]
+        }
+        set tolerance [lindex $tolerances [expr {$tolerance_index % [llength $tolerances]}]]
+        write_deck $dir/modulator$segment.sp $segment $start $target $state $tolerance
         catch {exec ngspice -b $dir/modulator$segment.sp > $dir/ngspice$segment.log 2>@1}
         set handle [open $dir/ngspice$segment.log r]
         set text [read $handle]
@@ -136,53 +288,114 @@ measure::main {
                 dict set waves $name {}
             }
         }
+
+        # RESTORED SEQUENCER
+        # A segment after the first must come up with its saved flops and outputs.
+        if {$start > 0} {
+            set log $dir/sequencer$segment.log
+            set handle [open $log r]
+            set check [lsearch -inline -glob [split [read $handle] \n] {check *}]
+            close $handle
+            if {![regexp {^check \d+ (\S+) (\S+) (\S+)$} $check -> flops levels outputs] \
+                || $flops ne [dict get $state flops] || $levels ne [dict get $state levels] \
+                || ![regexp {^0+$} $outputs]} {
+                error "segment $segment: the sequencer came back as '$check', saved [dict get $state flops] [dict get $state levels]"
+            }
+            set times [dict get $waves time]
+            if {[llength $times] > 0 && [lindex $times end] > 1e-9} {
+                foreach name $sequencer_outputs level [split $levels ""] {
+                    set volts [measure::value_before $times [dict get $waves $name] 1e-9]
+                    if {abs($volts - $level * $vdd) > 0.1 * $vdd} {
+                        error "segment $segment: $name is at $volts V after the restart, saved $level"
+                    }
+                }
+            }
+        }
+
         if {!$stalled} {
-            set restart $stop
+            set reached $target
         } else {
             set failed [expr {$start + $failed}]
-            set restart [expr {(floor($failed / $period - 0.75) - 1 + 0.75) * $period}]
-            if {$segment >= $restarts_allowed} {
-                error "ngspice stalled more than $restarts_allowed times, last at [format %.4f [expr {$failed * 1e6}]] us"
+            set reached [expr {(floor($failed / $period - 0.75) - 1 + 0.75) * $period}]
+            puts stderr [format "segment %d (%s) stalled at %.4f us" $segment $tolerance [expr {$failed * 1e6}]]
+        }
+        if {$reached <= $start + 0.5 * $period} {
+            set reached $start
+        }
+        set next {}
+        if {$reached > $start} {
+            set point [raw_state $dir/segment$segment.raw [expr {$reached - $start + 1e-15}]]
+            set reached [expr {$start + [dict get $point time]}]
+            set phase [expr {fmod($reached, $period) / $period}]
+            if {$reached < $stop - 1e-12 && ($phase < 0.55 || $phase > 0.95)} {
+                error "segment $segment: the restart point at [format %.4f [expr {$reached * 1e6}]] us is not in the low half of CLK"
             }
-            # A stall within a clock of the segment's start repeats the segment
-            # from the same state with the next tolerance.
-            if {$restart <= $start + 0.5 * $step} {
-                set restart $start
-            } else {
-                set header [measure::raw_header $dir/segment$segment.raw]
-                set index [expr {round(($restart - $start) / $step)}]
-                set point [measure::raw_point $header $index]
-                if {abs([dict get $point time] + $start - $restart) > 1e-3 * $step} {
-                    error "no saved point at the restart instant [format %.4f [expr {$restart * 1e6}]] us"
-                }
-                set state $point
-            }
-            puts stderr [format "segment %d stalled at %.4f us, restarting at %.4f us" \
-                $segment [expr {$failed * 1e6}] [expr {$restart * 1e6}]]
+            set sequencer [measure::sequencer_state $dir/sequencer$segment.log \
+                [expr {round(($reached - $start) * 1e12)}]]
+            set next [dict create nodes $point flops [lindex $sequencer 0] levels [lindex $sequencer 1]]
         }
         file delete $dir/segment$segment.raw
-        foreach time [dict get $waves time] ready [dict get $waves ready] d [dict get $waves xdut.d] \
-            charge_a [dict get $waves charge_a] charge_d [dict get $waves charge_d] {
+
+        set count 0
+        set waves_times [dict get $waves time]
+        foreach time $waves_times {
             set time [expr {$time + $start}]
-            if {$time > $restart + 1e-3 * $step} {
+            if {$time > $reached + 1e-15} {
                 break
             }
-            if {$time < $recorded + 0.5 * $step} {
-                continue
+            if {$count > 0 || [llength [dict get $record time]] == 0} {
+                dict lappend record time $time
+                foreach name [lrange $columns 1 end] {
+                    dict lappend record $name [lindex [dict get $waves $name] $count]
+                }
             }
-            set recorded $time
-            foreach name $columns value [list $time $ready $d $charge_a $charge_d] {
-                dict lappend record $name $value
-            }
+            incr count
         }
-        if {!$stalled} {
+        incr points [expr {max($count - 1, 0)}]
+
+        if {!$stalled && $reached >= $stop - 1e-12} {
             break
         }
-        set start $restart
+
+        # STROBE BREAKPOINTS
+        # With gear a step longer than the latch's regeneration can hold the
+        # comparator balanced, so every segment after the first gets a
+        # breakpoint every 0.5 ns from 1 ns before the strobe to 4 ns after it,
+        # placed by the first strobes of the run.
+        set delays {}
+        if {[llength $strobe_marks] == 0} {
+            foreach strobe [measure::rise_points [dict get $record time] [dict get $record xdut.strobe] [expr {0.5 * $vdd}]] {
+                lappend delays [expr {$strobe - floor($strobe / $period) * $period}]
+            }
+        }
+        if {[llength $delays] >= 3} {
+            set strobe_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+            set strobe_marks {}
+            for {set mark -2} {$mark <= 8} {incr mark} {
+                lappend strobe_marks [format %.4e [expr {$strobe_delay + 0.5e-9 * $mark}]]
+            }
+        }
+        if {$stalled} {
+            incr restarts
+            if {$restarts > $restarts_allowed} {
+                error "ngspice stalled more than $restarts_allowed times, last at [format %.4f [expr {$failed * 1e6}]] us"
+            }
+        }
+        if {$reached > $start} {
+            set state $next
+            set start $reached
+            set tolerance_index 0
+        } else {
+            incr repeats
+            incr tolerance_index
+        }
         incr segment
     }
+    if {[llength $strobe_marks] == 0} {
+        error "no strobe placed the breakpoints"
+    }
     set times [dict get $record time]
-    if {[lindex $times end] < $stop - $step} {
+    if {[lindex $times end] < $stop - 1e-12} {
         error "the record ends at [lindex $times end] s, before $stop s"
     }
 
@@ -196,27 +409,90 @@ measure::main {
     if {$last * $period > $stop} {
         error "READY rose at [format %.3f [expr {$ready * 1e6}]] us, too late for $clocks_after_ready clocks"
     }
-    set instants {}
+    set bits {}
+    set ends1 {}
+    set ends2 {}
     for {set clock $first} {$clock < $last} {incr clock} {
-        lappend instants [expr {($clock + 0.5) * $period}]
+        set volts [measure::value_before $times [dict get $record d] [expr {($clock + 0.5) * $period}]]
+        lappend bits [expr {$volts > 0.5 * $vdd ? 1 : 0}]
+        set end [expr {($clock + 1) * $period - 1e-9}]
+        foreach stage {1 2} {
+            lappend ends$stage [expr {[measure::value_before $times [dict get $record xdut.o${stage}p] $end] \
+                - [measure::value_before $times [dict get $record xdut.o${stage}n] $end]}]
+        }
     }
-    set bits [measure::bits_at $times [dict get $record xdut.d] $instants $vdd]
     set handle [open $dir/bitstream.txt w]
     puts $handle [join $bits \n]
     close $handle
+
+    # DECISIONS AGAINST THE COMPARATOR INPUT
+    # OTA2's output is read at the last simulated point before STROBE crosses
+    # half the supply in each clock.
+    set strobes [measure::rise_points $times [dict get $record xdut.strobe] [expr {0.5 * $vdd}]]
+    set inputs {}
+    set strobes_used {}
+    set clock $first
+    foreach strobe $strobes {
+        set index [expr {int(floor($strobe / $period))}]
+        if {$index < $first || $index >= $last} {
+            continue
+        }
+        if {$index != $clock} {
+            error "no strobe in clock $clock"
+        }
+        lappend strobes_used $strobe
+        lappend inputs [expr {[measure::value_before $times [dict get $record xdut.o2p] $strobe] \
+            - [measure::value_before $times [dict get $record xdut.o2n] $strobe]}]
+        incr clock
+    }
+    if {$clock != $last} {
+        error "strobes found in [expr {$clock - $first}] of $clocks_after_ready clocks"
+    }
+    lassign [measure::wrong_decisions $inputs $bits $decision_bound] wrong judged
+
+    # Time from each strobe to D where the bit changes, a held latch shows here
+    set decision 0.0
+    set previous [lindex $bits 0]
+    foreach strobe [lrange $strobes_used 1 end] bit [lrange $bits 1 end] {
+        if {$bit != $previous} {
+            set arrived [measure::arrival $times [dict get $record d] $strobe [expr {$bit * $vdd}] [expr {0.5 * $vdd}]]
+            if {$arrived eq ""} {
+                error "D never took the bit of the strobe at [format %.4f [expr {$strobe * 1e6}]] us"
+            }
+            set decision [expr {max($decision, $arrived - $strobe)}]
+        }
+        set previous $bit
+    }
+
+    # LOOP STEPS AGAINST THE LOOP EQUATIONS
+    lassign [measure::loop_error $ends1 $ends2 $bits $input $vref $capacitors] error1 error2
 
     # SUPPLY POWER OVER THE SAME CLOCKS
     # Each charge node holds the supply's delivered charge over 10 nF, with its sign.
     set charge 0.0
     foreach name {charge_a charge_d} {
         set values [dict get $record $name]
-        set charge [expr {$charge + [measure::interpolate $times $values [expr {$last * $period}]] \
-            - [measure::interpolate $times $values [expr {$first * $period}]]}]
+        set charge [expr {$charge + [measure::value_before $times $values [expr {$last * $period}]] \
+            - [measure::value_before $times $values [expr {$first * $period}]]}]
     }
     set current [expr {-$charge * 10e-9 / ($clocks_after_ready * $period)}]
+    set sequencer [sequencer_current [lrange $bits 0 [expr {$sequencer_clocks - $first - 1}]]]
 
+    set span [expr {($stop - 0.0) / $period}]
     puts [format "ready_clock = %d" $first]
-    puts [format "restarts = %d" $segment]
+    puts [format "restarts = %d" $restarts]
+    puts [format "repeats = %d" $repeats]
+    puts [format "segments = %d" [expr {$segment + 1}]]
+    puts [format "points_per_clock = %.0f" [expr {$points / $span}]]
     puts [format "ones_density = %.4f" [measure::ones_density $bits]]
-    puts [format "power_mw = %.4f" [expr {$current * $vdd * 1e3}]]
+    puts [format "core_power_mw = %.4f" [expr {$current * $vdd * 1e3}]]
+    puts [format "sequencer_ua = %.3f" [expr {$sequencer * 1e6}]]
+    puts [format "power_mw = %.4f" [expr {($current + $sequencer) * $vdd * 1e3}]]
+    puts [format "strobe_ns = %.2f" [expr {$strobe_delay * 1e9}]]
+    puts [format "decisions_judged = %d" $judged]
+    puts [format "wrong_decisions = %d" $wrong]
+    puts [format "decision_ns = %.2f" [expr {$decision * 1e9}]]
+    puts [format "loop_error_stage1_pct = %.3f" $error1]
+    puts [format "loop_error_stage2_pct = %.3f" $error2]
+    puts [format "loop_error_pct = %.3f" [measure::worst [list $error1 $error2]]]
 }

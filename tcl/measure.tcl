@@ -469,6 +469,212 @@ proc measure::bits_at {times values instants vdd} {
     }
 }
 
+# Value of the last simulated point at or before an instant, never interpolated.
+proc measure::value_before {times values time} {
+    set last [expr {[llength $times] - 1}]
+    if {$last < 0 || [llength $values] != $last + 1} {
+        error "times and values differ in length"
+    }
+    if {$time < [lindex $times 0]} {
+        error "time $time is before the record"
+    }
+    set low 0
+    set high $last
+    if {[lindex $times $high] <= $time} {
+        return [lindex $values $high]
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [lindex $values $low]
+}
+
+# Every upward crossing of a level, as the time of the last point below it.
+proc measure::rise_points {times values level} {
+    set crossings {}
+    set previous_time ""
+    foreach t $times v $values {
+        if {$previous_time ne "" && $previous_value < $level && $v >= $level} {
+            lappend crossings $previous_time
+        }
+        set previous_time $t
+        set previous_value $v
+    }
+    return $crossings
+}
+
+# First simulated point at or after start that lies within band of target,
+# or "" if none does.
+proc measure::arrival {times values start target band} {
+    foreach t $times v $values {
+        if {$t >= $start && abs($v - $target) < $band} {
+            return $t
+        }
+    }
+    return ""
+}
+
+# LOOP CHECKS
+
+proc measure::check_bits {bits} {
+    foreach bit $bits {
+        if {$bit ni {0 1}} {
+            error "not a bit: '$bit'"
+        }
+    }
+}
+
+proc measure::rms {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum / [llength $values])}]
+}
+
+# Each integrator's step over a clock against the step that the loop equations
+# give from the input, the bit of that clock and the capacitor ratios. v1 and v2
+# are the differential outputs at the end of phase 2, one a clock, and bit k is
+# the decision that drives the DAC in phase 2 of clock k. Stage 2 samples the
+# output that stage 1 held from the clock before. Returns the rms error of
+# each stage in percent of its rms predicted step.
+proc measure::loop_error {v1 v2 bits input vref capacitors} {
+    foreach key {cs1 ci1 cs2 cd2 ci2} {
+        if {![dict exists $capacitors $key]} {
+            error "capacitor $key is missing"
+        }
+        if {!([dict get $capacitors $key] > 0)} {
+            error "capacitor $key must be positive"
+        }
+    }
+    set count [llength $bits]
+    if {[llength $v1] != $count || [llength $v2] != $count} {
+        error "[llength $v1] and [llength $v2] outputs for $count bits"
+    }
+    if {$count < 3} {
+        error "$count clocks are too few"
+    }
+    check_bits $bits
+    foreach value [concat $v1 $v2 [list $input $vref]] {
+        if {![string is double -strict $value]} {
+            error "not a number: '$value'"
+        }
+    }
+    dict with capacitors {}
+    set errors1 {}
+    set errors2 {}
+    set steps1 {}
+    set steps2 {}
+    for {set k 1} {$k < $count} {incr k} {
+        set feedback [expr {(2 * [lindex $bits $k] - 1) * $vref}]
+        set predicted1 [expr {double($cs1) / $ci1 * ($input - $feedback)}]
+        set predicted2 [expr {double($cs2) / $ci2 * [lindex $v1 [expr {$k - 1}]] - double($cd2) / $ci2 * $feedback}]
+        set step1 [expr {[lindex $v1 $k] - [lindex $v1 [expr {$k - 1}]]}]
+        set step2 [expr {[lindex $v2 $k] - [lindex $v2 [expr {$k - 1}]]}]
+        lappend errors1 [expr {$step1 - $predicted1}]
+        lappend errors2 [expr {$step2 - $predicted2}]
+        lappend steps1 $predicted1
+        lappend steps2 $predicted2
+    }
+    set result {}
+    foreach errors [list $errors1 $errors2] steps [list $steps1 $steps2] {
+        set scale [rms $steps]
+        if {$scale == 0.0} {
+            error "the loop equations predict no step"
+        }
+        lappend result [expr {100.0 * [rms $errors] / $scale}]
+    }
+    return $result
+}
+
+# Clocks whose bit disagrees with the sign of the comparator input, counting
+# only inputs larger than the bound. Returns the count and the clocks judged.
+proc measure::wrong_decisions {inputs bits bound} {
+    if {[llength $inputs] != [llength $bits]} {
+        error "[llength $inputs] inputs for [llength $bits] bits"
+    }
+    if {[llength $bits] == 0} {
+        error "no bits"
+    }
+    if {!($bound >= 0)} {
+        error "the bound must not be negative"
+    }
+    check_bits $bits
+    set wrong 0
+    set judged 0
+    foreach input $inputs bit $bits {
+        if {![string is double -strict $input]} {
+            error "not a number: '$input'"
+        }
+        if {abs($input) <= $bound} {
+            continue
+        }
+        incr judged
+        if {($input > 0) != ($bit == 1)} {
+            incr wrong
+        }
+    }
+    return [list $wrong $judged]
+}
+
+proc measure::worst {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "not a number: '$value'"
+        }
+        if {$value > $worst} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# SEQUENCER LOG
+
+# Reads the state lines of the co-simulated sequencer's log and returns the
+# flops and output levels of the last one at or before the time, in ps.
+proc measure::sequencer_state {path time} {
+    if {![file exists $path]} {
+        error "$path: no such file"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set found ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match check* $line]} {
+            continue
+        }
+        if {![regexp {^state (\d+) ([01xz]+) ([01xz]+)$} $line -> at flops levels]} {
+            error "$path:$number: not a known state line: '$line'"
+        }
+        if {$at <= $time} {
+            set found [list $flops $levels]
+        }
+    }
+    if {$found eq ""} {
+        error "$path: no state at or before $time ps"
+    }
+    if {![regexp {^[01]+ [01]+$} $found]} {
+        error "$path: the state at $time ps is unknown: $found"
+    }
+    return $found
+}
+
 # Limit of a geometrically settling sequence from its last three terms
 # (Aitken's delta-squared), or the last term when it has stopped moving.
 # A record whose last two steps are both within the tolerance is taken as

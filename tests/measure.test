@@ -272,4 +272,175 @@ test density-3 {an empty file fails} -body {
     lindex [run_script density.tcl [write_file nobits.txt "\n"]] 0
 } -result 1
 
+# SIMULATED POINTS
+
+test before-1 {the last point at or before an instant, never interpolated} -body {
+    set times {0 1e-9 2e-9 3e-9}
+    set values {10 11 12 13}
+    list [measure::value_before $times $values 1.5e-9] [measure::value_before $times $values 2e-9] \
+        [measure::value_before $times $values 0] [measure::value_before $times $values 5e-9]
+} -result {11 12 10 13}
+
+test before-2 {an instant before the record fails} -body {
+    measure::value_before {1 2} {3 4} 0.5
+} -returnCodes error -match glob -result {*before the record*}
+
+test rise-points-1 {every upward crossing, as the point below the level} -body {
+    measure::rise_points {0 1 2 3 4 5 6} {0 1 0 0.2 1 1 0} 0.5
+} -result {0 3}
+
+test arrival-1 {the first point after the start within the band} -body {
+    set times {0 1 2 3 4 5}
+    set values {0 1.2 0 0.3 1.1 1.2}
+    list [measure::arrival $times $values 2 1.2 0.6] [measure::arrival $times $values 0 1.2 0.6] \
+        [measure::arrival $times $values 2 0 0.6] [measure::arrival $times $values 6 1.2 0.6]
+} -result {4 1 2 {}}
+
+# LOOP EQUATIONS
+
+# An ideal second-order loop at +0.25 FS, with each stage's step scaled by a gain
+# and stage 2's DAC keeping a share of the last bit.
+proc ideal_loop {count {gain1 1.0} {gain2 1.0} {memory 0.0}} {
+    set v1 0.0
+    set v2 0.0
+    set previous 1
+    set ends1 {}
+    set ends2 {}
+    set bits {}
+    for {set k 0} {$k < $count} {incr k} {
+        set bit [expr {$v2 > 0 ? 1 : 0}]
+        set y [expr {2 * $bit - 1}]
+        set dac2 [expr {($y - $memory * $previous) * 0.8}]
+        set next1 [expr {$v1 + $gain1 * (0.2 - $y * 0.8) / 6.0}]
+        set v2 [expr {$v2 + $gain2 * (0.5 * $v1 - $dac2 / 6.0)}]
+        set v1 $next1
+        set previous $y
+        lappend ends1 $v1
+        lappend ends2 $v2
+        lappend bits $bit
+    }
+    list $ends1 $ends2 $bits
+}
+
+set loop_capacitors {cs1 12 ci1 72 cs2 3 cd2 1 ci2 6}
+
+test loop-1 {the ideal loop has no error and a density near 0.625} -body {
+    lassign [ideal_loop 200] ends1 ends2 bits
+    set errors [measure::loop_error $ends1 $ends2 $bits 0.2 0.8 $::loop_capacitors]
+    list {*}[lmap value $errors {format %.4f $value}] [format %.2f [measure::ones_density $bits]]
+} -result {0.0000 0.0000 0.62}
+
+test loop-2 {a stage-1 step 1 % short gives 1 % in stage 1 alone} -body {
+    lassign [ideal_loop 200 0.99] ends1 ends2 bits
+    lmap value [measure::loop_error $ends1 $ends2 $bits 0.2 0.8 $::loop_capacitors] {format %.3f $value}
+} -result {1.000 0.000}
+
+test loop-3 {a stage-2 step 3 % long gives 3 % in stage 2 alone} -body {
+    lassign [ideal_loop 200 1.0 1.03] ends1 ends2 bits
+    lmap value [measure::loop_error $ends1 $ends2 $bits 0.2 0.8 $::loop_capacitors] {format %.3f $value}
+} -result {0.000 3.000}
+
+test loop-4 {a stage-1 step twice the equations gives 100 %} -body {
+    lassign [ideal_loop 200 2.0] ends1 ends2 bits
+    format %.1f [lindex [measure::loop_error $ends1 $ends2 $bits 0.2 0.8 $::loop_capacitors] 0]
+} -result 100.0
+
+test loop-5 {bits of the wrong sign give a large error in both stages} -body {
+    lassign [ideal_loop 200] ends1 ends2 bits
+    set inverted [lmap bit $bits {expr {1 - $bit}}]
+    set errors [measure::loop_error $ends1 $ends2 $inverted 0.2 0.8 $::loop_capacitors]
+    expr {[lindex $errors 0] > 100 && [lindex $errors 1] > 50}
+} -result 1
+
+test loop-6 {the bit of the clock before, one edge late, is caught} -body {
+    lassign [ideal_loop 200] ends1 ends2 bits
+    set late [list 1 {*}[lrange $bits 0 end-1]]
+    expr {[lindex [measure::loop_error $ends1 $ends2 $late 0.2 0.8 $::loop_capacitors] 0] > 50}
+} -result 1
+
+test loop-7 {a stage-2 DAC keeping 77 % of the last bit shows in stage 2} -body {
+    lassign [ideal_loop 200 1.0 1.0 0.77] ends1 ends2 bits
+    set errors [measure::loop_error $ends1 $ends2 $bits 0.2 0.8 $::loop_capacitors]
+    list [format %.3f [lindex $errors 0]] [expr {[lindex $errors 1] > 20}]
+} -result {0.000 1}
+
+test loop-8 {swapped sampling and DAC capacitors of stage 2 are caught} -body {
+    lassign [ideal_loop 200] ends1 ends2 bits
+    set swapped {cs1 12 ci1 72 cs2 1 cd2 3 ci2 6}
+    expr {[lindex [measure::loop_error $ends1 $ends2 $bits 0.2 0.8 $swapped] 1] > 50}
+} -result 1
+
+test loop-9 {a missing capacitor fails} -body {
+    lassign [ideal_loop 20] ends1 ends2 bits
+    measure::loop_error $ends1 $ends2 $bits 0.2 0.8 {cs1 12 ci1 72 cs2 3 ci2 6}
+} -returnCodes error -match glob -result {*cd2 is missing*}
+
+test loop-10 {a garbled bit fails} -body {
+    lassign [ideal_loop 20] ends1 ends2 bits
+    measure::loop_error $ends1 $ends2 [lreplace $bits 5 5 x] 0.2 0.8 $::loop_capacitors
+} -returnCodes error -match glob -result {*not a bit*}
+
+test loop-11 {outputs and bits of different lengths fail} -body {
+    lassign [ideal_loop 20] ends1 ends2 bits
+    measure::loop_error [lrange $ends1 1 end] $ends2 $bits 0.2 0.8 $::loop_capacitors
+} -returnCodes error -match glob -result {*outputs for 20 bits*}
+
+test loop-12 {a garbled output fails} -body {
+    lassign [ideal_loop 20] ends1 ends2 bits
+    measure::loop_error $ends1 [lreplace $ends2 3 3 nan?] $bits 0.2 0.8 $::loop_capacitors
+} -returnCodes error -match glob -result {*not a number*}
+
+# DECISIONS
+
+test decisions-1 {a bit against its input is counted, small inputs are not judged} -body {
+    measure::wrong_decisions {0.01 -0.01 0.001 -0.02 -0.0015} {1 0 0 1 1} 2e-3
+} -result {1 3}
+
+test decisions-2 {inputs of the other sign count every judged bit} -body {
+    measure::wrong_decisions {-0.01 0.01 -0.001 -0.02} {1 0 0 1} 2e-3
+} -result {3 3}
+
+test decisions-3 {a garbled bit fails} -body {
+    measure::wrong_decisions {0.01 -0.01} {1 z} 2e-3
+} -returnCodes error -match glob -result {*not a bit*}
+
+test decisions-4 {a missing input fails} -body {
+    measure::wrong_decisions {0.01} {1 0} 2e-3
+} -returnCodes error -match glob -result {*1 inputs for 2 bits*}
+
+test decisions-5 {a garbled input fails} -body {
+    measure::wrong_decisions {0.01 abc} {1 0} 2e-3
+} -returnCodes error -match glob -result {*not a number*}
+
+test worst-1 {the larger of two in either order} -body {
+    list [measure::worst {1.5 4.25}] [measure::worst {4.25 1.5}]
+} -result {4.25 4.25}
+
+test worst-2 {a garbled value fails} -body {
+    measure::worst {1.5 none}
+} -returnCodes error -match glob -result {*not a number*}
+
+# SEQUENCER LOG
+
+test sequencer-1 {the state of the last falling edge at or before the instant} -body {
+    set path [write_file sequencer.log "state 0 xxx xx\nstate 100 001 10\ncheck 80 001 10 00\nstate 300 011 11\n"]
+    list [measure::sequencer_state $path 299] [measure::sequencer_state $path 300]
+} -result {{001 10} {011 11}}
+
+test sequencer-2 {an unknown flop fails} -body {
+    measure::sequencer_state [write_file unknown.log "state 0 000 00\nstate 100 0x1 10\n"] 150
+} -returnCodes error -match glob -result {*is unknown*}
+
+test sequencer-3 {a garbled line fails} -body {
+    measure::sequencer_state [write_file garbled.log "state 0 000 00\nstat 100 011 10\n"] 150
+} -returnCodes error -match glob -result {*not a known state line*}
+
+test sequencer-4 {no state before the instant fails} -body {
+    measure::sequencer_state [write_file late.log "state 200 000 00\n"] 150
+} -returnCodes error -match glob -result {*no state at or before*}
+
+test sequencer-5 {a missing log fails} -body {
+    measure::sequencer_state [file join $scratch none.log] 150
+} -returnCodes error -match glob -result {*no such file*}
+
 cleanupTests
