@@ -173,6 +173,29 @@ proc raw_state {path time} {
     return [measure::raw_point $header $low]
 }
 
+# Nodes furthest outside the rails at the last point of a stalled segment,
+# where floating nodes show
+proc off_rails {path} {
+    global vdd
+    if {[catch {measure::raw_header $path} header] || [dict get $header points] == 0} {
+        return ""
+    }
+    set point [measure::raw_point $header [expr {[dict get $header points] - 1}]]
+    set outside {}
+    dict for {name value} $point {
+        if {[regexp {^v\((.+)\)$} $name -> node]} {
+            set beyond [expr {max(-$value, $value - $vdd)}]
+            if {$beyond > 0.1} {
+                lappend outside [list $node $value $beyond]
+            }
+        }
+    }
+    set words [lmap entry [lrange [lsort -real -decreasing -index 2 $outside] 0 4] {
+        format "%s %.3f V" [lindex $entry 0] [lindex $entry 1]
+    }]
+    return [expr {[llength $words] ? ", off the rails: [join $words {, }]" : ""}]
+}
+
 # The sequencer's own supply current from its transistors, with D replaying the
 # recorded bits, averaged over clocks after READY.
 proc sequencer_current {bits} {
@@ -317,7 +340,8 @@ measure::main {
         } else {
             set failed [expr {$start + $failed}]
             set reached [expr {(floor($failed / $period - 0.75) - 1 + 0.75) * $period}]
-            puts stderr [format "segment %d (%s) stalled at %.4f us" $segment $tolerance [expr {$failed * 1e6}]]
+            puts stderr [format "segment %d (%s) stalled at %.4f us%s" $segment $tolerance [expr {$failed * 1e6}] \
+                [off_rails $dir/segment$segment.raw]]
         }
         if {$reached <= $start + 0.5 * $period} {
             set reached $start
