@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} 0 -400 0 0 {name=p1 lab=D}
 C {ipin.sym} 80 -400 0 0 {name=p2 lab=DB}
+C {ipin.sym} 120 -400 0 0 {name=p14 lab=PHI1}
 C {ipin.sym} 160 -400 0 0 {name=p3 lab=PHI2}
 C {ipin.sym} 240 -400 0 0 {name=p4 lab=PHI2B}
 C {ipin.sym} 320 -400 0 0 {name=p5 lab=SHARE}
@@ -100,18 +101,19 @@ C {lab_pin.sym} 680 270 0 1 {name=l61 lab=TOP1N}
 C {lab_pin.sym} 640 300 0 0 {name=l62 lab=gndn}
 C {lab_pin.sym} 680 330 0 1 {name=l63 lab=VSSA}
 C {lab_pin.sym} 680 300 0 1 {name=l64 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 300 0 0 {name=MS1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 300 0 0 {name=MS1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 270 0 1 {name=l65 lab=TOP1P}
 C {lab_pin.sym} 860 300 0 0 {name=l66 lab=SHARE}
 C {lab_pin.sym} 900 330 0 1 {name=l67 lab=TOP1N}
 C {lab_pin.sym} 900 300 0 1 {name=l68 lab=VSSA}
-T {the plates float below, so only parasitics are shared, 0.16 V overdrive at 0.4 V} 820 220 0 0 0.2 0.2 {}
+T {share in phase 1 with the bottom plates held, 0.16 V overdrive at 0.4 V; wide to equalise 4 pF plates within the 3 ns pulse at ss_cold} 820 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MR2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l69 lab=VREF}
 C {lab_pin.sym} -20 600 0 0 {name=l70 lab=refp_b}
 C {lab_pin.sym} 20 630 0 1 {name=l71 lab=TOP2P}
 C {lab_pin.sym} 20 600 0 1 {name=l72 lab=VDDA}
 T {Cd2 is 0.33 pF} -60 520 0 0 0.2 0.2 {}
+T {shorts Cd2's top plates for all of phase 1 while the bottom plates are held, so no charge of the last bit is left; L 1 um for overdrive at 0.4 V and ss_cold} 820 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 600 0 0 {name=MR2N l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 570 0 1 {name=l73 lab=VREF}
 C {lab_pin.sym} 200 600 0 0 {name=l74 lab=refn_b}
@@ -127,9 +129,9 @@ C {lab_pin.sym} 680 570 0 1 {name=l81 lab=TOP2N}
 C {lab_pin.sym} 640 600 0 0 {name=l82 lab=gndn}
 C {lab_pin.sym} 680 630 0 1 {name=l83 lab=VSSA}
 C {lab_pin.sym} 680 600 0 1 {name=l84 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 600 0 0 {name=MS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 600 0 0 {name=MS2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 570 0 1 {name=l85 lab=TOP2P}
-C {lab_pin.sym} 860 600 0 0 {name=l86 lab=SHARE}
+C {lab_pin.sym} 860 600 0 0 {name=l86 lab=PHI1}
 C {lab_pin.sym} 900 630 0 1 {name=l87 lab=TOP2N}
 C {lab_pin.sym} 900 600 0 1 {name=l88 lab=VSSA}
 C {capa.sym} 0 900 0 0 {name=Cwl_top1p m=1 value=30f footprint=1206 device="wire load estimate"}
