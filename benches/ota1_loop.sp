@@ -32,7 +32,7 @@ xdut inp inn outp outn vcmo vcmi1 phi1 phi1b phi2 phi2b rst rstb bias1 pd pdb vd
 
 * STAGE 1 AS IN THE MODULATOR
 * The P path enters at INN. The loop is broken between the OTA pins and fbp/fbn.
-xdac d db phi2 phi2b share shareb vref top1p top1n dac2p dac2n vdda vssa dac
+xdac d db phi1 phi2 phi2b share shareb vref top1p top1n dac2p dac2n vdda vssa dac
 xcs1p bot1p top1p cs1_array
 xcs1n bot1n top1n cs1_array
 xswitches1 bot1p bot1n vg1p vg1n vcmi1 phi1 phi1b phi2 phi2b vdda vssa stage1_switches

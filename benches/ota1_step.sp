@@ -80,7 +80,7 @@ xcd2n bot2n dac2n cd2_array
 xota2 vg2n vg2p o2p o2n vcmo vcmi2 phi1 phi1b phi2 phi2b rst rstb bias2 pd pdb vdda vssa ota2
 xci2p vg2p o2p ci2_array
 xci2n vg2n o2n ci2_array
-xdac d db phi2 phi2b share shareb vref top1p top1n dac2p dac2n vdda vssa dac
+xdac d db phi1 phi2 phi2b share shareb vref top1p top1n dac2p dac2n vdda vssa dac
 
 * WIRE LOADS OF THE MODULATOR
 cwl_top1p top1p 0 80f

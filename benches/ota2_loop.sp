@@ -32,7 +32,7 @@ xdut inp inn outp outn vcmo vcmi2 phi1 phi1b phi2 phi2b rst rstb bias2 pd pdb vd
 * STAGE 2 AS IN THE MODULATOR
 * The P path enters at INN. The loop is broken between the OTA pins and fbp/fbn.
 * Stage 1 is held at its output common mode, a low impedance.
-xdac d db phi2 phi2b share shareb vref top1p top1n dac2p dac2n vdda vssa dac
+xdac d db phi1 phi2 phi2b share shareb vref top1p top1n dac2p dac2n vdda vssa dac
 xswitches2 vcmo vcmo top2p top2n bot2p bot2n vg2p vg2n vcmi2 phi1 phi1b phi1 phi1b phi2 phi2b phi2 phi2b
 + vdda vssa stage2_switches
 xcs2p bot2p top2p cs2_array

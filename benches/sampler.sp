@@ -53,7 +53,7 @@ xdut inp inn outp outn vwb phi1 phi1b phi1e phi1eb vdda 0 sampler
 xcs1p botp outp cs1_array
 xcs1n botn outn cs1_array
 xswitches1 botp botn vgnd vgnd vcmi phi1e phi1eb phi2e phi2eb vdda 0 stage1_switches
-xdac d db phi2 phi2b share shareb vref outp outn top2p top2n vdda 0 dac
+xdac d db phi1 phi2 phi2b share shareb vref outp outn top2p top2n vdda 0 dac
 xcd2p 0 top2p cd2_array
 xcd2n 0 top2n cd2_array
 cwl_outp outp 0 80f

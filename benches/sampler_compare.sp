@@ -54,7 +54,7 @@ xgo inp inn gooutp gooutn vwb phi1 phi1b phi1e phi1eb vdda 0 sampler_gate_only
 xcs1p botp outp cs1_array
 xcs1n botn outn cs1_array
 xswitches1 botp botn vgnd vgnd vcmi phi1e phi1eb phi2e phi2eb vdda 0 stage1_switches
-xdac d db phi2 phi2b share shareb vref outp outn top2p top2n vdda 0 dac
+xdac d db phi1 phi2 phi2b share shareb vref outp outn top2p top2n vdda 0 dac
 xcd2p 0 top2p cd2_array
 xcd2n 0 top2n cd2_array
 cwl_outp outp 0 80f
@@ -65,7 +65,7 @@ cwl_botn botn 0 20f
 xgocs1p gobotp gooutp cs1_array
 xgocs1n gobotn gooutn cs1_array
 xgoswitches1 gobotp gobotn vgnd vgnd vcmi phi1e phi1eb phi2e phi2eb vdda 0 stage1_switches
-xgodac d db phi2 phi2b share shareb vref gooutp gooutn gotop2p gotop2n vdda 0 dac
+xgodac d db phi1 phi2 phi2b share shareb vref gooutp gooutn gotop2p gotop2n vdda 0 dac
 xgocd2p 0 gotop2p cd2_array
 xgocd2n 0 gotop2n cd2_array
 cwl_gooutp gooutp 0 80f

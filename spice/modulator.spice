@@ -36,7 +36,7 @@ xci2n VG2N O2N ci2_array
 
 * QUANTIZER AND FEEDBACK
 xcomparator O2P O2N STROBE D DB VDDD VSSD comparator
-xdac D DB PHI2 PHI2B SHARE SHAREB VREF TOP1P TOP1N DAC2P DAC2N VDDA VSSA dac
+xdac D DB PHI1 PHI2 PHI2B SHARE SHAREB VREF TOP1P TOP1N DAC2P DAC2N VDDA VSSA dac
 
 * WIRE LOAD ESTIMATES
 cwl_top1p TOP1P VSSA 80f
