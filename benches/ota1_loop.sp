@@ -61,8 +61,13 @@ cwl_o1p fbp 0 60f
 cwl_o1n fbn 0 60f
 
 * NOISE REFERENCE
+* The holding capacitors are raised only for .noise. There the leakage of the off switches and
+* the input pair's gate current would integrate on Ci1 without end, while in the clocked circuit
+* a current into the virtual ground refers to the input as i / (Cs1 fs), a few picovolts.
 vns vg1n inp dc 0
 vnsn vg1p inn dc 0
+cholp vg1p 0 1e-18
+choln vg1n 0 1e-18
 
 * LOOP BREAK AT THE OUTPUTS
 * Middlebrook double injection: series sources and shunt currents at the OTA pins.
@@ -87,6 +92,8 @@ set pm_worst = 1e9
 set unity_worst = 1e9
 set cm_pm_worst = 1e9
 set cm_unity_worst = 1e9
+set sat_worst = 1e9
+set sat_device = none
 
 foreach phase 1 2
   if $phase = 1
@@ -102,6 +109,29 @@ foreach phase 1 2
   let vout_cm = (v(outp) + v(outn)) / 2
   echo "supply_ua_phase$phase = $&ota_ua"
   echo "out_cm_phase$phase = $&vout_cm"
+
+  * SATURATION MARGINS
+  * Vds - Vdsat of every device of the signal path and the gain boost, from PSP's vsat.
+  set field = .nsg13_lv_pmos[vsat]
+  foreach device mtail minp minn mpcp mpcn mpsp mpsn mgtp mgtn mgrp mgrn mgfp mgfn
+    let margin = 1000 * @n.xdut.x$device$field
+    echo "saturation $device $&margin mV"
+    let worst = $sat_worst
+    if margin < worst
+      set sat_worst = "$&margin"
+      set sat_device = $device
+    end
+  end
+  set field = .nsg13_lv_nmos[vsat]
+  foreach device msbp msbn mscp mscn mncp mncn mgdp mgdn mgop mgon
+    let margin = 1000 * @n.xdut.x$device$field
+    echo "saturation $device $&margin mV"
+    let worst = $sat_worst
+    if margin < worst
+      set sat_worst = "$&margin"
+      set sat_device = $device
+    end
+  end
 
   * DIFFERENTIAL VOLTAGE INJECTION
   alter vtp acmag = 0.5
@@ -181,10 +211,14 @@ echo "pm_deg = $pm_worst"
 echo "unity_mhz = $unity_worst"
 echo "cm_pm_deg = $cm_pm_worst"
 echo "cm_unity_mhz = $cm_unity_worst"
+echo "saturation margin smallest at $sat_device"
+echo "sat_margin_mv = $sat_worst"
 
 * NOISE
 * Input-referred noise of the OTA in its phase-2 network, an estimate from .noise.
 alter vns acmag = 1
+alter cholp = 1
+alter choln = 1
 noise v(outp, outn) vns dec 20 78 20k
 let noise_uv = inoise_total * 1e6
 echo "noise_uv = $&noise_uv"

@@ -38,24 +38,24 @@ C {lab_pin.sym} 820 30 0 1 {name=l9 lab=FP}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MSBP l=2u w=60u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MSBP l=4u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=FP}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSSA}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSSA}
-T {sinks 2 x 100 uA each side, 3 um fingers as the reference, L=2 for gain} 1140 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MSCP l=2u w=60u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sinks 2 x 100 uA each side, L 4 um for gain and flicker, W/L 40 keeps Vdsat 50 mV under the folding node at ff_hot} 1140 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MSCP l=4u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=FP}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=CMC}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=VSSA}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSSA}
 T {CMFB half of the sink} 1540 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MNCP l=0.5u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MNCP l=1u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=OUTP}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=VBNCP}
 C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=FP}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=VSSA}
-T {boosted cascode 100 uA, short for a small gate load} 1940 -80 0 0 0.2 0.2 {}
+T {boosted cascode 100 uA, L 1 um lowers Vt and Vgs so the booster output device stays saturated} 1940 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPCP l=1u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 1 {name=l25 lab=OUTP}
 C {lab_pin.sym} 2380 0 0 0 {name=l26 lab=VBPC}
@@ -68,17 +68,17 @@ C {lab_pin.sym} 2780 0 0 0 {name=l30 lab=IBIAS}
 C {lab_pin.sym} 2820 -30 0 1 {name=l31 lab=VDDA}
 C {lab_pin.sym} 2820 0 0 1 {name=l32 lab=VDDA}
 T {source 100 uA, 10 units of the IBIAS diode} 2740 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MSBN l=2u w=60u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MSBN l=4u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l33 lab=FN}
 C {lab_pin.sym} -20 300 0 0 {name=l34 lab=VBN}
 C {lab_pin.sym} 20 330 0 1 {name=l35 lab=VSSA}
 C {lab_pin.sym} 20 300 0 1 {name=l36 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MSCN l=2u w=60u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MSCN l=4u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l37 lab=FN}
 C {lab_pin.sym} 380 300 0 0 {name=l38 lab=CMC}
 C {lab_pin.sym} 420 330 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 420 300 0 1 {name=l40 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MNCN l=0.5u w=60u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MNCN l=1u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l41 lab=OUTN}
 C {lab_pin.sym} 780 300 0 0 {name=l42 lab=VBNCN}
 C {lab_pin.sym} 820 330 0 1 {name=l43 lab=FN}
@@ -105,45 +105,45 @@ C {lab_pin.sym} 2380 300 0 0 {name=l58 lab=IBIAS}
 C {lab_pin.sym} 2420 270 0 1 {name=l59 lab=VDDA}
 C {lab_pin.sym} 2420 300 0 1 {name=l60 lab=VDDA}
 T {bias branch mirrors} 2340 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=MBN l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=MBN l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 270 0 1 {name=l61 lab=VBN}
 C {lab_pin.sym} 2780 300 0 0 {name=l62 lab=VBN}
 C {lab_pin.sym} 2820 330 0 1 {name=l63 lab=VSSA}
 C {lab_pin.sym} 2820 300 0 1 {name=l64 lab=VSSA}
-T {sink density} 2740 220 0 0 0.2 0.2 {}
+T {sink density, same L as the sinks} 2740 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MB2 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l65 lab=VFP}
 C {lab_pin.sym} -20 600 0 0 {name=l66 lab=IBIAS}
 C {lab_pin.sym} 20 570 0 1 {name=l67 lab=VDDA}
 C {lab_pin.sym} 20 600 0 1 {name=l68 lab=VDDA}
-C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RFP w=0.5u l=76u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=RFP w=0.5u l=106u model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 570 0 1 {name=l69 lab=VFP}
 C {lab_pin.sym} 400 630 0 1 {name=l70 lab=VSSA}
-T {folding-node target 0.19 V at 5 uA, rppd because rhigh spreads it from 0.12 V at ff_hot to 0.26 V at ss_cold} 340 520 0 0 0.2 0.2 {}
+T {folding-node target 0.26 V at 5 uA, rppd because rhigh spreads it too widely over the corners} 340 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=MGTP l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 630 0 1 {name=l71 lab=GTP}
 C {lab_pin.sym} 780 600 0 0 {name=l72 lab=IBIAS}
 C {lab_pin.sym} 820 570 0 1 {name=l73 lab=VDDA}
 C {lab_pin.sym} 820 600 0 1 {name=l74 lab=VDDA}
 T {booster tail 5 uA} 740 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MGRP l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MGRP l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 630 0 1 {name=l75 lab=GDP}
 C {lab_pin.sym} 1180 600 0 0 {name=l76 lab=VFP}
 C {lab_pin.sym} 1220 570 0 1 {name=l77 lab=GTP}
-C {lab_pin.sym} 1220 600 0 1 {name=l78 lab=GTP}
-T {booster pair holds the folding node at VFP} 1140 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MGFP l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 600 0 1 {name=l78 lab=VDDA}
+T {booster pair holds the folding node at VFP, narrow for Vsg and wells on VDDA for a higher Vt, so MGFP keeps 50 mV above the cascode Vgs} 1140 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MGFP l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 630 0 1 {name=l79 lab=VBNCP}
 C {lab_pin.sym} 1580 600 0 0 {name=l80 lab=FP}
 C {lab_pin.sym} 1620 570 0 1 {name=l81 lab=GTP}
-C {lab_pin.sym} 1620 600 0 1 {name=l82 lab=GTP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MGDP l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 600 0 1 {name=l82 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MGDP l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l83 lab=GDP}
 C {lab_pin.sym} 1980 600 0 0 {name=l84 lab=GDP}
 C {lab_pin.sym} 2020 630 0 1 {name=l85 lab=VSSA}
 C {lab_pin.sym} 2020 600 0 1 {name=l86 lab=VSSA}
-T {booster mirror} 1940 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=MGOP l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {booster mirror, L 2 um for flicker, small to keep its pole above the loop unity gain} 1940 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 600 0 0 {name=MGOP l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 1 {name=l87 lab=VBNCP}
 C {lab_pin.sym} 2380 600 0 0 {name=l88 lab=GDP}
 C {lab_pin.sym} 2420 630 0 1 {name=l89 lab=VSSA}
@@ -153,37 +153,37 @@ C {lab_pin.sym} 2820 630 0 1 {name=l91 lab=GTN}
 C {lab_pin.sym} 2780 600 0 0 {name=l92 lab=IBIAS}
 C {lab_pin.sym} 2820 570 0 1 {name=l93 lab=VDDA}
 C {lab_pin.sym} 2820 600 0 1 {name=l94 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MGRN l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MGRN l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l95 lab=GDN}
 C {lab_pin.sym} -20 900 0 0 {name=l96 lab=VFP}
 C {lab_pin.sym} 20 870 0 1 {name=l97 lab=GTN}
-C {lab_pin.sym} 20 900 0 1 {name=l98 lab=GTN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MGFN l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 900 0 1 {name=l98 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MGFN l=1u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 930 0 1 {name=l99 lab=VBNCN}
 C {lab_pin.sym} 380 900 0 0 {name=l100 lab=FN}
 C {lab_pin.sym} 420 870 0 1 {name=l101 lab=GTN}
-C {lab_pin.sym} 420 900 0 1 {name=l102 lab=GTN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MGDN l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 900 0 1 {name=l102 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MGDN l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 1 {name=l103 lab=GDN}
 C {lab_pin.sym} 780 900 0 0 {name=l104 lab=GDN}
 C {lab_pin.sym} 820 930 0 1 {name=l105 lab=VSSA}
 C {lab_pin.sym} 820 900 0 1 {name=l106 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MGON l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MGON l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 1 {name=l107 lab=VBNCN}
 C {lab_pin.sym} 1180 900 0 0 {name=l108 lab=GDN}
 C {lab_pin.sym} 1220 930 0 1 {name=l109 lab=VSSA}
 C {lab_pin.sym} 1220 900 0 1 {name=l110 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=MB3 l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=MB3 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 1 {name=l111 lab=VBPC}
 C {lab_pin.sym} 1580 900 0 0 {name=l112 lab=VBN}
 C {lab_pin.sym} 1620 930 0 1 {name=l113 lab=VSSA}
 C {lab_pin.sym} 1620 900 0 1 {name=l114 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MBPC l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=MBPC l=1.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 930 0 1 {name=l115 lab=VBPC}
 C {lab_pin.sym} 1980 900 0 0 {name=l116 lab=VBPC}
 C {lab_pin.sym} 2020 870 0 1 {name=l117 lab=VDDA}
 C {lab_pin.sym} 2020 900 0 1 {name=l118 lab=VDDA}
-T {weak diode sets the source Vsd above the cascode} 1940 820 0 0 0.2 0.2 {}
+T {weak diode, Vsg high enough to leave the PMOS sources 50 mV of margin} 1940 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 900 0 0 {name=CCP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 870 0 1 {name=l119 lab=OUTP}
 C {lab_pin.sym} 2400 930 0 1 {name=l120 lab=CMC}
