@@ -29,12 +29,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PHI1}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=INP}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSSA}
 T {L 2 um keeps 0.15 V overdrive up to 0.59 V at ss_cold} -60 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 0 0 0 {name=MINPP l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 0 0 0 {name=MINPP l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 240 -30 0 1 {name=l5 lab=INP}
 C {lab_pin.sym} 200 0 0 0 {name=l6 lab=PHI1B}
 C {lab_pin.sym} 240 30 0 1 {name=l7 lab=TOPP}
-C {lab_pin.sym} 240 0 0 1 {name=l8 lab=INP}
-T {well on the driven input, so Vt stays 0.43 V and it covers 0.57 V upward} 160 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 240 0 0 1 {name=l8 lab=VDDA}
+T {well on VDDA, so no junction on OTA1 is forward-biased; twice as wide to make up for the body effect above 0.57 V} 160 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 0 0 0 {name=MBOTP l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -30 0 1 {name=l9 lab=BOTP}
 C {lab_pin.sym} 420 0 0 0 {name=l10 lab=PHI1E}
@@ -53,12 +53,12 @@ C {lab_pin.sym} 860 0 0 0 {name=l18 lab=PHI1}
 C {lab_pin.sym} 900 30 0 1 {name=l19 lab=INN}
 C {lab_pin.sym} 900 0 0 1 {name=l20 lab=VSSA}
 T {L 2 um keeps 0.15 V overdrive up to 0.59 V at ss_cold} 820 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MINPN l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MINPN l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l21 lab=INN}
 C {lab_pin.sym} 1080 0 0 0 {name=l22 lab=PHI1B}
 C {lab_pin.sym} 1120 30 0 1 {name=l23 lab=TOPN}
-C {lab_pin.sym} 1120 0 0 1 {name=l24 lab=INN}
-T {well on the driven input, so Vt stays 0.43 V and it covers 0.57 V upward} 1040 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 0 0 1 {name=l24 lab=VDDA}
+T {well on VDDA, so no junction on OTA1 is forward-biased; twice as wide to make up for the body effect above 0.57 V} 1040 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 0 0 0 {name=MBOTN l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 -30 0 1 {name=l25 lab=BOTN}
 C {lab_pin.sym} 1300 0 0 0 {name=l26 lab=PHI1E}
