@@ -130,7 +130,7 @@ btie6 vg2n vcmi2 i = (v(vg2n) - v(vcmi2)) * max(0, 1 - time / 1n)
 
 .control
 set num_threads=1
-save v(o1p) v(o1n) v(o2p) v(o2n) v(vg1p) v(vg1n)
+save v(o1p) v(o1n) v(o2p) v(o2n) v(vg1p) v(vg1n) v(vref)
 tran 0.05n 1510n 0 0.5n
 let vd = v(o1p) - v(o1n)
 wrdata step.txt vd
@@ -150,6 +150,14 @@ let t_out = 0
 meas tran t_out when band = 0.05 cross = last from = 1221.875n to = 1309.875n
 let settle_ns = (t_out - 1221.875e-9) * 1e9
 echo "step_v = $&step_v"
+
+* STEP AGAINST THE CAPACITOR RATIO
+* With the input at mid-scale the DAC at +FS must move the output down by VREF Cs1 / Ci1, so a
+* wrong unit count, DAC level or polarity shows here even when the step settles.
+let vr = 0
+meas tran vr find v(vref) at = 1301.875n
+let step_ratio = -step_v / (vr / 6)
+echo "step_ratio = $&step_ratio"
 echo "error_pct = $&error_pct"
 echo "settle_ns = $&settle_ns"
 

@@ -62,8 +62,12 @@ cwl_o2p fbp 0 30f
 cwl_o2n fbn 0 30f
 
 * NOISE REFERENCE
+* The holding capacitors are raised only for .noise, so that the leakage into the virtual grounds,
+* which the clocked circuit clears every clock, does not integrate on Ci2 without end.
 vns vg2n inp dc 0
 vnsn vg2p inn dc 0
+cholp vg2p 0 1e-18
+choln vg2n 0 1e-18
 
 * LOOP BREAK AT THE OUTPUTS
 * Middlebrook double injection: series sources and shunt currents at the OTA pins.
@@ -186,6 +190,8 @@ echo "cm_unity_mhz = $cm_unity_worst"
 * NOISE
 * Input-referred noise of the OTA in its phase-2 network, an estimate from .noise.
 alter vns acmag = 1
+alter cholp = 1
+alter choln = 1
 noise v(outp, outn) vns dec 20 78 20k
 let noise_uv = inoise_total * 1e6
 echo "noise_uv = $&noise_uv"
