@@ -92,6 +92,8 @@ set pm_worst = 1e9
 set unity_worst = 1e9
 set cm_pm_worst = 1e9
 set cm_unity_worst = 1e9
+set sat_worst = 1e9
+set sat_device = none
 
 foreach phase 1 2
   if $phase = 1
@@ -107,6 +109,29 @@ foreach phase 1 2
   let vout_cm = (v(outp) + v(outn)) / 2
   echo "supply_ua_phase$phase = $&ota_ua"
   echo "out_cm_phase$phase = $&vout_cm"
+
+  * SATURATION MARGINS
+  * Vds - Vdsat of every device of the signal path, from PSP's vsat.
+  set field = .nsg13_lv_pmos[vsat]
+  foreach device mtail minp minn mpcp mpcn mpsp mpsn
+    let margin = 1000 * @n.xdut.x$device$field
+    echo "saturation $device $&margin mV"
+    let worst = $sat_worst
+    if margin < worst
+      set sat_worst = "$&margin"
+      set sat_device = $device
+    end
+  end
+  set field = .nsg13_lv_nmos[vsat]
+  foreach device msbp msbn mscp mscn mncp mncn
+    let margin = 1000 * @n.xdut.x$device$field
+    echo "saturation $device $&margin mV"
+    let worst = $sat_worst
+    if margin < worst
+      set sat_worst = "$&margin"
+      set sat_device = $device
+    end
+  end
 
   * DIFFERENTIAL VOLTAGE INJECTION
   alter vtp acmag = 0.5
@@ -186,6 +211,8 @@ echo "pm_deg = $pm_worst"
 echo "unity_mhz = $unity_worst"
 echo "cm_pm_deg = $cm_pm_worst"
 echo "cm_unity_mhz = $cm_unity_worst"
+echo "saturation margin smallest at $sat_device"
+echo "sat_margin_mv = $sat_worst"
 
 * NOISE
 * Input-referred noise of the OTA in its phase-2 network, an estimate from .noise.

@@ -116,23 +116,23 @@ C {lab_pin.sym} 20 630 0 1 {name=l65 lab=VBNC}
 C {lab_pin.sym} -20 600 0 0 {name=l66 lab=IBIAS}
 C {lab_pin.sym} 20 570 0 1 {name=l67 lab=VDDA}
 C {lab_pin.sym} 20 600 0 1 {name=l68 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MBNC l=3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MBNC l=6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l69 lab=VBNC}
 C {lab_pin.sym} 380 600 0 0 {name=l70 lab=VBNC}
 C {lab_pin.sym} 420 630 0 1 {name=l71 lab=VSSA}
 C {lab_pin.sym} 420 600 0 1 {name=l72 lab=VSSA}
-T {long diode sets the sink Vds under the cascode} 340 520 0 0 0.2 0.2 {}
+T {long diode sets the sink Vds under the cascode, 6 um so the sinks keep 80 mV of margin at every corner} 340 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MB3 l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l73 lab=VBPC}
 C {lab_pin.sym} 780 600 0 0 {name=l74 lab=VBN}
 C {lab_pin.sym} 820 630 0 1 {name=l75 lab=VSSA}
 C {lab_pin.sym} 820 600 0 1 {name=l76 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MBPC l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=MBPC l=1.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 630 0 1 {name=l77 lab=VBPC}
 C {lab_pin.sym} 1180 600 0 0 {name=l78 lab=VBPC}
 C {lab_pin.sym} 1220 570 0 1 {name=l79 lab=VDDA}
 C {lab_pin.sym} 1220 600 0 1 {name=l80 lab=VDDA}
-T {weak diode at 5 uA sets the source Vsd above the cascode} 1140 520 0 0 0.2 0.2 {}
+T {weak diode at 5 uA sets the source Vsd above the cascode, 1.5 um long for 100 mV of margin} 1140 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CCP model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 1 {name=l81 lab=OUTP}
 C {lab_pin.sym} 1600 630 0 1 {name=l82 lab=CMC}
