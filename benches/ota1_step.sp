@@ -17,17 +17,18 @@ xbias ibias pd pdb vref bias1 bias2 vcmi1 vcmi2 vcmo vdda vssa bias
 
 * PHASES
 * Time zero is 50 ns into phase 1 of clock 0, because the operating point does not converge with
-* both phases open. Clock k starts at k * period - 50 ns.
-vphi1 phi1_s 0 PULSE({vdd} 0 45n {edge} {edge} {period - 93n - edge} {period})
-vphi1b phi1b_s 0 PULSE(0 {vdd} 45n {edge} {edge} {period - 93n - edge} {period})
+* both phases open. Clock k starts at k * period - 50 ns, and the phases follow the clock generator's
+* (phi1e 2 to 93 ns, share 2.5 to 5.5 ns, phi1 7 to 95 ns, phi2e 100 to 189 ns, phi2 100 to 191 ns).
+vphi1 phi1_s 0 PULSE({vdd} 0 45n {edge} {edge} {period - 88n - edge} {period})
+vphi1b phi1b_s 0 PULSE(0 {vdd} 45n {edge} {edge} {period - 88n - edge} {period})
 vphi1e phi1e_s 0 PULSE({vdd} 0 43n {edge} {edge} {period - 91n - edge} {period})
 vphi1eb phi1eb_s 0 PULSE(0 {vdd} 43n {edge} {edge} {period - 91n - edge} {period})
 vphi2 phi2_s 0 PULSE(0 {vdd} 50n {edge} {edge} {91n - edge} {period})
 vphi2b phi2b_s 0 PULSE({vdd} 0 50n {edge} {edge} {91n - edge} {period})
 vphi2e phi2e_s 0 PULSE(0 {vdd} 50n {edge} {edge} {89n - edge} {period})
 vphi2eb phi2eb_s 0 PULSE({vdd} 0 50n {edge} {edge} {89n - edge} {period})
-vshare share_s 0 PULSE(0 {vdd} 142.5n {edge} {edge} 2.9n {period})
-vshareb shareb_s 0 PULSE({vdd} 0 142.5n {edge} {edge} 2.9n {period})
+vshare share_s 0 PULSE(0 {vdd} {period - 47.5n} {edge} {edge} {3n - edge} {period})
+vshareb shareb_s 0 PULSE({vdd} 0 {period - 47.5n} {edge} {edge} {3n - edge} {period})
 rphi1 phi1_s phi1 50
 rphi1b phi1b_s phi1b 50
 rphi1e phi1e_s phi1e 50
