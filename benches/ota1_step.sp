@@ -17,17 +17,18 @@ xbias ibias pd pdb vref bias1 bias2 vcmi1 vcmi2 vcmo vdda vssa bias
 
 * PHASES
 * Time zero is 50 ns into phase 1 of clock 0, because the operating point does not converge with
-* both phases open. Clock k starts at k * period - 50 ns.
-vphi1 phi1_s 0 PULSE({vdd} 0 45n {edge} {edge} {period - 93n - edge} {period})
-vphi1b phi1b_s 0 PULSE(0 {vdd} 45n {edge} {edge} {period - 93n - edge} {period})
+* both phases open. Clock k starts at k * period - 50 ns, and the phases follow the clock generator's
+* (phi1e 2 to 93 ns, share 2.5 to 5.5 ns, phi1 7 to 95 ns, phi2e 100 to 189 ns, phi2 100 to 191 ns).
+vphi1 phi1_s 0 PULSE({vdd} 0 45n {edge} {edge} {period - 88n - edge} {period})
+vphi1b phi1b_s 0 PULSE(0 {vdd} 45n {edge} {edge} {period - 88n - edge} {period})
 vphi1e phi1e_s 0 PULSE({vdd} 0 43n {edge} {edge} {period - 91n - edge} {period})
 vphi1eb phi1eb_s 0 PULSE(0 {vdd} 43n {edge} {edge} {period - 91n - edge} {period})
 vphi2 phi2_s 0 PULSE(0 {vdd} 50n {edge} {edge} {91n - edge} {period})
 vphi2b phi2b_s 0 PULSE({vdd} 0 50n {edge} {edge} {91n - edge} {period})
 vphi2e phi2e_s 0 PULSE(0 {vdd} 50n {edge} {edge} {89n - edge} {period})
 vphi2eb phi2eb_s 0 PULSE({vdd} 0 50n {edge} {edge} {89n - edge} {period})
-vshare share_s 0 PULSE(0 {vdd} 142.5n {edge} {edge} 2.9n {period})
-vshareb shareb_s 0 PULSE({vdd} 0 142.5n {edge} {edge} 2.9n {period})
+vshare share_s 0 PULSE(0 {vdd} {period - 47.5n} {edge} {edge} {3n - edge} {period})
+vshareb shareb_s 0 PULSE({vdd} 0 {period - 47.5n} {edge} {edge} {3n - edge} {period})
 rphi1 phi1_s phi1 50
 rphi1b phi1b_s phi1b 50
 rphi1e phi1e_s phi1e 50
@@ -80,7 +81,7 @@ xcd2n bot2n dac2n cd2_array
 xota2 vg2n vg2p o2p o2n vcmo vcmi2 phi1 phi1b phi2 phi2b rst rstb bias2 pd pdb vdda vssa ota2
 xci2p vg2p o2p ci2_array
 xci2n vg2n o2n ci2_array
-xdac d db phi2 phi2b share shareb vref top1p top1n dac2p dac2n vdda vssa dac
+xdac d db phi1 phi2 phi2b share shareb vref top1p top1n dac2p dac2n vdda vssa dac
 
 * WIRE LOADS OF THE MODULATOR
 cwl_top1p top1p 0 80f
@@ -130,7 +131,7 @@ btie6 vg2n vcmi2 i = (v(vg2n) - v(vcmi2)) * max(0, 1 - time / 1n)
 
 .control
 set num_threads=1
-save v(o1p) v(o1n) v(o2p) v(o2n) v(vg1p) v(vg1n)
+save v(o1p) v(o1n) v(o2p) v(o2n) v(vg1p) v(vg1n) v(vref)
 tran 0.05n 1510n 0 0.5n
 let vd = v(o1p) - v(o1n)
 wrdata step.txt vd
@@ -150,6 +151,14 @@ let t_out = 0
 meas tran t_out when band = 0.05 cross = last from = 1221.875n to = 1309.875n
 let settle_ns = (t_out - 1221.875e-9) * 1e9
 echo "step_v = $&step_v"
+
+* STEP AGAINST THE CAPACITOR RATIO
+* With the input at mid-scale the DAC at +FS must move the output down by VREF Cs1 / Ci1, so a
+* wrong unit count, DAC level or polarity shows here even when the step settles.
+let vr = 0
+meas tran vr find v(vref) at = 1301.875n
+let step_ratio = -step_v / (vr / 6)
+echo "step_ratio = $&step_ratio"
 echo "error_pct = $&error_pct"
 echo "settle_ns = $&settle_ns"
 

@@ -32,7 +32,7 @@ xdut inp inn outp outn vcmo vcmi2 phi1 phi1b phi2 phi2b rst rstb bias2 pd pdb vd
 * STAGE 2 AS IN THE MODULATOR
 * The P path enters at INN. The loop is broken between the OTA pins and fbp/fbn.
 * Stage 1 is held at its output common mode, a low impedance.
-xdac d db phi2 phi2b share shareb vref top1p top1n dac2p dac2n vdda vssa dac
+xdac d db phi1 phi2 phi2b share shareb vref top1p top1n dac2p dac2n vdda vssa dac
 xswitches2 vcmo vcmo top2p top2n bot2p bot2n vg2p vg2n vcmi2 phi1 phi1b phi1 phi1b phi2 phi2b phi2 phi2b
 + vdda vssa stage2_switches
 xcs2p bot2p top2p cs2_array
@@ -62,8 +62,12 @@ cwl_o2p fbp 0 30f
 cwl_o2n fbn 0 30f
 
 * NOISE REFERENCE
+* The holding capacitors are raised only for .noise, so that the leakage into the virtual grounds,
+* which the clocked circuit clears every clock, does not integrate on Ci2 without end.
 vns vg2n inp dc 0
 vnsn vg2p inn dc 0
+cholp vg2p 0 1e-18
+choln vg2n 0 1e-18
 
 * LOOP BREAK AT THE OUTPUTS
 * Middlebrook double injection: series sources and shunt currents at the OTA pins.
@@ -88,6 +92,8 @@ set pm_worst = 1e9
 set unity_worst = 1e9
 set cm_pm_worst = 1e9
 set cm_unity_worst = 1e9
+set sat_worst = 1e9
+set sat_device = none
 
 foreach phase 1 2
   if $phase = 1
@@ -103,6 +109,29 @@ foreach phase 1 2
   let vout_cm = (v(outp) + v(outn)) / 2
   echo "supply_ua_phase$phase = $&ota_ua"
   echo "out_cm_phase$phase = $&vout_cm"
+
+  * SATURATION MARGINS
+  * Vds - Vdsat of every device of the signal path, from PSP's vsat.
+  set field = .nsg13_lv_pmos[vsat]
+  foreach device mtail minp minn mpcp mpcn mpsp mpsn
+    let margin = 1000 * @n.xdut.x$device$field
+    echo "saturation $device $&margin mV"
+    let worst = $sat_worst
+    if margin < worst
+      set sat_worst = "$&margin"
+      set sat_device = $device
+    end
+  end
+  set field = .nsg13_lv_nmos[vsat]
+  foreach device msbp msbn mscp mscn mncp mncn
+    let margin = 1000 * @n.xdut.x$device$field
+    echo "saturation $device $&margin mV"
+    let worst = $sat_worst
+    if margin < worst
+      set sat_worst = "$&margin"
+      set sat_device = $device
+    end
+  end
 
   * DIFFERENTIAL VOLTAGE INJECTION
   alter vtp acmag = 0.5
@@ -182,10 +211,14 @@ echo "pm_deg = $pm_worst"
 echo "unity_mhz = $unity_worst"
 echo "cm_pm_deg = $cm_pm_worst"
 echo "cm_unity_mhz = $cm_unity_worst"
+echo "saturation margin smallest at $sat_device"
+echo "sat_margin_mv = $sat_worst"
 
 * NOISE
 * Input-referred noise of the OTA in its phase-2 network, an estimate from .noise.
 alter vns acmag = 1
+alter cholp = 1
+alter choln = 1
 noise v(outp, outn) vns dec 20 78 20k
 let noise_uv = inoise_total * 1e6
 echo "noise_uv = $&noise_uv"
