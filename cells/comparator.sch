@@ -144,3 +144,13 @@ C {lab_pin.sym} 440 930 0 1 {name=l98 lab=VSSD}
 C {capa.sym} 660 900 0 0 {name=Cwl_qb m=1 value=3f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 660 870 0 1 {name=l99 lab=QB}
 C {lab_pin.sym} 660 930 0 1 {name=l100 lab=VSSD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MKSQ l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l101 lab=sq_x}
+C {lab_pin.sym} -20 1100 0 0 {name=l102 lab=xpb}
+C {lab_pin.sym} 20 1130 0 1 {name=l103 lab=VSSD}
+C {lab_pin.sym} 20 1100 0 1 {name=l104 lab=VSSD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1100 0 0 {name=MKSB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1070 0 1 {name=l105 lab=sb_x}
+C {lab_pin.sym} 200 1100 0 0 {name=l106 lab=xnb}
+C {lab_pin.sym} 240 1130 0 1 {name=l107 lab=VSSD}
+C {lab_pin.sym} 240 1100 0 1 {name=l108 lab=VSSD}
