@@ -12,6 +12,8 @@ set capacitors {cs1 12 ci1 72 cs2 3 cd2 1 ci2 6}
 set decision_bound 2e-3                ;# V at OTA2's output, well above the comparator's offset
 set sequencer_clocks 46
 set strobe_marks {}                    ;# s after CLK rises, each a breakpoint
+set breakpoints 1
+set regeneration_window 10e-9          ;# the comparator's decision budget at ss_cold
 
 # Sequencer outputs, most significant first as d_cosim orders its vectors
 set sequencer_outputs {rstb rst en pdab pda bs ready}
@@ -139,7 +141,7 @@ set wr_singlescale
 set wr_vecnames
 save all
 tran [expr {$period / 40}] [expr {$stop - $start}] 0 10n
-wrdata [file dirname $path]/segment$segment.txt v(clk) v(d) v(xdut.strobe) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(charge_a) v(charge_d) [lmap name $::sequencer_outputs {string cat v($name)}]
+wrdata [file dirname $path]/segment$segment.txt v(clk) v(d) v(xdut.strobe) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.xcomparator.xp) v(xdut.xcomparator.xn) v(xdut.phi2e) v(charge_a) v(charge_d) [lmap name $::sequencer_outputs {string cat v($name)}]
 write [file dirname $path]/segment$segment.raw
 .endc
 .end"
@@ -174,7 +176,8 @@ proc raw_state {path time} {
 }
 
 # Nodes furthest outside the rails at the last point of a stalled segment,
-# where floating nodes show
+# where floating nodes show. The sampler's boosted nodes and the models'
+# internal nodes leave the rails by design and are not listed.
 proc off_rails {path} {
     global vdd
     if {[catch {measure::raw_header $path} header] || [dict get $header points] == 0} {
@@ -183,7 +186,7 @@ proc off_rails {path} {
     set point [measure::raw_point $header [expr {[dict get $header points] - 1}]]
     set outside {}
     dict for {name value} $point {
-        if {[regexp {^v\((.+)\)$} $name -> node]} {
+        if {[regexp {^v\((.+)\)$} $name -> node] && ![string match *#* $node] && ![string match *xsampler* $node] && ![string match charge_* $node]} {
             set beyond [expr {max(-$value, $value - $vdd)}]
             if {$beyond > 0.1} {
                 lappend outside [list $node $value $beyond]
@@ -244,26 +247,9 @@ echo \"sequencer_current \$&iddd ready \$&ready_at\"
     return [expr {-$current}]
 }
 
-measure::main {
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VREF} {
-        if {![info exists env($name)]} {
-            error "$name is not set"
-        }
-    }
-    if {[llength $argv] == 1} {
-        # a shorter run while designing: clocks after READY
-        set clocks_after_ready [lindex $argv 0]
-        set clocks_simulated [expr {$clocks_after_ready + 40}]
-    } elseif {[llength $argv] > 1} {
-        error "usage: modulator.tcl ?CLOCKS_AFTER_READY?"
-    }
-    if {![file exists $vvp]} {
-        error "$vvp: no such file (run make)"
-    }
-    set dir $env(SIGNOFF_DIR)
-    set vdd $env(SIGNOFF_VDD)
-    set vref $env(SIGNOFF_VREF)
-    set stop [expr {$clocks_simulated * $period}]
+# The whole run in segments. Returns the record and the run's counts.
+proc simulate {} {
+    global period segment_clocks tolerances sequencer_outputs strobe_marks breakpoints restarts_allowed vdd dir stop
 
     # SIMULATION IN SEGMENTS
     # Each segment ends three quarters into a clock, while CLK is low. SG13G2's
@@ -275,7 +261,8 @@ measure::main {
     set repeats 0
     set start 0.0
     set state {}
-    set columns [list time clk d xdut.strobe xdut.o1p xdut.o1n xdut.o2p xdut.o2n charge_a charge_d {*}$sequencer_outputs]
+    set columns [list time clk d xdut.strobe xdut.o1p xdut.o1n xdut.o2p xdut.o2n xdut.xcomparator.xp xdut.xcomparator.xn \
+        xdut.phi2e charge_a charge_d {*}$sequencer_outputs]
     set record [dict create]
     foreach name $columns {
         dict set record $name {}
@@ -392,7 +379,7 @@ measure::main {
                 lappend delays [expr {$strobe - floor($strobe / $period) * $period}]
             }
         }
-        if {[llength $delays] >= 3} {
+        if {[llength $delays] >= 3 && $breakpoints} {
             set strobe_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
             set strobe_marks {}
             for {set mark -2} {$mark <= 8} {incr mark} {
@@ -415,7 +402,82 @@ measure::main {
         }
         incr segment
     }
-    if {[llength $strobe_marks] == 0} {
+    return [dict create record $record restarts $restarts repeats $repeats segments [expr {$segment + 1}] \
+        points $points strobe_marks $strobe_marks]
+}
+
+# The record and counts go to the run folder, so that the figures can be
+# taken again without the simulation (modulator.tcl -analyse).
+proc save_run {dir run} {
+    set record [dict get $run record]
+    set names [dict keys $record]
+    set handle [open $dir/record.txt w]
+    puts $handle [join $names " "]
+    set columns [dict values $record]
+    set count [llength [lindex $columns 0]]
+    for {set index 0} {$index < $count} {incr index} {
+        puts $handle [join [lmap column $columns {lindex $column $index}] " "]
+    }
+    close $handle
+    set handle [open $dir/run.txt w]
+    dict for {name value} $run {
+        if {$name ne "record"} {
+            puts $handle [list $name $value]
+        }
+    }
+    close $handle
+}
+
+proc load_run {dir} {
+    set run [dict create record [measure::read_waves $dir/record.txt]]
+    set handle [open $dir/run.txt r]
+    foreach line [split [read $handle] \n] {
+        if {[llength $line] == 2} {
+            dict set run {*}$line
+        }
+    }
+    close $handle
+    return $run
+}
+
+measure::main {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VREF} {
+        if {![info exists env($name)]} {
+            error "$name is not set"
+        }
+    }
+    # A shorter run, or one without the strobe breakpoints, while designing
+    set analyse 0
+    foreach argument $argv {
+        if {$argument eq "-no-breakpoints"} {
+            set breakpoints 0
+        } elseif {$argument eq "-analyse"} {
+            set analyse 1
+        } elseif {[string is integer -strict $argument] && $argument > 0} {
+            set clocks_after_ready $argument
+            set clocks_simulated [expr {$clocks_after_ready + 40}]
+        } else {
+            error "usage: modulator.tcl ?CLOCKS_AFTER_READY? ?-no-breakpoints? ?-analyse?"
+        }
+    }
+    if {![file exists $vvp]} {
+        error "$vvp: no such file (run make)"
+    }
+    set dir $env(SIGNOFF_DIR)
+    set vdd $env(SIGNOFF_VDD)
+    set vref $env(SIGNOFF_VREF)
+    set stop [expr {$clocks_simulated * $period}]
+
+    # SIMULATION, OR THE RECORD OF AN EARLIER ONE
+    if {$analyse} {
+        set run [load_run $dir]
+        set strobe_marks [dict get $run strobe_marks]
+    } else {
+        set run [simulate]
+        save_run $dir $run
+    }
+    dict with run {}
+    if {[llength $strobe_marks] == 0 && $breakpoints} {
         error "no strobe placed the breakpoints"
     }
     set times [dict get $record time]
@@ -433,13 +495,25 @@ measure::main {
     if {$last * $period > $stop} {
         error "READY rose at [format %.3f [expr {$ready * 1e6}]] us, too late for $clocks_after_ready clocks"
     }
+    # Each integrator is read at the last simulated point before PHI2E falls,
+    # which at ss_cold is after the next CLK edge.
+    set phase2_ends [measure::fall_points $times [dict get $record xdut.phi2e] [expr {0.5 * $vdd}]]
     set bits {}
     set ends1 {}
     set ends2 {}
     for {set clock $first} {$clock < $last} {incr clock} {
         set volts [measure::value_before $times [dict get $record d] [expr {($clock + 0.5) * $period}]]
         lappend bits [expr {$volts > 0.5 * $vdd ? 1 : 0}]
-        set end [expr {($clock + 1) * $period - 1e-9}]
+        set end ""
+        foreach fall $phase2_ends {
+            if {$fall > ($clock + 0.5) * $period} {
+                set end $fall
+                break
+            }
+        }
+        if {$end eq "" || $end > ($clock + 1.25) * $period} {
+            error "phase 2 of clock $clock has no end"
+        }
         foreach stage {1 2} {
             lappend ends$stage [expr {[measure::value_before $times [dict get $record xdut.o${stage}p] $end] \
                 - [measure::value_before $times [dict get $record xdut.o${stage}n] $end]}]
@@ -488,6 +562,15 @@ measure::main {
         set previous $bit
     }
 
+    # LATCH REGENERATION
+    # A strobe whose latch nodes have not parted by half the supply within the
+    # comparator's budget was held balanced by the integration.
+    set regeneration [measure::regeneration $times [dict get $record xdut.xcomparator.xp] \
+        [dict get $record xdut.xcomparator.xn] $strobes_used [expr {0.5 * $vdd}] $regeneration_window]
+    set unresolved [llength [lsearch -all -exact $regeneration ""]]
+    set resolved [lsearch -all -inline -not -exact $regeneration ""]
+    set slowest [expr {[llength $resolved] ? [tcl::mathfunc::max {*}$resolved] : 0.0}]
+
     # LOOP STEPS AGAINST THE LOOP EQUATIONS
     lassign [measure::loop_error $ends1 $ends2 $bits $input $vref $capacitors] error1 error2
 
@@ -505,14 +588,18 @@ measure::main {
     set span [expr {($stop - 0.0) / $period}]
     puts [format "ready_clock = %d" $first]
     puts [format "restarts = %d" $restarts]
+    puts [format "restarts_allowed = %d" $restarts_allowed]
     puts [format "repeats = %d" $repeats]
-    puts [format "segments = %d" [expr {$segment + 1}]]
+    puts [format "segments = %d" $segments]
     puts [format "points_per_clock = %.0f" [expr {$points / $span}]]
     puts [format "ones_density = %.4f" [measure::ones_density $bits]]
     puts [format "core_power_mw = %.4f" [expr {$current * $vdd * 1e3}]]
     puts [format "sequencer_ua = %.3f" [expr {$sequencer * 1e6}]]
     puts [format "power_mw = %.4f" [expr {($current + $sequencer) * $vdd * 1e3}]]
-    puts [format "strobe_ns = %.2f" [expr {$strobe_delay * 1e9}]]
+    puts [format "breakpoints = %d" [expr {[llength $strobe_marks] > 0}]]
+    puts [format "strobe_ns = %.2f" [expr {fmod([lindex $strobes_used 0], $period) * 1e9}]]
+    puts [format "unresolved_strobes = %d" $unresolved]
+    puts [format "regeneration_ns = %.2f" [expr {$slowest * 1e9}]]
     puts [format "decisions_judged = %d" $judged]
     puts [format "wrong_decisions = %d" $wrong]
     puts [format "decision_ns = %.2f" [expr {$decision * 1e9}]]

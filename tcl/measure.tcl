@@ -508,6 +508,20 @@ proc measure::rise_points {times values level} {
     return $crossings
 }
 
+# Every downward crossing of a level, as the time of the last point above it.
+proc measure::fall_points {times values level} {
+    set crossings {}
+    set previous_time ""
+    foreach t $times v $values {
+        if {$previous_time ne "" && $previous_value >= $level && $v < $level} {
+            lappend crossings $previous_time
+        }
+        set previous_time $t
+        set previous_value $v
+    }
+    return $crossings
+}
+
 # First simulated point at or after start that lies within band of target,
 # or "" if none does.
 proc measure::arrival {times values start target band} {
@@ -517,6 +531,39 @@ proc measure::arrival {times values start target band} {
         }
     }
     return ""
+}
+
+# Time from each strobe to the first simulated point at which the latch nodes
+# stand apart by the level, or "" for a strobe that stays balanced through the
+# window. Returns one entry a strobe.
+proc measure::regeneration {times first second strobes level window} {
+    if {[llength $first] != [llength $times] || [llength $second] != [llength $times]} {
+        error "times and values differ in length"
+    }
+    if {!($level > 0) || !($window > 0)} {
+        error "the level and the window must be positive"
+    }
+    set delays {}
+    set index 0
+    set count [llength $times]
+    foreach strobe $strobes {
+        while {$index < $count && [lindex $times $index] < $strobe} {
+            incr index
+        }
+        set delay ""
+        for {set k $index} {$k < $count} {incr k} {
+            set t [lindex $times $k]
+            if {$t > $strobe + $window} {
+                break
+            }
+            if {abs([lindex $first $k] - [lindex $second $k]) >= $level} {
+                set delay [expr {$t - $strobe}]
+                break
+            }
+        }
+        lappend delays $delay
+    }
+    return $delays
 }
 
 # LOOP CHECKS

@@ -289,12 +289,33 @@ test rise-points-1 {every upward crossing, as the point below the level} -body {
     measure::rise_points {0 1 2 3 4 5 6} {0 1 0 0.2 1 1 0} 0.5
 } -result {0 3}
 
+test fall-points-1 {every downward crossing, as the point above the level} -body {
+    measure::fall_points {0 1 2 3 4 5 6} {1 0 1 1 0.2 1 0} 0.5
+} -result {0 3 5}
+
 test arrival-1 {the first point after the start within the band} -body {
     set times {0 1 2 3 4 5}
     set values {0 1.2 0 0.3 1.1 1.2}
     list [measure::arrival $times $values 2 1.2 0.6] [measure::arrival $times $values 0 1.2 0.6] \
         [measure::arrival $times $values 2 0 0.6] [measure::arrival $times $values 6 1.2 0.6]
 } -result {4 1 2 {}}
+
+# LATCH REGENERATION
+
+test regeneration-1 {the first point apart by the level, one entry a strobe} -body {
+    set times {0 1 2 3 4 5 6 7 8 9}
+    set first {1 1 0.6 0.2 0 1 1 0.6 0.6 0.6}
+    set second {1 1 0.6 0.9 1 1 1 0.6 0.6 0.6}
+    measure::regeneration $times $first $second {1.5 5.5} 0.5 3
+} -result {1.5 {}}
+
+test regeneration-2 {a latch that parts after the window is not resolved} -body {
+    measure::regeneration {0 1 2 3 4} {1 0.6 0.6 0.6 0} {1 0.6 0.6 0.6 1} {0.5} 0.5 3
+} -result {{}}
+
+test regeneration-3 {records of different lengths fail} -body {
+    measure::regeneration {0 1 2} {1 1} {1 1 1} {0.5} 0.5 3
+} -returnCodes error -match glob -result {*differ in length*}
 
 # LOOP EQUATIONS
 
