@@ -41,6 +41,8 @@ let vl = vd / 10
 * EDGES OF CLOCK 4, NS AFTER ITS RISING CLOCK EDGE
 meas tran t0 when v(clk)=$&vh rise=1 td=780n
 meas tran p1e_r when v(phi1e)=$&vh rise=1 td=780n
+meas tran sh_r when v(share)=$&vh rise=1 td=780n
+meas tran sh_f when v(share)=$&vh fall=1 td=780n
 meas tran p1_r when v(phi1)=$&vh rise=1 td=780n
 meas tran st_r when v(strobe)=$&vh rise=1 td=780n
 meas tran p1e_f when v(phi1e)=$&vh fall=1 td=780n
@@ -50,9 +52,9 @@ meas tran p2e_r when v(phi2e)=$&vh rise=1 td=780n
 meas tran p2_r when v(phi2)=$&vh rise=1 td=780n
 meas tran p2e_f when v(phi2e)=$&vh fall=1 td=880n
 meas tran p2_f when v(phi2)=$&vh fall=1 td=880n
-meas tran sh_r when v(share)=$&vh rise=1 td=880n
-meas tran sh_f when v(share)=$&vh fall=1 td=880n
 let phi1e_rise_ns = (p1e_r - t0) * 1e9
+let share_rise_ns = (sh_r - t0) * 1e9
+let share_fall_ns = (sh_f - t0) * 1e9
 let phi1_rise_ns = (p1_r - t0) * 1e9
 let strobe_rise_ns = (st_r - t0) * 1e9
 let phi1e_fall_ns = (p1e_f - t0) * 1e9
@@ -62,9 +64,9 @@ let phi2e_rise_ns = (p2e_r - t0) * 1e9
 let phi2_rise_ns = (p2_r - t0) * 1e9
 let phi2e_fall_ns = (p2e_f - t0) * 1e9
 let phi2_fall_ns = (p2_f - t0) * 1e9
-let share_rise_ns = (sh_r - t0) * 1e9
-let share_fall_ns = (sh_f - t0) * 1e9
 echo "clockgen_phi1e_rise_ns = $&phi1e_rise_ns"
+echo "clockgen_share_rise_ns = $&share_rise_ns"
+echo "clockgen_share_fall_ns = $&share_fall_ns"
 echo "clockgen_phi1_rise_ns = $&phi1_rise_ns"
 echo "clockgen_strobe_rise_ns = $&strobe_rise_ns"
 echo "clockgen_phi1e_fall_ns = $&phi1e_fall_ns"
@@ -74,28 +76,40 @@ echo "clockgen_phi2e_rise_ns = $&phi2e_rise_ns"
 echo "clockgen_phi2_rise_ns = $&phi2_rise_ns"
 echo "clockgen_phi2e_fall_ns = $&phi2e_fall_ns"
 echo "clockgen_phi2_fall_ns = $&phi2_fall_ns"
-echo "clockgen_share_rise_ns = $&share_rise_ns"
-echo "clockgen_share_fall_ns = $&share_fall_ns"
 
 * NON-OVERLAP, FROM THE FALLING LINE AT 10 % TO THE RISING LINE AT 10 %
+* The share switch shorts the two sampled plates, so it must not overlap phi1.
 meas tran g1a when v(phi1)=$&vl fall=1 td=780n
 meas tran g1b when v(phi2e)=$&vl rise=1 td=780n
 meas tran g2a when v(phi2)=$&vl fall=1 td=880n
-meas tran g2b when v(share)=$&vl rise=1 td=880n
-meas tran g3a when v(share)=$&vl fall=1 td=880n
-meas tran g3b when v(phi1e)=$&vl rise=1 td=880n
+meas tran g2b when v(phi1e)=$&vl rise=1 td=880n
+meas tran g3a when v(share)=$&vl fall=1 td=780n
+meas tran g3b when v(phi1)=$&vl rise=1 td=780n
 let gap12 = (g1b - g1a) * 1e9
-let gap2s = (g2b - g2a) * 1e9
-let gaps1 = (g3b - g3a) * 1e9
-let gapa = (gap12 lt gap2s) * gap12 + (gap12 ge gap2s) * gap2s
-let gapmin = (gapa lt gaps1) * gapa + (gapa ge gaps1) * gaps1
+let gap21 = (g2b - g2a) * 1e9
+let gapsh = (g3b - g3a) * 1e9
+let gapa = (gap12 lt gap21) * gap12 + (gap12 ge gap21) * gap21
+let gapmin = (gapa lt gapsh) * gapa + (gapa ge gapsh) * gapsh
+echo "clockgen_gap_phi1_phi2e_ns = $&gap12"
+echo "clockgen_gap_phi2_phi1e_ns = $&gap21"
+echo "clockgen_gap_share_phi1_ns = $&gapsh"
+echo "clockgen_nonoverlap_ns = $&gapmin"
+
+* SHARE INSIDE PHASE 1
+* The share pulse must start once phi1e has closed the bottom plates: from
+* phi1e at 90 % to share at 10 %.
+let v9 = vd * 0.9
+meas tran s1a when v(phi1e)=$&v9 rise=1 td=780n
+meas tran s1b when v(share)=$&vl rise=1 td=780n
+let share_after_phi1e = (s1b - s1a) * 1e9
+echo "clockgen_share_after_phi1e_ns = $&share_after_phi1e"
+
+* EARLY-PHASE LEAD AT 50 %
 let lead1 = (p1_f - p1e_f) * 1e9
 let lead2 = (p2_f - p2e_f) * 1e9
 let leadmin = (lead1 lt lead2) * lead1 + (lead1 ge lead2) * lead2
-echo "clockgen_gap_phi1_phi2e_ns = $&gap12"
-echo "clockgen_gap_phi2_share_ns = $&gap2s"
-echo "clockgen_gap_share_phi1e_ns = $&gaps1"
-echo "clockgen_nonoverlap_ns = $&gapmin"
+echo "clockgen_lead_phi1_ns = $&lead1"
+echo "clockgen_lead_phi2_ns = $&lead2"
 echo "clockgen_lead_ns = $&leadmin"
 
 * FIRST PHASE 2 AFTER THE ENABLE IS FULL WIDTH
