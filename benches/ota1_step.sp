@@ -62,7 +62,7 @@ rinp srcp inp 25
 rinn srcn inn 25
 
 * STAGE 1
-xsampler inp inn top1p top1n vwb phi1 phi1b phi1e phi1eb vdda vssa sampler
+xsampler inp inn top1p top1n vwb phi1 vdda vssa sampler
 xcs1p bot1p top1p cs1_array
 xcs1n bot1n top1n cs1_array
 xswitches1 bot1p bot1n vg1p vg1n vcmi1 phi1e phi1eb phi2e phi2eb vdda vssa stage1_switches

@@ -11,27 +11,56 @@ vinp inp_s 0 0.5
 rinp inp_s inp 50
 vinn inn_s 0 0.3
 rinn inn_s inn 50
-vpd pd_s 0 PWL(0 {vdd} 100n {vdd} 100.2n 0 1.6602u 0 1.6604u {vdd})
+* The first case raises PD just after phi1 falls, the second 50 ns into phi1.
+.param tpd=1.6602u
+vpd pd_s 0 PWL(0 {vdd} 100n {vdd} 100.2n 0 {tpd} 0 {tpd + 0.2n} {vdd})
 rpd pd_s pd 50
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(xdut.pda) v(xdut.d)
-tran 0.5n 5.46875u 0 1n
+save i(vdda) i(vddd) v(xdut.pda) v(xdut.d) v(xdut.phi1)
+set worst = 0
+foreach tpd 1.6602u 1.6125u
+  set case = hold
+  let t = $tpd
+  if t < 1.64e-6
+    set case = phase1
+    alterparam tpd=$tpd
+    reset
+  end
+  tran 0.5n 5.46875u 0 1n
 
-* ANALOG POWER-DOWN WAS LOW WHILE AWAKE
-meas tran pda_awake find v(xdut.pda) at=1.6u
-echo "pda_awake_v = $&pda_awake"
+  * ANALOG POWER-DOWN WAS LOW WHILE AWAKE, PHI1 AS PD ROSE
+  let pda_awake = 1e9
+  let phi1_at_pd = 1e9
+  meas tran pda_awake find v(xdut.pda) at=1.6u
+  meas tran phi1_at_pd find v(xdut.phi1) at=$tpd
+  let idda = 1e9
+  let iddd = 1e9
+  meas tran idda avg i(vdda) from=3.515625u to=5.46875u
+  meas tran iddd avg i(vddd) from=3.515625u to=5.46875u
+  if pda_awake > 1e8 | phi1_at_pd > 1e8 | idda > 1e8 | iddd > 1e8
+    echo "power-down case $case did not measure"
+    quit 1
+  end
 
-* LAST 10 OF 28 CLOCKS
-meas tran idda avg i(vdda) from=3.515625u to=5.46875u
-meas tran iddd avg i(vddd) from=3.515625u to=5.46875u
-let idd_ua = -(idda + iddd) * 1e6
-let idda_ua = -idda * 1e6
-let iddd_ua = -iddd * 1e6
-echo "idda_ua = $&idda_ua"
-echo "iddd_ua = $&iddd_ua"
-echo "idd_ua = $&idd_ua"
+  * LAST 10 OF 28 CLOCKS
+  let idd = -(idda + iddd) * 1e6
+  let idda_ua = -idda * 1e6
+  let iddd_ua = -iddd * 1e6
+  let t_ns = t * 1e9
+  echo "${case}_pd_ns = $&t_ns"
+  echo "${case}_pda_awake_v = $&pda_awake"
+  echo "${case}_phi1_at_pd_v = $&phi1_at_pd"
+  echo "${case}_idda_ua = $&idda_ua"
+  echo "${case}_iddd_ua = $&iddd_ua"
+  echo "${case}_idd_ua = $&idd"
+  let last = $worst
+  if idd > last
+    set worst = "$&idd"
+  end
+end
+echo "idd_ua = $worst"
 .endc
 .end

@@ -47,7 +47,7 @@ cother_phi2e phi2e 0 0.2p
 cother_strobe strobe 0 20f
 
 * SAMPLER
-xdut inp inn outp outn vwb phi1 phi1b phi1e phi1eb vdda 0 sampler
+xdut inp inn outp outn vwb phi1 vdda 0 sampler
 
 * STAGE-1 LOAD
 xcs1p botp outp cs1_array
@@ -65,51 +65,158 @@ cwl_db db 0 20f
 
 .control
 set num_threads=1
-save v(botp) v(botn) v(phi1e)
-+ v(outp) v(xdut.gp) v(inp) v(xdut.wp) v(xdut.xcore.yp) v(xdut.xcore.hgp) v(xdut.ap) v(xdut.xcore.hp) v(phi1)
-+ v(vdda) v(xdut.bp) v(xdut.xcore.hbp) v(phi1eb) v(xdut.kb) v(xdut.xcore.hcp) v(phi1e) v(xdut.xcore.hmp) v(outn)
-+ v(xdut.gn) v(inn) v(xdut.wn) v(xdut.xcore.yn) v(xdut.xcore.hgn) v(xdut.an) v(xdut.xcore.hn) v(xdut.bn)
-+ v(xdut.xcore.hbn) v(xdut.xcore.hcn) v(xdut.xcore.hmn) v(xdut.xboost.d1) v(xdut.xboost.d2) v(xdut.xboost.o1)
-+ v(xdut.xboost.db) v(xdut.xboost.d) v(xdut.xboost.m4g) v(xdut.xboost.r1) v(xdut.xboost.kda) v(xdut.xboost.ke)
-+ v(xdut.xboost.kdm) v(xdut.xboost.kea) v(xdut.xboost.kd) v(xdut.xboost.kem) v(xdut.xboost.kdb)
-+ v(xdut.xboost.keb) v(xdut.xboost.k) v(xdut.xboost.xp) v(vwb) v(xdut.xboost.qp) v(xdut.xboost.qip)
+save v(phi1e) v(phi2) v(srcp) v(botp) v(botn)
++ v(outp) v(xdut.gp) v(inp) v(xdut.wp) v(xdut.xcore.yp) v(xdut.xcore.hgp) v(xdut.ap) v(xdut.xcore.hp)
++ v(xdut.d) v(vdda) v(xdut.bp) v(xdut.xcore.hbp) v(xdut.hr) v(xdut.kb) v(xdut.xcore.hcp) v(phi1)
++ v(xdut.xcore.hmp) v(xdut.sb) v(outn) v(xdut.gn) v(inn) v(xdut.wn) v(xdut.xcore.yn) v(xdut.xcore.hgn)
++ v(xdut.an) v(xdut.xcore.hn) v(xdut.bn) v(xdut.xcore.hbn) v(xdut.xcore.hcn) v(xdut.xcore.hmn)
++ v(xdut.s) v(xdut.xboost.d1) v(xdut.xboost.d2) v(xdut.xboost.o1) v(xdut.xboost.db) v(xdut.xboost.m4g)
++ v(xdut.xboost.phi1l) v(xdut.xboost.r1) v(xdut.xboost.kda) v(xdut.xboost.ke) v(xdut.xboost.kdm)
++ v(xdut.xboost.kea) v(xdut.xboost.kd) v(xdut.xboost.kem) v(xdut.xboost.kdb) v(xdut.xboost.keb)
++ v(xdut.xboost.k) v(xdut.xboost.xp) v(vwb) v(xdut.xboost.s2) v(xdut.xboost.qp) v(xdut.xboost.qip)
 + v(xdut.xboost.qbp) v(xdut.xboost.xn) v(xdut.xboost.qn) v(xdut.xboost.qin) v(xdut.xboost.qbn)
++ v(xdut.xboost.p1d) v(xdut.xboost.sb_x) v(xdut.xboost.t1_in) v(xdut.xboost.t1_x) v(xdut.xboost.t1_rc)
++ v(xdut.xboost.p1db) v(xdut.xboost.t2_in) v(xdut.xboost.t2_x) v(xdut.xboost.t2_rc)
++ v(xdut.xboost.p2db) v(xdut.xboost.p2d) v(xdut.xboost.sb2) v(xdut.xboost.sb2_x) v(xdut.xboost.hr_x)
 tran 0.2n 26562.5n 0 1n
 let tclk = 195.3125e-9
 let clocks = 136
 let points_per_clock = length(time) / clocks
 echo "points_per_clock = $&points_per_clock"
 
-* HELD SAMPLES
-* Cs1 is read 0.5 ns after phi1e falls, once its bottom plate is open. The
-* edge is searched from clock 8 on, because the clock generator may add a
-* start-up pulse in clock 0.
-let first = 0
-let half = v(vdda)[1] / 2
-meas tran first when v(phi1e)=$&half fall=1 td=1.5625u
-if first < 1e-9
-  echo "phi1e edge did not measure"
+* EDGES OF CLOCK 8
+* Everything below is read from clock 8 on, past the clock generator's
+* start-up; the phases repeat every clock from there.
+let vd = v(vdda)[1]
+let vh = vd / 2
+let vl = vd / 10
+let start = 8 * tclk
+let bp_open = 0
+let m1_close = 0
+let phi2_on = 0
+let phi1_on = 0
+meas tran bp_open when v(phi1e)=$&vh fall=1 td=$&start
+meas tran m1_close when v(phi1)=$&vh fall=1 td=$&start
+meas tran phi2_on when v(phi2)=$&vl rise=1 td=$&start
+meas tran phi1_on when v(phi1)=$&vh rise=1 td=$&bp_open
+if bp_open < start | m1_close < bp_open | phi2_on < m1_close | phi1_on < phi2_on
+  echo "phase edges of clock 8 did not measure or are out of order"
   quit 1
 end
+
+* HELD SAMPLES
+* Cs1 is read 0.2 ns before phi2 starts: its bottom plate and M1 are both
+* open by then and the DAC has not yet moved the top plates.
 let dv = v(outp) - v(botp) - v(outn) + v(botn)
 let samples = vector(128)
+let inputs = vector(128)
 let n = 0
 while n < 128
-  let t = first + 0.5e-9 + n * tclk
+  let t = phi2_on - 0.2e-9 + n * tclk
   let held = 1e9
   meas tran held find dv at=$&t
-  if held > 1e8
+  let tb = bp_open + n * tclk
+  let vin = 1e9
+  meas tran vin find v(inp) at=$&tb
+  if held > 1e8 | vin > 1e8
     echo "held sample $&n did not measure"
     quit 1
   end
   let samples[n] = held
+  let inputs[n] = vin
   let n = n + 1
 end
+
+* SEQUENCE AT THE END OF TRACK
+* For each held sample: G starts its return (0.25 V above its track level)
+* after the bottom plate opens, W settles at VDDA after that and before
+* phi2, and INP stays quiet before the bottom plate opens. The kick that
+* M1 and the booster leave on INP after the sample is printed too.
+let wtop = vd - 0.05
+let gate_in = v(xdut.gp) - v(inp)
+let inp_error = v(inp) - v(srcp)
+let bp_to_g = 1e9
+let w_after_g = 1e9
+let w_to_phi2 = 1e9
+let quiet = 0
+let kick = 0
+let n = 0
+while n < 128
+  let tbp = bp_open + n * tclk
+  let tp2 = phi2_on + n * tclk
+  let from = tbp - 3e-9
+  let before = tbp - 0.5e-9
+  let g0 = 1e9
+  meas tran g0 find gate_in at=$&before
+  let glevel = g0 + 0.25
+  let tg = 0
+  let tw = 0
+  meas tran tg when gate_in=$&glevel rise=1 td=$&before
+  meas tran tw when v(xdut.wp)=$&wtop rise=1 td=$&from
+  let qhigh = 1e9
+  let qlow = 1e9
+  let khigh = 1e9
+  let klow = 1e9
+  meas tran qhigh max inp_error from=$&from to=$&before
+  meas tran qlow min inp_error from=$&from to=$&before
+  meas tran khigh max inp_error from=$&tbp to=$&tp2
+  meas tran klow min inp_error from=$&tbp to=$&tp2
+  if g0 > 1e8 | tg < from | tw < from | qhigh > 1e8 | qlow > 1e8 | khigh > 1e8 | klow > 1e8
+    echo "end-of-track edges of sample $&n did not measure"
+    quit 1
+  end
+  let a = (tg - tbp) * 1e9
+  let bp_to_g = (a lt bp_to_g) * a + (a ge bp_to_g) * bp_to_g
+  let a = (tw - tg) * 1e9
+  let w_after_g = (a lt w_after_g) * a + (a ge w_after_g) * w_after_g
+  let a = (tp2 - tw) * 1e9
+  let w_to_phi2 = (a lt w_to_phi2) * a + (a ge w_to_phi2) * w_to_phi2
+  let a = abs(qhigh) * 1e3
+  let quiet = (a gt quiet) * a + (a le quiet) * quiet
+  let a = abs(qlow) * 1e3
+  let quiet = (a gt quiet) * a + (a le quiet) * quiet
+  let a = abs(khigh) * 1e3
+  let kick = (a gt kick) * a + (a le kick) * kick
+  let a = abs(klow) * 1e3
+  let kick = (a gt kick) * a + (a le kick) * kick
+  let n = n + 1
+end
+echo "bp_to_g_return_ns = $&bp_to_g"
+echo "w_after_g_ns = $&w_after_g"
+echo "w_to_phi2_ns = $&w_to_phi2"
+echo "inp_error_before_sample_mv = $&quiet"
+echo "inp_kick_after_sample_mv = $&kick"
+
+* BOOSTER MEMORY
+* C_gate's voltage just before each track against the input it last
+* tracked: the slope is the part of the last sample that the boost keeps.
+let cgate_v = v(xdut.ap) - v(xdut.gp)
+let cgate = vector(127)
+let last = vector(127)
+let n = 0
+while n < 127
+  let t = phi1_on - 0.5e-9 + n * tclk
+  let vc = 1e9
+  meas tran vc find cgate_v at=$&t
+  if vc > 1e8
+    echo "C_gate voltage $&n did not measure"
+    quit 1
+  end
+  let cgate[n] = vc
+  let last[n] = inputs[n]
+  let n = n + 1
+end
+let dx = last - mean(last)
+let dy = cgate - mean(cgate)
+let memory = 100 * abs(mean(dx * dy) / mean(dx * dx))
+let cgate_mean = mean(cgate)
+echo "memory_pct = $&memory"
+echo "cgate_v = $&cgate_mean"
 
 * STRESS WAVEFORMS
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(outp) v(xdut.gp) v(inp) v(xdut.wp) v(xdut.xcore.yp) v(xdut.xcore.hgp) v(xdut.ap) v(xdut.xcore.hp) v(phi1) v(vdda) v(xdut.bp) v(xdut.xcore.hbp) v(phi1eb) v(xdut.kb) v(xdut.xcore.hcp) v(phi1e) v(xdut.xcore.hmp) v(outn) v(xdut.gn) v(inn) v(xdut.wn) v(xdut.xcore.yn) v(xdut.xcore.hgn) v(xdut.an) v(xdut.xcore.hn) v(xdut.bn) v(xdut.xcore.hbn) v(xdut.xcore.hcn) v(xdut.xcore.hmn) v(xdut.xboost.d1) v(xdut.xboost.d2) v(xdut.xboost.o1) v(xdut.xboost.db) v(xdut.xboost.d) v(xdut.xboost.m4g) v(xdut.xboost.r1) v(xdut.xboost.kda) v(xdut.xboost.ke) v(xdut.xboost.kdm) v(xdut.xboost.kea) v(xdut.xboost.kd) v(xdut.xboost.kem) v(xdut.xboost.kdb) v(xdut.xboost.keb) v(xdut.xboost.k) v(xdut.xboost.xp) v(vwb) v(xdut.xboost.qp) v(xdut.xboost.qip) v(xdut.xboost.qbp) v(xdut.xboost.xn) v(xdut.xboost.qn) v(xdut.xboost.qin) v(xdut.xboost.qbn)
+wrdata waves.txt v(outp) v(xdut.gp) v(inp) v(xdut.wp) v(xdut.xcore.yp) v(xdut.xcore.hgp) v(xdut.ap) v(xdut.xcore.hp) v(xdut.d) v(vdda) v(xdut.bp) v(xdut.xcore.hbp) v(xdut.hr) v(xdut.kb) v(xdut.xcore.hcp) v(phi1) v(xdut.xcore.hmp) v(xdut.sb) v(outn) v(xdut.gn) v(inn) v(xdut.wn) v(xdut.xcore.yn) v(xdut.xcore.hgn) v(xdut.an) v(xdut.xcore.hn) v(xdut.bn) v(xdut.xcore.hbn) v(xdut.xcore.hcn) v(xdut.xcore.hmn) v(xdut.s) v(xdut.xboost.d1) v(xdut.xboost.d2) v(xdut.xboost.o1) v(xdut.xboost.db) v(xdut.xboost.m4g) v(xdut.xboost.phi1l) v(xdut.xboost.r1) v(xdut.xboost.kda) v(xdut.xboost.ke) v(xdut.xboost.kdm) v(xdut.xboost.kea) v(xdut.xboost.kd) v(xdut.xboost.kem) v(xdut.xboost.kdb) v(xdut.xboost.keb) v(xdut.xboost.k) v(xdut.xboost.xp) v(vwb) v(xdut.xboost.s2) v(xdut.xboost.qp) v(xdut.xboost.qip) v(xdut.xboost.qbp) v(xdut.xboost.xn) v(xdut.xboost.qn) v(xdut.xboost.qin) v(xdut.xboost.qbn) v(xdut.xboost.p1d) v(xdut.xboost.sb_x) v(xdut.xboost.t1_in) v(xdut.xboost.t1_x) v(xdut.xboost.t1_rc) v(xdut.xboost.p1db) v(xdut.xboost.t2_in) v(xdut.xboost.t2_x) v(xdut.xboost.t2_rc) v(xdut.xboost.p2db) v(xdut.xboost.p2d) v(xdut.xboost.sb2) v(xdut.xboost.sb2_x) v(xdut.xboost.hr_x)
 setplot new
 let held = tran1.samples
 unset wr_vecnames

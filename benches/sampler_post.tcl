@@ -3,4 +3,4 @@ set dir $env(SIGNOFF_DIR)
 
 puts [exec tclsh $root/tcl/sfdr.tcl $dir/held.txt]
 puts [exec tclsh $root/tcl/stress.tcl -vdd $env(SIGNOFF_VDD) -waves $dir/waves.txt \
-    -netlist $dir/cells.spice,$dir/run.sp -top "xdut inp inn outp outn vwb phi1 phi1b phi1e phi1eb vdda 0 sampler"]
+    -netlist $dir/cells.spice,$dir/run.sp -top "xdut inp inn outp outn vwb phi1 vdda 0 sampler"]

@@ -15,11 +15,12 @@ C {iopin.sym} -400 -260 0 0 {name=p8 lab=BN}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=KB}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=VWB}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=PHI1}
-C {iopin.sym} -400 -180 0 0 {name=p12 lab=PHI1B}
-C {iopin.sym} -400 -160 0 0 {name=p13 lab=PHI1E}
-C {iopin.sym} -400 -140 0 0 {name=p14 lab=PHI1EB}
-C {iopin.sym} -400 -120 0 0 {name=p15 lab=VDDA}
-C {iopin.sym} -400 -100 0 0 {name=p16 lab=VSSA}
+C {iopin.sym} -400 -180 0 0 {name=p12 lab=HR}
+C {iopin.sym} -400 -160 0 0 {name=p13 lab=SB}
+C {iopin.sym} -400 -140 0 0 {name=p14 lab=S}
+C {iopin.sym} -400 -120 0 0 {name=p15 lab=D}
+C {iopin.sym} -400 -100 0 0 {name=p16 lab=VDDA}
+C {iopin.sym} -400 -80 0 0 {name=p17 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MD1P l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=D1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PHI1}
@@ -81,7 +82,7 @@ C {lab_pin.sym} 920 330 0 1 {name=l43 lab=VSSA}
 C {lab_pin.sym} 920 300 0 1 {name=l44 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MR1P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 1 {name=l45 lab=M4G}
-C {lab_pin.sym} 1180 300 0 0 {name=l46 lab=PHI1EB}
+C {lab_pin.sym} 1180 300 0 0 {name=l46 lab=PHI1L}
 C {lab_pin.sym} 1220 270 0 1 {name=l47 lab=VDDA}
 C {lab_pin.sym} 1220 300 0 1 {name=l48 lab=VDDA}
 T {NAND} 1140 190 0 0 0.2 0.2 {}
@@ -92,7 +93,7 @@ C {lab_pin.sym} 1520 270 0 1 {name=l51 lab=VDDA}
 C {lab_pin.sym} 1520 300 0 1 {name=l52 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MR1N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 1 {name=l53 lab=M4G}
-C {lab_pin.sym} 1780 300 0 0 {name=l54 lab=PHI1EB}
+C {lab_pin.sym} 1780 300 0 0 {name=l54 lab=PHI1L}
 C {lab_pin.sym} 1820 330 0 1 {name=l55 lab=R1}
 C {lab_pin.sym} 1820 300 0 1 {name=l56 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=MR2N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -202,7 +203,7 @@ C {lab_pin.sym} 920 1230 0 1 {name=l135 lab=KB}
 C {lab_pin.sym} 920 1200 0 1 {name=l136 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MPRP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1230 0 1 {name=l137 lab=XP}
-C {lab_pin.sym} 1180 1200 0 0 {name=l138 lab=PHI1}
+C {lab_pin.sym} 1180 1200 0 0 {name=l138 lab=S}
 C {lab_pin.sym} 1220 1170 0 1 {name=l139 lab=VWB}
 C {lab_pin.sym} 1220 1200 0 1 {name=l140 lab=VDDA}
 T {parks G at VWB, weak so the reset current through C_gate barely lifts A} 1140 1090 0 0 0.2 0.2 {}
@@ -220,19 +221,19 @@ C {lab_pin.sym} 1820 1200 0 1 {name=l148 lab=XP}
 T {cascode, well at X; no n+ on G} 1740 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1200 0 0 {name=MNCP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1170 0 1 {name=l149 lab=XP}
-C {lab_pin.sym} 2080 1200 0 0 {name=l150 lab=PHI1}
+C {lab_pin.sym} 2080 1200 0 0 {name=l150 lab=S}
 C {lab_pin.sym} 2120 1230 0 1 {name=l151 lab=VSSA}
 C {lab_pin.sym} 2120 1200 0 1 {name=l152 lab=VSSA}
 T {clamps X in track} 2040 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MWRP l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l153 lab=WP}
-C {lab_pin.sym} -20 1500 0 0 {name=l154 lab=PHI1}
+C {lab_pin.sym} -20 1500 0 0 {name=l154 lab=S2}
 C {lab_pin.sym} 20 1470 0 1 {name=l155 lab=VDDA}
 C {lab_pin.sym} 20 1500 0 1 {name=l156 lab=VDDA}
 T {slow: W returns after G and kicks G less through the M1 gate-well capacitance} -60 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=MBRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1530 0 1 {name=l157 lab=BP}
-C {lab_pin.sym} 280 1500 0 0 {name=l158 lab=PHI1}
+C {lab_pin.sym} 280 1500 0 0 {name=l158 lab=S2}
 C {lab_pin.sym} 320 1470 0 1 {name=l159 lab=VWB}
 C {lab_pin.sym} 320 1500 0 1 {name=l160 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=MQPP l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -270,7 +271,7 @@ C {lab_pin.sym} -20 1800 0 0 {name=l182 lab=QIP}
 C {lab_pin.sym} 20 1770 0 1 {name=l183 lab=VDDA}
 C {lab_pin.sym} 20 1800 0 1 {name=l184 lab=VDDA}
 T {weak: a slow boost keeps G near VWB} -60 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MQBPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MQBPN l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1770 0 1 {name=l185 lab=QBP}
 C {lab_pin.sym} 280 1800 0 0 {name=l186 lab=QIP}
 C {lab_pin.sym} 320 1830 0 1 {name=l187 lab=VSSA}
@@ -286,7 +287,7 @@ C {lab_pin.sym} 1200 1770 0 0 {name=l193 lab=XP}
 C {lab_pin.sym} 1200 1830 0 0 {name=l194 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1800 0 0 {name=MPRN l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1830 0 1 {name=l195 lab=XN}
-C {lab_pin.sym} 1480 1800 0 0 {name=l196 lab=PHI1}
+C {lab_pin.sym} 1480 1800 0 0 {name=l196 lab=S}
 C {lab_pin.sym} 1520 1770 0 1 {name=l197 lab=VWB}
 C {lab_pin.sym} 1520 1800 0 1 {name=l198 lab=VDDA}
 T {parks G at VWB, weak so the reset current through C_gate barely lifts A} 1440 1690 0 0 0.2 0.2 {}
@@ -304,18 +305,18 @@ C {lab_pin.sym} 2120 1800 0 1 {name=l206 lab=XN}
 T {cascode, well at X; no n+ on G} 2040 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MNCN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 1 {name=l207 lab=XN}
-C {lab_pin.sym} -20 2100 0 0 {name=l208 lab=PHI1}
+C {lab_pin.sym} -20 2100 0 0 {name=l208 lab=S}
 C {lab_pin.sym} 20 2130 0 1 {name=l209 lab=VSSA}
 C {lab_pin.sym} 20 2100 0 1 {name=l210 lab=VSSA}
 T {clamps X in track} -60 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2100 0 0 {name=MWRN l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2130 0 1 {name=l211 lab=WN}
-C {lab_pin.sym} 280 2100 0 0 {name=l212 lab=PHI1}
+C {lab_pin.sym} 280 2100 0 0 {name=l212 lab=S2}
 C {lab_pin.sym} 320 2070 0 1 {name=l213 lab=VDDA}
 C {lab_pin.sym} 320 2100 0 1 {name=l214 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2100 0 0 {name=MBRN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2130 0 1 {name=l215 lab=BN}
-C {lab_pin.sym} 580 2100 0 0 {name=l216 lab=PHI1}
+C {lab_pin.sym} 580 2100 0 0 {name=l216 lab=S2}
 C {lab_pin.sym} 620 2070 0 1 {name=l217 lab=VWB}
 C {lab_pin.sym} 620 2100 0 1 {name=l218 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2100 0 0 {name=MQPN l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -353,7 +354,7 @@ C {lab_pin.sym} 280 2400 0 0 {name=l240 lab=QIN}
 C {lab_pin.sym} 320 2370 0 1 {name=l241 lab=VDDA}
 C {lab_pin.sym} 320 2400 0 1 {name=l242 lab=VDDA}
 T {weak: a slow boost keeps G near VWB} 240 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2400 0 0 {name=MQBNN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2400 0 0 {name=MQBNN l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2370 0 1 {name=l243 lab=QBN}
 C {lab_pin.sym} 580 2400 0 0 {name=l244 lab=QIN}
 C {lab_pin.sym} 620 2430 0 1 {name=l245 lab=VSSA}
@@ -382,3 +383,223 @@ C {lab_pin.sym} 300 2730 0 0 {name=l260 lab=VSSA}
 C {capa.sym} 600 2700 0 0 {name=Cwl_kb m=1 value=10f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 600 2670 0 0 {name=l261 lab=KB}
 C {lab_pin.sym} 600 2730 0 0 {name=l262 lab=VSSA}
+T {SB = not (phi1 or P1D): high in hold and power-down} -60 3550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3630 0 0 {name=MSB1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3600 0 1 {name=lk17 lab=SB}
+C {lab_pin.sym} -20 3630 0 0 {name=lk18 lab=PHI1}
+C {lab_pin.sym} 20 3660 0 1 {name=lk19 lab=VSSA}
+C {lab_pin.sym} 20 3630 0 1 {name=lk20 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 3630 0 0 {name=MSB2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 3600 0 1 {name=lk21 lab=SB}
+C {lab_pin.sym} 200 3630 0 0 {name=lk22 lab=P1D}
+C {lab_pin.sym} 240 3660 0 1 {name=lk23 lab=VSSA}
+C {lab_pin.sym} 240 3630 0 1 {name=lk24 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 3630 0 0 {name=MSB1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 3600 0 1 {name=lk25 lab=VDDA}
+C {lab_pin.sym} 420 3630 0 0 {name=lk26 lab=PHI1}
+C {lab_pin.sym} 460 3660 0 1 {name=lk27 lab=SB_X}
+C {lab_pin.sym} 460 3630 0 1 {name=lk28 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 3630 0 0 {name=MSB2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 3600 0 1 {name=lk29 lab=SB_X}
+C {lab_pin.sym} 640 3630 0 0 {name=lk30 lab=P1D}
+C {lab_pin.sym} 680 3660 0 1 {name=lk31 lab=SB}
+C {lab_pin.sym} 680 3630 0 1 {name=lk32 lab=VDDA}
+T {stack keeper} 820 3550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 3630 0 0 {name=MSBKN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 3600 0 1 {name=lk33 lab=SB_X}
+C {lab_pin.sym} 860 3630 0 0 {name=lk34 lab=PHI1}
+C {lab_pin.sym} 900 3660 0 1 {name=lk35 lab=SB}
+C {lab_pin.sym} 900 3630 0 1 {name=lk36 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 3630 0 0 {name=MSN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 3600 0 1 {name=lk37 lab=S}
+C {lab_pin.sym} 1080 3630 0 0 {name=lk38 lab=SB}
+C {lab_pin.sym} 1120 3660 0 1 {name=lk39 lab=VSSA}
+C {lab_pin.sym} 1120 3630 0 1 {name=lk40 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 3630 0 0 {name=MSP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 3600 0 1 {name=lk41 lab=VDDA}
+C {lab_pin.sym} 1300 3630 0 0 {name=lk42 lab=SB}
+C {lab_pin.sym} 1340 3660 0 1 {name=lk43 lab=S}
+C {lab_pin.sym} 1340 3630 0 1 {name=lk44 lab=VDDA}
+C {capa.sym} 1540 3630 0 0 {name=Cwl_sb m=1 value=10f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 1540 3600 0 1 {name=lk45 lab=SB}
+C {lab_pin.sym} 1540 3660 0 1 {name=lk46 lab=VSSA}
+C {capa.sym} 1760 3630 0 0 {name=Cwl_s m=1 value=10f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 1760 3600 0 1 {name=lk47 lab=S}
+C {lab_pin.sym} 1760 3660 0 1 {name=lk48 lab=VSSA}
+T {phi1 delayed about 0.5 ns for the HG reset} -60 4180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4260 0 0 {name=MT1AN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4230 0 1 {name=lk1 lab=T1_IN}
+C {lab_pin.sym} -20 4260 0 0 {name=lk2 lab=PHI1}
+C {lab_pin.sym} 20 4290 0 1 {name=lk3 lab=VSSA}
+C {lab_pin.sym} 20 4260 0 1 {name=lk4 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 4260 0 0 {name=MT1AP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 4230 0 1 {name=lk5 lab=VDDA}
+C {lab_pin.sym} 200 4260 0 0 {name=lk6 lab=PHI1}
+C {lab_pin.sym} 240 4290 0 1 {name=lk7 lab=T1_IN}
+C {lab_pin.sym} 240 4260 0 1 {name=lk8 lab=VDDA}
+C {sg13g2_pr/rppd.sym} 440 4260 0 0 {name=RT1 w=0.5e-6 l=6e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 4230 0 1 {name=lk9 lab=T1_IN}
+C {lab_pin.sym} 440 4290 0 1 {name=lk10 lab=T1_RC}
+C {sg13g2_pr/cap_cmim.sym} 660 4260 0 0 {name=CT1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 660 4230 0 1 {name=lk11 lab=T1_RC}
+C {lab_pin.sym} 660 4290 0 1 {name=lk12 lab=VSSA}
+T {long channel limits the crowbar current on the slow ramp} 820 4180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 4260 0 0 {name=MT1BN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 4230 0 1 {name=lk13 lab=T1_X}
+C {lab_pin.sym} 860 4260 0 0 {name=lk14 lab=T1_RC}
+C {lab_pin.sym} 900 4290 0 1 {name=lk15 lab=VSSA}
+C {lab_pin.sym} 900 4260 0 1 {name=lk16 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 4260 0 0 {name=MT1BP l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 4230 0 1 {name=lk17 lab=VDDA}
+C {lab_pin.sym} 1080 4260 0 0 {name=lk18 lab=T1_RC}
+C {lab_pin.sym} 1120 4290 0 1 {name=lk19 lab=T1_X}
+C {lab_pin.sym} 1120 4260 0 1 {name=lk20 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 4260 0 0 {name=MT1CN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 4230 0 1 {name=lk21 lab=P1DB}
+C {lab_pin.sym} 1300 4260 0 0 {name=lk22 lab=T1_X}
+C {lab_pin.sym} 1340 4290 0 1 {name=lk23 lab=VSSA}
+C {lab_pin.sym} 1340 4260 0 1 {name=lk24 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 4260 0 0 {name=MT1CP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 4230 0 1 {name=lk25 lab=VDDA}
+C {lab_pin.sym} 1520 4260 0 0 {name=lk26 lab=T1_X}
+C {lab_pin.sym} 1560 4290 0 1 {name=lk27 lab=P1DB}
+C {lab_pin.sym} 1560 4260 0 1 {name=lk28 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 4260 0 0 {name=MT1DN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 4230 0 1 {name=lk29 lab=P1D}
+C {lab_pin.sym} 1740 4260 0 0 {name=lk30 lab=P1DB}
+C {lab_pin.sym} 1780 4290 0 1 {name=lk31 lab=VSSA}
+C {lab_pin.sym} 1780 4260 0 1 {name=lk32 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 4260 0 0 {name=MT1DP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2000 4230 0 1 {name=lk33 lab=VDDA}
+C {lab_pin.sym} 1960 4260 0 0 {name=lk34 lab=P1DB}
+C {lab_pin.sym} 2000 4290 0 1 {name=lk35 lab=P1D}
+C {lab_pin.sym} 2000 4260 0 1 {name=lk36 lab=VDDA}
+T {a further 0.5 ns for the W and B return} -60 4480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4560 0 0 {name=MT2AN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4530 0 1 {name=lk37 lab=T2_IN}
+C {lab_pin.sym} -20 4560 0 0 {name=lk38 lab=P1D}
+C {lab_pin.sym} 20 4590 0 1 {name=lk39 lab=VSSA}
+C {lab_pin.sym} 20 4560 0 1 {name=lk40 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 4560 0 0 {name=MT2AP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 4530 0 1 {name=lk41 lab=VDDA}
+C {lab_pin.sym} 200 4560 0 0 {name=lk42 lab=P1D}
+C {lab_pin.sym} 240 4590 0 1 {name=lk43 lab=T2_IN}
+C {lab_pin.sym} 240 4560 0 1 {name=lk44 lab=VDDA}
+C {sg13g2_pr/rppd.sym} 440 4560 0 0 {name=RT2 w=0.5e-6 l=6e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 4530 0 1 {name=lk45 lab=T2_IN}
+C {lab_pin.sym} 440 4590 0 1 {name=lk46 lab=T2_RC}
+C {sg13g2_pr/cap_cmim.sym} 660 4560 0 0 {name=CT2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 660 4530 0 1 {name=lk47 lab=T2_RC}
+C {lab_pin.sym} 660 4590 0 1 {name=lk48 lab=VSSA}
+T {long channel limits the crowbar current on the slow ramp} 820 4480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 4560 0 0 {name=MT2BN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 4530 0 1 {name=lk49 lab=T2_X}
+C {lab_pin.sym} 860 4560 0 0 {name=lk50 lab=T2_RC}
+C {lab_pin.sym} 900 4590 0 1 {name=lk51 lab=VSSA}
+C {lab_pin.sym} 900 4560 0 1 {name=lk52 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 4560 0 0 {name=MT2BP l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 4530 0 1 {name=lk53 lab=VDDA}
+C {lab_pin.sym} 1080 4560 0 0 {name=lk54 lab=T2_RC}
+C {lab_pin.sym} 1120 4590 0 1 {name=lk55 lab=T2_X}
+C {lab_pin.sym} 1120 4560 0 1 {name=lk56 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 4560 0 0 {name=MT2CN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1340 4530 0 1 {name=lk57 lab=P2DB}
+C {lab_pin.sym} 1300 4560 0 0 {name=lk58 lab=T2_X}
+C {lab_pin.sym} 1340 4590 0 1 {name=lk59 lab=VSSA}
+C {lab_pin.sym} 1340 4560 0 1 {name=lk60 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 4560 0 0 {name=MT2CP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1560 4530 0 1 {name=lk61 lab=VDDA}
+C {lab_pin.sym} 1520 4560 0 0 {name=lk62 lab=T2_X}
+C {lab_pin.sym} 1560 4590 0 1 {name=lk63 lab=P2DB}
+C {lab_pin.sym} 1560 4560 0 1 {name=lk64 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 4560 0 0 {name=MT2DN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 4530 0 1 {name=lk65 lab=P2D}
+C {lab_pin.sym} 1740 4560 0 0 {name=lk66 lab=P2DB}
+C {lab_pin.sym} 1780 4590 0 1 {name=lk67 lab=VSSA}
+C {lab_pin.sym} 1780 4560 0 1 {name=lk68 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 4560 0 0 {name=MT2DP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2000 4530 0 1 {name=lk69 lab=VDDA}
+C {lab_pin.sym} 1960 4560 0 0 {name=lk70 lab=P2DB}
+C {lab_pin.sym} 2000 4590 0 1 {name=lk71 lab=P2D}
+C {lab_pin.sym} 2000 4560 0 1 {name=lk72 lab=VDDA}
+T {SB2 = not (phi1 or P2D)} -60 4780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4860 0 0 {name=MSC1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4830 0 1 {name=lk73 lab=SB2}
+C {lab_pin.sym} -20 4860 0 0 {name=lk74 lab=PHI1}
+C {lab_pin.sym} 20 4890 0 1 {name=lk75 lab=VSSA}
+C {lab_pin.sym} 20 4860 0 1 {name=lk76 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 4860 0 0 {name=MSC2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 4830 0 1 {name=lk77 lab=SB2}
+C {lab_pin.sym} 200 4860 0 0 {name=lk78 lab=P2D}
+C {lab_pin.sym} 240 4890 0 1 {name=lk79 lab=VSSA}
+C {lab_pin.sym} 240 4860 0 1 {name=lk80 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 4860 0 0 {name=MSC1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 4830 0 1 {name=lk81 lab=VDDA}
+C {lab_pin.sym} 420 4860 0 0 {name=lk82 lab=PHI1}
+C {lab_pin.sym} 460 4890 0 1 {name=lk83 lab=SB2_X}
+C {lab_pin.sym} 460 4860 0 1 {name=lk84 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 4860 0 0 {name=MSC2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 4830 0 1 {name=lk85 lab=SB2_X}
+C {lab_pin.sym} 640 4860 0 0 {name=lk86 lab=P2D}
+C {lab_pin.sym} 680 4890 0 1 {name=lk87 lab=SB2}
+C {lab_pin.sym} 680 4860 0 1 {name=lk88 lab=VDDA}
+T {stack keeper} 820 4780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 4860 0 0 {name=MSCKN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 4830 0 1 {name=lk89 lab=SB2_X}
+C {lab_pin.sym} 860 4860 0 0 {name=lk90 lab=PHI1}
+C {lab_pin.sym} 900 4890 0 1 {name=lk91 lab=SB2}
+C {lab_pin.sym} 900 4860 0 1 {name=lk92 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 4860 0 0 {name=MS2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 4830 0 1 {name=lk93 lab=S2}
+C {lab_pin.sym} 1080 4860 0 0 {name=lk94 lab=SB2}
+C {lab_pin.sym} 1120 4890 0 1 {name=lk95 lab=VSSA}
+C {lab_pin.sym} 1120 4860 0 1 {name=lk96 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 4860 0 0 {name=MS2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 4830 0 1 {name=lk97 lab=VDDA}
+C {lab_pin.sym} 1300 4860 0 0 {name=lk98 lab=SB2}
+C {lab_pin.sym} 1340 4890 0 1 {name=lk99 lab=S2}
+C {lab_pin.sym} 1340 4860 0 1 {name=lk100 lab=VDDA}
+C {capa.sym} 1540 4860 0 0 {name=Cwl_s2 m=1 value=10f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 1540 4830 0 1 {name=lk101 lab=S2}
+C {lab_pin.sym} 1540 4890 0 1 {name=lk102 lab=VSSA}
+T {HR = not (phi1 and P1D): HB is held 0.5 ns into track and released at the fall of phi1} -60 5410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5490 0 0 {name=MHR1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5460 0 1 {name=lk1 lab=HR}
+C {lab_pin.sym} -20 5490 0 0 {name=lk2 lab=P1D}
+C {lab_pin.sym} 20 5520 0 1 {name=lk3 lab=HR_X}
+C {lab_pin.sym} 20 5490 0 1 {name=lk4 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 5490 0 0 {name=MHR2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 5460 0 1 {name=lk5 lab=HR_X}
+C {lab_pin.sym} 200 5490 0 0 {name=lk6 lab=PHI1}
+C {lab_pin.sym} 240 5520 0 1 {name=lk7 lab=VSSA}
+C {lab_pin.sym} 240 5490 0 1 {name=lk8 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 5490 0 0 {name=MHR1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 5460 0 1 {name=lk9 lab=VDDA}
+C {lab_pin.sym} 420 5490 0 0 {name=lk10 lab=PHI1}
+C {lab_pin.sym} 460 5520 0 1 {name=lk11 lab=HR}
+C {lab_pin.sym} 460 5490 0 1 {name=lk12 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 5490 0 0 {name=MHR2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 5460 0 1 {name=lk13 lab=VDDA}
+C {lab_pin.sym} 640 5490 0 0 {name=lk14 lab=P1D}
+C {lab_pin.sym} 680 5520 0 1 {name=lk15 lab=HR}
+C {lab_pin.sym} 680 5490 0 1 {name=lk16 lab=VDDA}
+T {stack keeper} 820 5410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 5490 0 0 {name=MHRKP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 5460 0 1 {name=lk17 lab=HR}
+C {lab_pin.sym} 860 5490 0 0 {name=lk18 lab=PHI1}
+C {lab_pin.sym} 900 5520 0 1 {name=lk19 lab=HR_X}
+C {lab_pin.sym} 900 5490 0 1 {name=lk20 lab=VDDA}
+T {local phi1b for the A return} 1040 5410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 5490 0 0 {name=MPBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 5460 0 1 {name=lk21 lab=PHI1L}
+C {lab_pin.sym} 1080 5490 0 0 {name=lk22 lab=PHI1}
+C {lab_pin.sym} 1120 5520 0 1 {name=lk23 lab=VSSA}
+C {lab_pin.sym} 1120 5490 0 1 {name=lk24 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 5490 0 0 {name=MPBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1340 5460 0 1 {name=lk25 lab=VDDA}
+C {lab_pin.sym} 1300 5490 0 0 {name=lk26 lab=PHI1}
+C {lab_pin.sym} 1340 5520 0 1 {name=lk27 lab=PHI1L}
+C {lab_pin.sym} 1340 5490 0 1 {name=lk28 lab=VDDA}
+C {capa.sym} 1540 5490 0 0 {name=Cwl_hr m=1 value=10f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 1540 5460 0 1 {name=lk29 lab=HR}
+C {lab_pin.sym} 1540 5520 0 1 {name=lk30 lab=VSSA}

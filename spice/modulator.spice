@@ -12,7 +12,7 @@ xclockgen CLK EN PHI1 PHI1B PHI1E PHI1EB PHI2 PHI2B PHI2E PHI2EB SHARE SHAREB ST
 xbias IBIAS PDA PDAB VREF BIAS1 BIAS2 VCMI1 VCMI2 VCMO VDDA VSSA bias
 
 * INPUT SAMPLER
-xsampler INP INN TOP1P TOP1N VWB PHI1 PHI1B PHI1E PHI1EB VDDA VSSA sampler
+xsampler INP INN TOP1P TOP1N VWB PHI1 VDDA VSSA sampler
 
 * STAGE 1
 * The P path enters OTA1 at INN and its Ci1 returns from OUTP, so both integrators are non-inverting.
