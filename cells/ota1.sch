@@ -50,7 +50,7 @@ C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=CMC}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=VSSA}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSSA}
 T {CMFB half of the sink} 1540 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MNCP l=1u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MNCP l=0.5u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=OUTP}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=VBNCP}
 C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=FP}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 420 270 0 1 {name=l37 lab=FN}
 C {lab_pin.sym} 380 300 0 0 {name=l38 lab=CMC}
 C {lab_pin.sym} 420 330 0 1 {name=l39 lab=VSSA}
 C {lab_pin.sym} 420 300 0 1 {name=l40 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MNCN l=1u w=120u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MNCN l=0.5u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l41 lab=OUTN}
 C {lab_pin.sym} 780 300 0 0 {name=l42 lab=VBNCN}
 C {lab_pin.sym} 820 330 0 1 {name=l43 lab=FN}

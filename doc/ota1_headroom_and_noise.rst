@@ -14,7 +14,7 @@ MGF's margin is set by Vsg(MGF) - Vgs(MNC) - Vdsat(MGF), because its source foll
 
 - Sinks of 160 um x 4 um (W/L 40), for a lower Vdsat and for gain and flicker, with the bias diodes MBN and MB3 at the same length.
 - VFP raised from 0.19 to 0.26 V at tt (rppd 106 um long), so the sinks keep their margin at ff_hot.
-- The cascode at 120 um x 1 um. The longer channel has a lower threshold, which lowers Vgs(MNC) by about 80 mV.
+- The cascode at 120 um x 1 um. The longer channel has a lower threshold, which lowers Vgs(MNC) by about 80 mV. It has since become 240 um x 0.5 um (below).
 - The booster pair at 5 um x 1 um with its wells on VDDA. The body effect raises |Vt| of MGF by about 90 mV, and the narrow device runs at a higher Vsg.
 - The booster mirror at 2 um x 2 um, for less flicker.
 - The source-bias diode MBPC at 1 um x 1.5 um, which gives the PMOS sources 110 to 145 mV of margin.
@@ -23,6 +23,13 @@ Design failure met on the way: the booster loop
 -----------------------------------------------
 
 A first attempt used a 40 um x 2 um booster pair with its wells on VDDA and an 8 um x 4 um mirror. The phase margin fell to 39, 30 and 45 degrees, because the mirror pole came down near the loop's unity gain. With the mirror back at 2 um x 1 um the loop at ff_hot in phase 1 peaked by 10.9 dB at 95 MHz and the phase-margin search found -93 degrees. With its wells on VDDA the pair's gate-to-bulk capacitance is no longer bootstrapped by its source and loads the folding node, which pushes the booster's local loop toward oscillation. A small pair (5 um x 1 um) keeps that capacitance small, and the booster's noise is harmless at this size (below).
+
+Design failure: the booster's input device at low supply and high temperature
+------------------------------------------------------------------------------
+
+The crossings of the ranges (benches/crossings.toml) found MGF at 36 mV of margin at ss_hot_low (ss, 1.08 V, 85 C), while every other corner kept 55 mV or more (ota1_loop, schematic with the cascode at 120 um x 1 um, `signoff sim benches/crossings.toml ota1_loop --corner ss_hot_low -j 1` on 2026-12-25). MGF's margin is Vsg(MGF) - Vgs(MNC) - Vdsat(MGF), so the cure is a lower Vgs on the cascode.
+
+The cascode is now 240 um x 0.5 um. Doubling the width lowers its Vgs in weak inversion, and halving the length removes the gate capacitance that the extra width would have added to the folding node. In the loop testbench's deck, run by hand with ngspice with only the cascode changed, the margin at ss_hot_low rose from 36 to 69 mV and the loop unity gain from 27.2 to 27.6 MHz. At ff_hot the unity gain rose from 30.3 to 31.1 MHz and the phase margin from 74 to 83 degrees. The gain fell by about 0.7 dB at tt and stays above 72 dB everywhere. Doubling the width at 1 um long also gave the margin (74 mV) but lowered the unity gain at ff_hot to 29.8 MHz, and 2 um long lowered the margin to 16 mV.
 
 Noise
 -----
@@ -39,6 +46,135 @@ Gain and phase margin alone can miss a wrong bias: the first circuit met the loc
 Results
 -------
 
-RESULTS_TABLE
+Figures from ota1_loop and ota1_step, schematic, run on 2026-12-25 with `signoff sim signoff/tisma.toml BENCH --corner CORNER -j 1` at tt, ss_cold and ff_hot and `signoff sim benches/crossings.toml BENCH --corner CORNER -j 1` at the crossings of the ranges (ota1_step with `--samples 0` there). The schematic is the one of this note, with OTA2 and the stage-2 top-plate short of OTA2 headroom and settling.
 
-OTA1 now draws SUPPLY uA at tt in the loop testbench, against the plan's 400 uA (the first circuit drew 429 uA).
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot_low
+     - ss_cold_high
+     - ff_hot_low
+     - ff_cold_high
+     - ss_cold_passives_bcs
+     - ff_hot_passives_wcs
+   * - dc_gain_db (ota1_gain_corners)
+     - at least 66 dB
+     - 76.1
+     - 75.1
+     - 76.4
+     - 73.0
+     - 78.1
+     - 73.4
+     - 78.4
+     - 75.4
+     - 76.4
+   * - pm_deg (ota1_stability)
+     - at least 60 deg
+     - 82.2
+     - 77.9
+     - 82.8
+     - 79.9
+     - 81.9
+     - 82.4
+     - 81.9
+     - 77.8
+     - 84.0
+   * - cm_pm_deg (ota1_cm_stability)
+     - at least 45 deg
+     - 95.7
+     - 95.1
+     - 96.9
+     - 95.6
+     - 94.2
+     - 97.9
+     - 96.1
+     - 97.3
+     - 94.8
+   * - unity_mhz (ota1_unity)
+     - at least 30 MHz at ff_hot
+     - 33.1
+     - 37.3
+     - 31.1
+     - 27.6
+     - 37.5
+     - 30.7
+     - 41.2
+     - 41.3
+     - 27.9
+   * - sat_margin_mv (ota1_saturation)
+     - at least 50 mV
+     - 104
+     - 67
+     - 63
+     - 69
+     - 103
+     - 61
+     - 116
+     - 81
+     - 93
+   * - noise_uv (ota1_noise)
+     - at most 7 uV
+     - 6.04
+     - 5.34
+     - 6.52
+     - 6.91
+     - 5.32
+     - 6.56
+     - 5.04
+     - 5.38
+     - 6.44
+   * - supply_ua_phase2
+     -
+     - 433
+     - 425
+     - 438
+     - 432
+     - 430
+     - 436
+     - 435
+     - 426
+     - 438
+   * - error_pct (ota1_settling)
+     - at most 0.05 %
+     - 0.00019
+     - 0.00053
+     - 0.00006
+     - 0.00037
+     - 0.00090
+     - 0.00041
+     - 0.00018
+     - 0.00030
+     - 0.00026
+   * - step_ratio (ota1_step_ratio)
+     - 0.99 to 1.01
+     - 1.0012
+     - 1.0000
+     - 1.0025
+     - 1.0026
+     - 1.0004
+     - 1.0026
+     - 1.0000
+     - 0.9999
+     - 1.0029
+   * - worst_error_pct
+     -
+     - 0.00004
+     - 0.00240
+     - 0.00083
+     - 0.00323
+     - 0.00240
+     - 0.00212
+     - 0.00116
+     - 0.00094
+     - 0.00177
+
+The fixed-seed mismatch run at tt (8 samples, `signoff sim signoff/tisma.toml ota1_step --corner tt -j 1`) gave error_pct from 0.00007 % to 0.00032 % (limit 0.05 %).
+
+ota1_unity is held at ff_hot only, where Tisma architecture (Blocks) sets the bound. At ss_hot_low and ff_hot_passives_wcs the loop unity gain is 27.6 and 27.9 MHz, because the integrating capacitors are at their largest there and the input pair's gm per current at its lowest. The settling those corners need is met by far (error_pct 0.0004 % and 0.0003 %). Noise is closest to its limit at ss_hot_low (6.91 uV).
+
+OTA1 draws 433 uA at tt in the loop testbench against the 400 uA of Tisma architecture (Blocks). The tail and the two PMOS sources take 400 uA, and the bias branches (IBIAS diode, VBN, VFP and the two booster tails) the other 33 uA.
