@@ -38,13 +38,13 @@ C {lab_pin.sym} 820 30 0 1 {name=l9 lab=FP}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MSBP l=2u w=3.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MSBP l=4u w=15u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=FP}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSSA}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSSA}
-T {sinks 2 x 12.5 uA each side, 1.5 um fingers as the reference} 1140 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MSCP l=2u w=3.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sinks 2 x 12.5 uA each side, 1.5 um fingers like the VBN diode, 4 um long for output resistance} 1140 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MSCP l=4u w=15u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=FP}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=CMC}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=VSSA}
@@ -68,12 +68,12 @@ C {lab_pin.sym} 2780 0 0 0 {name=l30 lab=IBIAS}
 C {lab_pin.sym} 2820 -30 0 1 {name=l31 lab=VDDA}
 C {lab_pin.sym} 2820 0 0 1 {name=l32 lab=VDDA}
 T {source 13 uA} 2740 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MSBN l=2u w=3.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MSBN l=4u w=15u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l33 lab=FN}
 C {lab_pin.sym} -20 300 0 0 {name=l34 lab=VBN}
 C {lab_pin.sym} 20 330 0 1 {name=l35 lab=VSSA}
 C {lab_pin.sym} 20 300 0 1 {name=l36 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MSCN l=2u w=3.75u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MSCN l=4u w=15u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l37 lab=FN}
 C {lab_pin.sym} 380 300 0 0 {name=l38 lab=CMC}
 C {lab_pin.sym} 420 330 0 1 {name=l39 lab=VSSA}
@@ -105,24 +105,24 @@ C {lab_pin.sym} 2380 300 0 0 {name=l58 lab=IBIAS}
 C {lab_pin.sym} 2420 270 0 1 {name=l59 lab=VDDA}
 C {lab_pin.sym} 2420 300 0 1 {name=l60 lab=VDDA}
 T {VBN branch 5 uA, 1:1 with the IBIAS diode, so the CMFB half of each sink balances at CMC = VBN} 2340 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=MBN l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=MBN l=4u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 270 0 1 {name=l61 lab=VBN}
 C {lab_pin.sym} 2780 300 0 0 {name=l62 lab=VBN}
 C {lab_pin.sym} 2820 330 0 1 {name=l63 lab=VSSA}
 C {lab_pin.sym} 2820 300 0 1 {name=l64 lab=VSSA}
-T {sink density} 2740 220 0 0 0.2 0.2 {}
+T {sink density, same fingers and length as the sinks} 2740 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MB2 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l65 lab=VBNC}
 C {lab_pin.sym} -20 600 0 0 {name=l66 lab=IBIAS}
 C {lab_pin.sym} 20 570 0 1 {name=l67 lab=VDDA}
 C {lab_pin.sym} 20 600 0 1 {name=l68 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MBNC l=6u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MBNC l=6u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l69 lab=VBNC}
 C {lab_pin.sym} 380 600 0 0 {name=l70 lab=VBNC}
 C {lab_pin.sym} 420 630 0 1 {name=l71 lab=VSSA}
 C {lab_pin.sym} 420 600 0 1 {name=l72 lab=VSSA}
-T {long diode sets the sink Vds under the cascode, 6 um so the sinks keep 80 mV of margin at every corner} 340 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MB3 l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long diode sets the sink Vds under the cascode; 0.85 um wide so that the cascode keeps 110 mV at 1.08 V and 85 C and the sinks 47 mV when cold} 340 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MB3 l=4u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l73 lab=VBPC}
 C {lab_pin.sym} 780 600 0 0 {name=l74 lab=VBN}
 C {lab_pin.sym} 820 630 0 1 {name=l75 lab=VSSA}

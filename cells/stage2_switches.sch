@@ -71,12 +71,12 @@ C {lab_pin.sym} 1520 0 0 0 {name=l30 lab=PHI2E}
 C {lab_pin.sym} 1560 30 0 1 {name=l31 lab=VGN}
 C {lab_pin.sym} 1560 0 0 1 {name=l32 lab=VSSA}
 T {matches the bottom-plate switch} 1480 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 0 0 0 {name=MTOP l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 0 0 0 {name=MTOP l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -30 0 1 {name=l33 lab=TOPP}
 C {lab_pin.sym} 1740 0 0 0 {name=l34 lab=PHI2}
 C {lab_pin.sym} 1780 30 0 1 {name=l35 lab=TOPN}
 C {lab_pin.sym} 1780 0 0 1 {name=l36 lab=VSSA}
-T {shorts the top plates at mid-supply, 0.2 V overdrive at ss_cold} 1700 -80 0 0 0.2 0.2 {}
+T {shorts the top plates at mid-supply, 0.2 V overdrive at ss_cold; 16 um wide so that it adds no slow pole to OTA2's loop at 1.08 V and 85 C} 1700 -80 0 0 0.2 0.2 {}
 C {capa.sym} 0 300 0 0 {name=Cwl_topp m=1 value=15f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 0 270 0 1 {name=l37 lab=TOPP}
 C {lab_pin.sym} 0 330 0 1 {name=l38 lab=VSSA}

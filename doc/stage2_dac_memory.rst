@@ -10,7 +10,7 @@ Design failure: charge of the last bit left on Cd2
 
 In the first circuit MS2 was a minimum-length NMOS 1 um wide on SHARE, the 3 ns pulse between the phases. With the bottom plates floating the short moved no charge, and with them held a 3 ns pulse through 6 to 8 kohm on Cd2 is still too short at ss_cold. OTA2's step then depended on whether D flipped. The DAC testbench of that time held Cd2's bottom plate on an ideal source, which hid the fault.
 
-We short the top plates for the whole of phase 1, with L of 1 um for overdrive at 0.4 V and ss_cold. The old switch is kept as a planted fault (tests/cases/cd2_share_only.patch, rows below).
+We short the top plates for the whole of phase 1, with L of 1 um for overdrive at 0.4 V and ss_cold. The old switch is kept as a planted fault (tests/cases/cd2_share_only.patch, under Planted fault below).
 
 The share switch of Cs1 (MS1) had the same history. Its pulse now lies in phase 1 (2.5 to 5.5 ns after CLK rises) with the bottom plates held, so it moves real charge between two 4 pF plates in 3 ns. At 4 um it left 278 mV between TOP1P and TOP1N at ss_cold, at 16 um it leaves 74 mV (dac testbench, schematic, `signoff sim signoff/tisma.toml dac --corner ss_cold` on 2026-12-25, before and after the change). That is far from the 0.54 V that would forward-bias the sampler's drain junction, so no row holds it.
 
@@ -46,7 +46,7 @@ Each measure starts from a marker value, and the testbench prints no figure if a
 Results
 -------
 
-Figures from the dac testbench, schematic, `signoff sim signoff/tisma.toml dac --corner CORNER` on 2026-12-25.
+Figures from the dac testbench, schematic, run on 2026-12-25 with `signoff sim signoff/tisma.toml dac --corner CORNER -j 1` at tt, ss_cold and ff_hot and `signoff sim benches/crossings.toml dac --corner CORNER -j 1` at the crossings of the ranges. OTA2 and the top-plate short MTOP are those of OTA2 headroom and settling.
 
 .. list-table::
    :header-rows: 1
@@ -56,32 +56,93 @@ Figures from the dac testbench, schematic, `signoff sim signoff/tisma.toml dac -
      - tt
      - ss_cold
      - ff_hot
-   * - stage2_memory_pct (own row stage2_memory)
+     - ss_hot_low
+     - ss_cold_high
+     - ff_hot_low
+     - ff_cold_high
+     - ss_cold_passives_bcs
+     - ff_hot_passives_wcs
+   * - stage2_memory_pct (stage2_memory)
      - at most 0.5
-     - 0.133
-     - 0.100
-     - 0.175
-   * - stage2_step_ratio (own row stage2_step)
+     - 0.099
+     - 0.087
+     - 0.112
+     - 0.170
+     - 0.078
+     - 0.169
+     - 0.091
+     - 0.090
+     - 0.103
+   * - stage2_step_ratio (stage2_step)
      - 0.99 to 1.01
-     - 0.9950
-     - 0.9954
-     - 0.9942
-   * - stage2_sign_errors (own row stage2_sign)
+     - 0.9970
+     - 0.9971
+     - 0.9969
+     - 0.9909
+     - 0.9979
+     - 0.9953
+     - 0.9983
+     - 0.9977
+     - 0.9955
+   * - stage2_sign_errors (stage2_sign)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
      - 0
      - 0
      - 0
      - 0
    * - dac_settle_pct
      - at most 0.01
-     - 0.0047
-     - 0.0045
+     - 0.0053
      - 0.0056
+     - 0.0055
+     - 0.0056
+     - 0.0065
+     - 0.0046
+     - 0.0045
+     - 0.0041
+     - 0.0070
    * - dac_share_residue_mv
      -
      - 0.8
-     - 74
+     - 73.9
+     - 0.1
+     - 39.5
+     - 0.5
+     - 1.1
+     - 0.1
+     - 43.6
      - 0.1
 
-OTA2's step is within 0.6 % of VREF Cd2 / Ci2 at the end of phase 2 at every corner, which covers its 1 % settling.
+OTA2's step is within 0.91 % of VREF Cd2 / Ci2 at the end of phase 2 at every corner and within 0.5 % at the three corners of the specification, which covers its 1 % settling. The smallest margin is at ss_hot_low (0.9909 against 0.99). The first OTA2 missed stage2_step there (0.9825) and stage2_memory at ff_hot_low (0.555); OTA2 headroom and settling gives the cause and the fix.
 
-The planted fault was applied to a copy of the branch and the testbench run there at ss_cold (`signoff sim signoff/tisma.toml dac --corner ss_cold` on 2026-12-25): OTA2 stepped 0.161 V after a flip and 0.102 V after a repeat, and stage2_memory_pct was 43.2, so the row fails.
+Planted fault
+-------------
+
+The fault of tests/cases/cd2_share_only.patch is run by the faults check as a [[fault]] on stage2_memory. That check was started once (`signoff run signoff/tisma.toml --only faults -j 1` on 2026-12-25) and its patched runs failed the row at tt and ss_cold, but it was stopped during its run of the unpatched project, which simulates every row including the whole macro. The patch was then applied to a copy of this tree with the final OTA2 and stage-2 switches, and the testbench run there (`signoff sim signoff/tisma.toml dac --corner tt,ss_cold,ff_hot -j 1` on 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step after a flip (V)
+     - Step after a repeat (V)
+     - stage2_memory_pct
+   * - tt
+     - 0.1337
+     - 0.1311
+     - 1.97 (fails)
+   * - ss_cold
+     - 0.1575
+     - 0.1035
+     - 39.7 (fails)
+   * - ff_hot
+     - 0.1330
+     - 0.1327
+     - 0.17
+
+At ff_hot the 3 ns pulse through the fast minimum-length switch still clears Cd2, so the fault shows at the two slower corners only.
