@@ -12,7 +12,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 SEQUENCER := build/rtl/sequencer.spice
 
-.PHONY: all netlists run check test signoff clean
+.PHONY: all netlists run check test signoff crossings clean
 
 all: netlists
 
@@ -61,6 +61,14 @@ signoff: netlists
 	done
 
 check: netlists test signoff
+
+# CROSSINGS OF THE RANGES
+# Each block's short benches at the corners of benches/crossings.toml, outside CI.
+CROSSING_BENCHES := ota1_loop ota2_loop ota1_step dac comparator
+CROSSING_CORNERS := ss_hot_low,ss_cold_high,ff_hot_low,ff_cold_high,ss_cold_passives_bcs,ff_hot_passives_wcs
+
+crossings: netlists
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j 2
 
 clean:
 	rm -rf build

@@ -27,6 +27,12 @@ xdut inp inn strobe q qb vddd 0 comparator
 cq q 0 10f
 cqb qb 0 10f
 
+* FIGURES
+* What each figure would miss:
+*   comparator_decision_ns  an offset above 1 mV (it shows as an error instead), inputs below
+*                           1 mV, and a common mode away from mid-supply
+*   comparator_errors       an offset below 1 mV, and kickback into a source stiffer than OTA2's
+
 .control
 set num_threads=1
 save vddd strobe q qb i(vddd)

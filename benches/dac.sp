@@ -191,6 +191,12 @@ end
 
 * FIGURES
 * A measure that did not run leaves its 1e30 marker and no figure is printed.
+* What each figure would miss:
+*   stage2_memory_pct   a gain error common to flips and repeats
+*   stage2_step_ratio   memory that cancels between flips and repeats, and settling inside 1 %
+*   stage2_sign_errors  any error of size, only polarity counts
+*   dac_settle_pct      Cs1 only, at a reference held by 50 ohm rather than the bias cell's buffer
+*   dac_share_residue_mv  the sampler's junctions, which only sampler_stress sees
 if missing eq 0
   let mean_flip = sum_flip / count_flip
   let mean_repeat = sum_repeat / count_repeat

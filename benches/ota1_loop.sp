@@ -86,6 +86,16 @@ bcm cmref 0 v = v(xdut.vbn) + 0.5 * (v(outp) + v(outn)) - v(vcmo)
 lcmc xdut.cmc cmref 1g
 ccmc xdut.cmc 0 1e-18
 
+* FIGURES
+* What each figure would miss:
+*   dc_gain_db     a device out of saturation that still leaves the gain; sat_margin_mv covers it
+*   pm_deg         slewing and a slow gain-boost doublet, which only a transient shows
+*   unity_mhz      slewing and the gain-boost doublet; ota1_step's error_pct covers settling
+*   cm_pm_deg      a wrong output common-mode level; out_cm_phase1 and 2 are printed
+*   sat_margin_mv  the bias devices, the CMFB switches and the reset switches
+*   noise_uv       the wideband noise sampled at the end of phase 2, and leakage noise into
+*                  the virtual grounds, held out on purpose (below)
+
 .control
 set num_threads=1
 set pm_worst = 1e9

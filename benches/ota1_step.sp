@@ -129,6 +129,14 @@ btie4 vg1n vcmi1 i = (v(vg1n) - v(vcmi1)) * max(0, 1 - time / 1n)
 btie5 vg2p vcmi2 i = (v(vg2p) - v(vcmi2)) * max(0, 1 - time / 1n)
 btie6 vg2n vcmi2 i = (v(vg2n) - v(vcmi2)) * max(0, 1 - time / 1n)
 
+* FIGURES
+* What each figure would miss:
+*   error_pct        a wrong capacitor ratio, DAC level or polarity, since it is relative to the
+*                    step actually made; step_ratio covers those
+*   step_ratio       settling within 1 %, which error_pct covers
+*   worst_error_pct  printed only, no row; the -FS input case
+*   all of them      the CMFB start-up, skipped by the saved state, and mismatch outside tt
+
 .control
 set num_threads=1
 save v(o1p) v(o1n) v(o2p) v(o2n) v(vg1p) v(vg1n) v(vref)

@@ -86,6 +86,16 @@ bcm cmref 0 v = v(xdut.vbn) + 0.5 * (v(outp) + v(outn)) - v(vcmo)
 lcmc xdut.cmc cmref 1g
 ccmc xdut.cmc 0 1e-18
 
+* FIGURES
+* What each figure would miss:
+*   dc_gain_db     a device out of saturation that still leaves the gain; sat_margin_mv covers it
+*   pm_deg         slewing, which only a transient shows
+*   unity_mhz      slewing, and the slow pole of the top-plate short at 1.08 V and 85 C, which this
+*                  operating point does not show; the dac testbench's stage2_step_ratio covers both
+*   cm_pm_deg      a wrong output common-mode level; out_cm_phase1 and 2 are printed
+*   sat_margin_mv  the bias devices, the CMFB switches and the reset switches
+*   noise_uv       leakage noise into the virtual grounds, held out on purpose (below)
+
 .control
 set num_threads=1
 set pm_worst = 1e9
