@@ -93,7 +93,7 @@ CROSSING_BENCHES := clockgen comparator dac ota1_loop ota2_loop ota1_step powerd
 
 build/crossings/%.log: netlists benches/crossings.toml
 	@mkdir -p build/crossings
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $* -j 1 --out build/crossings/$* > $@.tmp 2>&1
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 --out build/crossings/$* > $@.tmp 2>&1
 	mv $@.tmp $@
 
 crossings: $(CROSSING_CORNERS:%=build/crossings/%.log)
