@@ -200,13 +200,39 @@ proc off_rails {path} {
 }
 
 # The sequencer's own supply current from its transistors, with D replaying the
-# recorded bits, averaged over clocks after READY.
-proc sequencer_current {bits} {
+# recorded bits, averaged over clocks after READY. The standard cells stall
+# now and then as the macro does, and at loose tolerances their count can slip,
+# so a run that stalls or raises READY in another clock than the co-simulated
+# sequencer did is repeated with the next tolerance.
+proc sequencer_current {bits ready_clock} {
+    global tolerances
+    foreach tolerance [list {} {*}$tolerances] {
+        set result [sequencer_run $bits $tolerance]
+        set words [expr {$tolerance eq "" ? "" : " with $tolerance"}]
+        if {$result eq ""} {
+            puts stderr "the sequencer's current deck stalled$words"
+            continue
+        }
+        lassign $result current ready
+        if {int(floor($ready / $::period)) != $ready_clock} {
+            puts stderr [format "the sequencer's current deck raised READY in clock %d$words, the macro in clock %d" \
+                [expr {int(floor($ready / $::period))}] $ready_clock]
+            continue
+        }
+        return $current
+    }
+    error "the sequencer's current deck failed under every tolerance (see $::dir/sequencer_current.log)"
+}
+
+proc sequencer_run {bits tolerance} {
     global env root dir period vdd sequencer_clocks
     set path $dir/sequencer_current.sp
     set deck [open $path w]
     puts $deck "Tisma sequencer on transistors, supply current after READY"
     puts $deck ".include $env(SIGNOFF_HEADER)"
+    if {$tolerance ne ""} {
+        puts $deck ".options $tolerance"
+    }
     puts $deck [inline $root/build/rtl/sequencer.spice $root]
     set points {}
     set time [expr {($sequencer_clocks - [llength $bits]) * $period}]
@@ -235,16 +261,16 @@ echo \"sequencer_current \$&iddd ready \$&ready_at\"
     set handle [open $dir/sequencer_current.log r]
     set text [read $handle]
     close $handle
+    if {[regexp {Timestep too small} $text]} {
+        return ""
+    }
     if {![regexp -line {^sequencer_current (\S+) ready (\S+)$} $text -> current ready]} {
         error "the sequencer's current deck gave no figure (see $dir/sequencer_current.log)"
     }
     if {![string is double -strict $current] || ![string is double -strict $ready]} {
         error "the sequencer's current deck measured '$current' and READY at '$ready'"
     }
-    if {$ready > ($sequencer_clocks - 8) * $period} {
-        error "the transistor sequencer raised READY at $ready s, inside the averaged clocks"
-    }
-    return [expr {-$current}]
+    return [list [expr {-$current}] $ready]
 }
 
 # The whole run in segments. Returns the record and the run's counts.
@@ -495,9 +521,11 @@ measure::main {
     if {$last * $period > $stop} {
         error "READY rose at [format %.3f [expr {$ready * 1e6}]] us, too late for $clocks_after_ready clocks"
     }
-    # Each integrator is read at the last simulated point before PHI2E falls,
-    # which at ss_cold is after the next CLK edge.
-    set phase2_ends [measure::fall_points $times [dict get $record xdut.phi2e] [expr {0.5 * $vdd}]]
+    # Each integrator is read at the last simulated point before PHI2E starts
+    # to fall, which at ss_cold is after the next CLK edge. Halfway down the
+    # edge the virtual-ground switches are already injecting their charge, and
+    # a reading there put 2 % of error on stage 2 at ss_cold.
+    set phase2_ends [measure::fall_points $times [dict get $record xdut.phi2e] [expr {0.9 * $vdd}]]
     set bits {}
     set ends1 {}
     set ends2 {}
@@ -583,7 +611,7 @@ measure::main {
             - [measure::value_before $times $values [expr {$first * $period}]]}]
     }
     set current [expr {-$charge * 10e-9 / ($clocks_after_ready * $period)}]
-    set sequencer [sequencer_current [lrange $bits 0 [expr {$sequencer_clocks - $first - 1}]]]
+    set sequencer [sequencer_current [lrange $bits 0 [expr {$sequencer_clocks - $first - 1}]] [expr {$first - 1}]]
 
     set span [expr {($stop - 0.0) / $period}]
     puts [format "ready_clock = %d" $first]

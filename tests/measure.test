@@ -385,6 +385,15 @@ test loop-7 {a stage-2 DAC keeping 77 % of the last bit shows in stage 2} -body 
     list [format %.3f [lindex $errors 0]] [expr {[lindex $errors 1] > 20}]
 } -result {0.000 1}
 
+test loop-13 {a stage-2 DAC keeping 1.6 % of the last bit fails the 2 % limit, 1 % passes it} -body {
+    set errors {}
+    foreach memory {0.016 0.01} {
+        lassign [ideal_loop 200 1.0 1.0 $memory] ends1 ends2 bits
+        lappend errors [expr {[lindex [measure::loop_error $ends1 $ends2 $bits 0.2 0.8 $::loop_capacitors] 1] > 2.0}]
+    }
+    set errors
+} -result {1 0}
+
 test loop-8 {swapped sampling and DAC capacitors of stage 2 are caught} -body {
     lassign [ideal_loop 200] ends1 ends2 bits
     set swapped {cs1 12 ci1 72 cs2 1 cd2 3 ci2 6}
