@@ -27,22 +27,47 @@ A correct loop still differs from the equations through the OTAs' finite gain A 
    * - 1
      - 3.97, none, 23.8
      - 4.2 (400 um x 1 um pair, 40 fF of wiring)
-     - GAIN1
-     - STEP1
-     - LEAK1
+     - 75.6 dB (ss_cold)
+     - 0.022 %
+     - 0.009 %
    * - 2
      - 0.99, 0.33, 1.99
      - 0.25 (40 um x 0.5 um pair, 20 fF of wiring)
-     - GAIN2
-     - STEP2
-     - LEAK2
+     - 56.3 dB (ff_hot)
+     - 0.27 %
+     - 0.16 %
 
-The rms predicted steps of the ideal loop at +0.25 FS are 0.129 V for stage 1 and 0.099 V for stage 2, with v1 within 0.2 V and v2 within 0.133 V. Finite gain and plate parasitics therefore account for under PARASITIC of either stage.
+A is the lowest DC gain of the three corners in the loop testbenches (`signoff sim signoff/tisma.toml ota1_loop ota2_loop comparator clockgen --corner CORNER -j 1`, schematic, 2026-12-25): OTA1 gave 76.8, 75.6 and 77.2 dB and OTA2 57.5, 58.4 and 56.3 dB at tt, ss_cold and ff_hot. The leak is taken on the largest output (0.2 V for v1, 0.133 V for v2 in the ideal loop at +0.25 FS) against the rms predicted step (0.129 V and 0.099 V). Finite gain and plate parasitics therefore account for about 0.03 % in stage 1 and 0.43 % in stage 2.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Stage 1
+     - Stage 2
+     - wrong_decisions (judged)
+   * - tt
+     - 0.034 %
+     - 0.572 %
+     - 0 (197)
+   * - ss_cold
+     - 0.019 %
+     - 0.620 %
+     - 0 (198)
+   * - ff_hot
+     - 0.021 %
+     - 0.481 %
+     - 0 (197)
+
+These come from the records of the three runs named in the note "Simulation time of the whole macro", analysed with `tclsh benches/modulator.tcl -analyse`. Stage 2 is within 0.2 % of the finite-gain estimate at every corner.
 
 The limit
 ---------
 
-We hold loop_error_pct at 2 %. That is four times the error that finite gain and plate parasitics explain, which leaves room for OTA2's 1 % settling and the integration error of the bench's tolerance (reltol=1e-3). It still fails a stage-2 DAC that keeps 1.6 % of the last bit (a test of the measurement script holds this), three times the stage-2 memory that the DAC bench allows. In the ideal loop the stage-2 error is 1.31 times the kept share, so the first circuit's 77 % gives about 100 %, and the 5 to 12 % that a share-pulse-only clear of Cd2 leaves at ss_cold gives 6.6 to 16 %.
+We hold loop_error_pct at 2 %. That is between four and five times the error that finite gain and plate parasitics explain, which leaves room for OTA2's settling, charge injection and the integration error of the bench's tolerance (reltol=1e-3), and three times the worst figure measured. It still fails a stage-2 DAC that keeps 1.6 % of the last bit (a test of the measurement script holds this), three times the stage-2 memory that the DAC bench allows. In the ideal loop the stage-2 error is 1.31 times the kept share, so the first circuit's 77 % gives about 100 %, and the 5 to 12 % that a share-pulse-only clear of Cd2 leaves at ss_cold gives 6.6 to 16 %.
 
 Bench failure: reading on the switch edge
 -----------------------------------------

@@ -1,53 +1,89 @@
 Simulation time of the whole macro
 ==================================
 
-The plan budgeted 500 time points a clock and 750 devices for the whole macro, about 14 minutes of one core for the 240 clocks of the modulator bench. The macro as built has 938 MOS devices and 224 cap_cmim units. 526 of the MOS devices belong to the 46 standard cells of the sequencer, which are simulated as the kit's transistor netlists even though most of them are idle after READY.
+The modulator bench runs the analog core (modulator_core) on transistors and the sequencer as its Yosys netlist in Icarus, through ngspice's d_cosim and a bench-only wrapper (rtl/cosim_wrapper.tcl). The sequencer's outputs reach the core through kit buffer and inverter cells on transistors, so no ideal source drives an analog block. The sequencer's own supply current comes from a short deck of its transistor netlist in which D replays the recorded bits, averaged over clocks 38 to 46, and is added to the core's. The wake-up and power-down benches keep the whole sequencer on transistors.
 
-Points a clock
---------------
+The core has 453 MOS devices and 226 cap_cmim units, and the eight kit cells between it and Icarus add 28 MOS. With the sequencer's 46 standard cells moved into Icarus, a run of 240 clocks takes about half an hour of one core.
 
-We ran the first 12 clocks of the modulator deck at tt on one thread with several settings (2026-12-25). Points a clock are counted over clocks 6 to 11, where the clock generator runs.
+Runs
+----
+
+Each run is `signoff sim signoff/tisma.toml modulator --corner CORNER -j 1 --out build/mod_CORNER` on the schematic, on 2026-12-25, one thread, with at most two ngspice processes on the machine's 8 cores.
 
 .. list-table::
    :header-rows: 1
 
-   * - Settings
+   * - Corner
+     - Wall time
+     - CPU time
      - Points a clock
-     - CPU for 12 clocks
-   * - gear, reltol=1e-4, tmax 1 ns (first CI run)
-     - 996
-     - 298 s
-   * - the same with KLU
-     - 996
-     - 251 s
-   * - reltol=3e-4, tmax 5 ns, KLU
-     - 626
-     - 169 s
-   * - reltol=5e-4, tmax 10 ns, KLU
-     - 505
-     - 149 s
-   * - reltol=1e-3, tmax 5 ns, KLU
-     - 350
-     - 129 s
+     - Stalls (restarts)
+     - Repeated segments
+   * - tt
+     - 30.0 min
+     - 29.9 min
+     - 396
+     - 4
+     - 2
+   * - ss_cold
+     - 30.3 min
+     - 30.2 min
+     - 399
+     - 2
+     - 0
+   * - ff_hot
+     - 26.8 min
+     - 26.7 min
+     - 376
+     - 1
+     - 0
 
-The bench itself runs reltol=1e-3 with the default Sparse solver and tmax 10 ns; its points a clock were not counted separately. Every run in this note is of the schematic.
+CPU time is that of the bench's process tree (tclsh, ngspice and Icarus inside it), read from /proc every 5 s. The figures of all three runs were then taken again from each run's saved record with `tclsh benches/modulator.tcl -analyse` in the run folder, after the reading point of the integrators was moved (note "Integrator steps against the loop equations"). That reran only the sequencer's current deck, under a minute at ss_cold and ff_hot. At tt that deck stalled at reltol=1e-4 and raised READY eight clocks late at reltol=1e-3, so its figure comes from the third try (reltol=7e-4, 2.9 minutes in all), where READY rose in the same clock as in the macro.
 
-About 40 % of the points fall in the first 20 ns of each clock and 30 % around the falling CLK edge, where the clock generator, the comparator and the sequencer switch. Between the edges the step is held by tmax.
+Restarts
+--------
 
-Stalled runs
-------------
+SG13G2's MOS models stop now and then with a time step too small, which we read as NaN Newton iterates that no smaller step cures. The bench runs the 240 clocks in segments of 8 clocks, each ending three quarters into a clock while CLK is low. After a stall it takes every node from the last simulated point (never an interpolated one) three quarters into a clock at least one clock before the stall, and starts a new ngspice process from it with every node as an initial condition. A stall within half a clock of a segment's start repeats the segment with the next reltol of the list 1e-3, 7e-4, 1.4e-3 and 5e-4.
 
-With reltol=1e-4 the first CI run stopped with a time step too small at 36.2 us at tt and 26.6 us at ss_cold. Looser tolerances stall sooner in single runs of the bench deck (2026-12-25): reltol=5e-4 stopped at 10.2 us at tt and 4.0 us at ss_cold, reltol=3e-4 at 4.0 us at tt and 8.0 us at ss_cold. The stalls fall shortly after CLK edges and at comparator strobes, at no fixed clock, and ngspice names a different node each time (VREF, VWB, IBIAS, RST). Changing the VREF feed (2 ohm with 1 nF, 10 ohm with 20 pF, an ideal source) or adding 1 pF at IBIAS only moved them, and at ss_cold the 1 pF at IBIAS cost the Sparse solver its operating point. Every stall leaves the time step at about 1e-20 s, so we read them as Newton failures that no smaller step cures. The cause inside the models was not found.
+The co-simulated sequencer starts each segment from its saved flops. The wrapper forces each flop's delayed_D to the saved bit and clocks its delayed_CLK once while CLK is low, and logs its flops and outputs 30 ps later. The bench stops unless the flops and output levels match the saved ones with no unknown bit, and unless each sequencer output has reached its saved level in the core 1 ns into the segment. d_cosim outputs start at 0, so an output saved high is sent inverted and turned back by an inverter cell, and no net of the core moves at the restart.
 
-KLU was dropped. With it, runs stopped with singular matrices at sequencer and resistor nodes, and the kit's own ngspice start-up file warns that KLU does not yet work for every simulation.
+The bench allows 20 restarts, five times the most that a run took (4 at tt), and prints the count with the limit. The runs above were made with a limit of 60 and needed 4, 2 and 1. Before the stack nodes of the clock generator had a path to a rail (note "Stack nodes with a path to a rail"), the first segment at ss_cold stalled at 1.185 us and a later run of the same circuit stalled about every 1 us. With them the ss_cold run stalled twice in 240 clocks.
 
-The modulator bench therefore restarts a stalled run. Every node is saved on a grid of 40 points a clock (`.options interp`). When ngspice stalls, the bench takes the full state at the grid point three quarters into the clock before the stall, while CLK is low, and starts a new segment from it with every node as an initial condition. A stall within a clock of a segment's start repeats that segment from the same state. Each segment takes the next reltol of the list 1e-3, 7e-4, 1.4e-3 and 5e-4, so a repeat takes another path. The bench allows 20 restarts and prints how many it took. Supply charge is integrated by two current-controlled sources into 10 nF, so the power figure does not depend on the output grid.
+Strobes
+-------
 
-At ss_cold the run stalls about every 1.6 us. The run with `signoff sim signoff/tisma.toml modulator` (2026-12-25) stalled for the 21st time at 32.8 us of 46.9 us, and once a state at 10.0 us stalled again under all four tolerances before a fresh segment passed it, so ss_cold exceeds the 20 restarts and gives no figure. It stays on the pending list until the cause of the stalls is found.
+With gear, a time step longer than the comparator's regeneration can hold the latch balanced for tens of nanoseconds. Every segment after the first therefore gets a breakpoint every 0.5 ns from 1 ns before to 4 ns after the strobe, placed from the strobes of the first segment (29.1 ns after CLK rises at tt, 41.1 ns at ss_cold). The first segment ends before READY. The bench times each strobe after READY from STROBE crossing half the supply to the first point at which the latch nodes xp and xn stand apart by half the supply, and counts the strobes that have not parted within 10 ns.
 
-A 46-clock run at tt with one forced restart at clock 38.75 gave the same bits after READY as the run without it, and 0.8086 mW against 0.8088 mW (reltol=5e-4, 2026-12-25).
+We measured the effect at ss_cold on the first 40 clocks after READY. The run without breakpoints was `tclsh benches/modulator.tcl 40 -no-breakpoints` with the signoff environment of the ss_cold run (80 clocks, 12.4 minutes of one core, 2026-12-25). The run with them is the full ss_cold run above, analysed over the same number of clocks with `tclsh benches/modulator.tcl 40 -analyse`. The two bitstreams differ from the first clock after READY, because OTA2 leaves reset near zero and the first decisions go either way, so the comparison is by count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 40 clocks after READY, ss_cold
+     - Breakpoints
+     - No breakpoints
+   * - wrong_decisions (bits against OTA2's sign beyond 2 mV)
+     - 0 of 40
+     - 3 of 40
+   * - strobes not resolved within 10 ns
+     - 0
+     - 1
+   * - slowest regeneration of the resolved strobes
+     - 0.68 ns
+     - 2.06 ns
+   * - slowest STROBE to D where the bit changes
+     - 1.01 ns
+     - 7.30 ns
+   * - ones density
+     - 0.625
+     - 0.600
+   * - stalls in the run
+     - 2 in 240 clocks
+     - 7 in 80 clocks
+
+Without the breakpoints the integration held the latch balanced at one strobe in 40 and lost three decisions, and the 40-clock ones density fell from 0.625 to 0.600. With them no decision was lost in the 200 clocks after READY at any of the three corners, and the slowest regeneration was 0.39, 0.95 and 0.22 ns at tt, ss_cold and ff_hot.
 
 CI time
 -------
 
-The signoff run starts the sampler runs first, so the modulator runs begin about 20 minutes in. The modulator bench is the long pole at 70 to 80 minutes a corner, and the CI run on 6ae28db took 99 minutes on 8 cores (460 CPU minutes) against the aim of 30 minutes and the 120-minute limit of the project's CI. The remedies left are a lighter sequencer (fewer flops with reset) and a shorter wake-up count inside the 64-clock limit, which would shorten every whole-macro bench.
+The Makefile's signoff target starts every configuration in signoff/ at once, and the locked rows put the three modulator runs first, so they start at the beginning of a CI run. Tisma has one configuration today; the drawn sampler core's will start with it. The CI run itself was not repeated for this note.
