@@ -14,12 +14,14 @@ Both integrators sample in phase 1 and integrate in phase 2, and the comparator 
 
 ## Results
 
-Every figure below is from the schematic (leaf cells as xschem netlists with estimated wire loads, the sequencer as synthesised kit cells). No figure comes from an extracted layout or from the model yet.
+Every figure below is from the schematic (leaf cells as xschem netlists with estimated wire loads, the sequencer as synthesised kit cells, run in Icarus in the modulator bench and on transistors elsewhere). No figure comes from an extracted layout or from the model yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| function_typical, function_corners (ones density at +0.25 FS) | 0.61 to 0.64 | 0.615 | no figure (the run stops after 20 restarts) | 0.630 | schematic |
-| power | at most 1.0 mW | 0.806 mW | | 1.15 mW (no row) | schematic |
+| function_typical, function_corners (ones density at +0.25 FS) | 0.61 to 0.64 | 0.625 | 0.630 | 0.625 | schematic |
+| power | at most 1.0 mW | 0.818 mW | 0.664 mW (no row) | 1.163 mW (no row) | schematic |
+| loop_error (own row) | at most 2 % | 0.572 % | 0.620 % | 0.481 % | schematic |
+| wrong_decisions (own row) | 0 | 0 | 0 | 0 | schematic |
 | powerdown_current | at most 5 uA | 0.35 uA | 0.24 uA | 330.8 uA | schematic |
 | powerdown_clock_stopped (own row) | at most 5 uA | 0.084 uA | 0.0067 uA | 330.6 uA | schematic |
 | wakeup_ready | at most 64 clocks | 36 | 36 | 36 | schematic |
@@ -36,7 +38,7 @@ Every figure below is from the schematic (leaf cells as xschem netlists with est
 | sampler_advantage (stretch) | at least 6 dB | 5.9 dB | | | schematic |
 | sndr, model_agreement, model_sfdr | | not built | | | model |
 
-Every figure is from the CI run of `.ci/run` on a clean clone of 6ae28db with an empty HOME on 2026-12-25, which ended SIGNOFF OPEN after 99 minutes. The ff_hot ones density and power have no row and are read from that run's modulator command log. At tt the modulator run restarted 8 times from its saved state where ngspice stalled, at ff_hot none; at ss_cold it stalled more than the 20 restarts allowed and gave no figure (note "Simulation time of the whole macro" in doc/).
+The four modulator rows are from `signoff sim signoff/tisma.toml modulator --corner CORNER -j 1` at each corner on 2026-12-25, with the sequencer co-simulated in Icarus, taken again from each run's record with `tclsh benches/modulator.tcl -analyse` (notes "Simulation time of the whole macro" and "Integrator steps against the loop equations" in doc/). The runs restarted 4, 2 and 1 times at tt, ss_cold and ff_hot. Every other figure is from the CI run of `.ci/run` on a clean clone of 6ae28db with an empty HOME on 2026-12-25, which ended SIGNOFF OPEN after 99 minutes.
 
 Rows that are not met, and every part not built yet, are listed in signoff/pending with their best figure and reason.
 
@@ -87,11 +89,11 @@ make check    # the tcltest suites, then signoff run on every configuration in s
 
 ## CPU time
 
-Measured on one thread of this machine with method=gear. Every deck runs at reltol=1e-4 except the modulator bench, which runs at reltol=1e-3 and restarts from its saved state where ngspice stalls (note "Simulation time of the whole macro" in doc/). Points a clock were read from ngspice's data rows.
+Measured on one thread of this machine with method=gear. Every deck runs at reltol=1e-4 except the modulator bench, which runs at reltol=1e-3 with its sequencer in Icarus and restarts from simulated points where ngspice stalls (note "Simulation time of the whole macro" in doc/). Points a clock were read from ngspice's data rows.
 
 | Bench | Clocks | Points a clock | CPU a run | Runs in CI |
 |---|---|---|---|---|
-| modulator | 240 | about 350 | 70 to 80 min | 3 |
+| modulator | 240 | 376 to 399 | 27 to 30 min | 3 |
 | wakeup | 42 | 927 | 19 min | 3 |
 | powerdown | 20 | 246 | 1.6 min | 3 |
 | powerdown_stopped | 20 | 276 | 2.5 min | 3 |
@@ -100,4 +102,4 @@ Measured on one thread of this machine with method=gear. Every deck runs at relt
 | ota1_step | 8 | 960 | 45 s | 3 + 8 mismatch at tt |
 | ota1_loop, ota2_loop | .ac and .noise | | 3 s | 3 each |
 
-The CI run used 460 CPU minutes. The signoff run starts the eleven sampler runs first, so the modulator runs begin about 20 minutes in and are the long pole: CI took 99 minutes on 8 cores against the aim of 30 minutes. The clockgen, comparator and dac benches carry no row, so `signoff run` does not run them; they are run with `signoff sim` while designing.
+The CI run on 6ae28db used 460 CPU minutes and took 99 minutes on 8 cores against the aim of 30 minutes, with the modulator runs (then 70 to 80 minutes each, the sequencer on transistors) starting about 20 minutes in. The locked rows now put the modulator runs first and the Makefile starts every configuration at once; CI has not been run again since. The clockgen bench carries no row, so `signoff run` does not run it; it is run with `signoff sim` while designing.
