@@ -176,8 +176,8 @@ proc raw_state {path time} {
 }
 
 # Nodes furthest outside the rails at the last point of a stalled segment,
-# where floating nodes show. The sampler's boosted nodes and the models'
-# internal nodes leave the rails by design and are not listed.
+# where floating nodes show. The sampler's boosted nodes, the models' internal
+# nodes and the bench's charge integrators are not listed.
 proc off_rails {path} {
     global vdd
     if {[catch {measure::raw_header $path} header] || [dict get $header points] == 0} {
@@ -186,7 +186,8 @@ proc off_rails {path} {
     set point [measure::raw_point $header [expr {[dict get $header points] - 1}]]
     set outside {}
     dict for {name value} $point {
-        if {[regexp {^v\((.+)\)$} $name -> node] && ![string match *#* $node] && ![string match *xsampler* $node] && ![string match charge_* $node]} {
+        if {[regexp {^v\((.+)\)$} $name -> node] && ![string match *#* $node] \
+            && ![string match *xsampler* $node] && ![string match charge_* $node]} {
             set beyond [expr {max(-$value, $value - $vdd)}]
             if {$beyond > 0.1} {
                 lappend outside [list $node $value $beyond]
