@@ -138,17 +138,17 @@ The first circuit was read as netlists and waveforms, and its short benches were
      - With gear a time step longer than the latch's regeneration time held the comparator balanced for 70 ns with +99 mV at its input.
      - serious
      - Every strobe is resolved and every bit is checked against OTA2's output.
-     - @F17@
+     - wrong_decisions (own row, bench modulator), with the unresolved strobes and slowest regeneration printed beside it; a breakpoint every 0.5 ns around each strobe. Without them 3 of 40 bits were lost at ss_cold, with them none in 200 clocks at any corner (note "Simulation time of the whole macro")
    * - 18
      - The whole-macro stalls are NaN Newton iterates in the MOS models, helped by floating nodes, and the restart states came from interpolated output, which wrote +212 V on a source node.
      - serious
      - Every node has a DC path in every state, and restarts and bits come from simulated points.
-     - @F18@
+     - function_corners at ss_cold (bench modulator, 2 restarts). The stack nodes of the clock generator and the comparator latch have a path to a rail; nodes left outside the rails in other cells are listed in the note "Stack nodes with a path to a rail"
    * - 19
      - CI took 99 minutes, and 60 % of the whole-macro device load was the idle standard cells of the sequencer.
      - serious
      - In the modulator bench the sequencer runs in Icarus, its outputs entering through kit buffer cells, and its supply current comes from a short transistor deck.
-     - @F19@
+     - the modulator bench, 27 to 30 minutes of one core a corner (note "Simulation time of the whole macro"); CI time is read at each review
    * - 20
      - The stage-2 input switches had their PMOS wells on OTA1's outputs, so their drain junctions were forward-biased by up to 0.3 V in phase 2.
      - minor
@@ -181,7 +181,7 @@ Findings of the review of the changed plan
      - A restarted segment with a fresh Icarus starts the co-simulated sequencer at X.
      - serious
      - The bench restores the flops with the analog state and checks the outputs after every restart.
-     - @F23@
+     - the modulator bench, which stops unless every restarted segment logs the saved flops and output levels with no unknown bit and the core sees each sequencer output at its saved level 1 ns in; function_corners
    * - 24
      - Clearing Cd2 only during a 3 ns pulse leaves 5 to 12 % of the last bit at ss_cold.
      - serious
@@ -191,4 +191,4 @@ Findings of the review of the changed plan
      - The CI estimate ignored scheduling: configurations ran one after the other and the long runs started late.
      - serious
      - Every configuration starts at once and the whole-macro rows come first.
-     - @F25@
+     - the Makefile's signoff target and the order of the locked rows; CI time is read at each review
