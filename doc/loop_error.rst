@@ -67,7 +67,7 @@ These come from the records of the three runs named in the note "Simulation time
 The limit
 ---------
 
-We hold loop_error_pct at 2 %. That is between four and five times the error that finite gain and plate parasitics explain, which leaves room for OTA2's settling, charge injection and the integration error of the bench's tolerance (reltol=1e-3), and three times the worst figure measured. It still fails a stage-2 DAC that keeps 1.6 % of the last bit (a test of the measurement script holds this), three times the stage-2 memory that the DAC bench allows. In the ideal loop the stage-2 error is 1.31 times the kept share, so the first circuit's 77 % gives about 100 %, and the 5 to 12 % that a share-pulse-only clear of Cd2 leaves at ss_cold gives 6.6 to 16 %.
+We hold loop_error_pct at 2 %. That is between four and five times the error that finite gain and plate parasitics explain, which leaves room for OTA2's settling, charge injection and the integration error of the bench's tolerance (reltol=1e-3), and three times the worst figure measured. It still fails a stage-2 DAC that keeps 1.6 % of the last bit (a test of the measurement script holds this), three times the stage-2 memory that the DAC bench allows. In the ideal loop the stage-2 error is 1.31 times a small kept share, so the 5 to 12 % that a share-pulse-only clear of Cd2 leaves at ss_cold gives 6.6 to 16 %, and the first circuit's 77 % gives 30 %.
 
 Bench failure: reading on the switch edge
 -----------------------------------------
