@@ -42,8 +42,8 @@ The same listing found these nodes outside the rails in cells that this change l
    * - Cs1 bottom plates (bot1p, bot1n)
      - -0.14 V
      - 0.6 %
-     - floating while SHARE is high, because at ss_cold SHARE ends before PHI1E rises (below)
+     - floating while SHARE is high, because SHARE ends before PHI1E rises
 
 In the wake-up and power-down benches the sequencer's standard cells are kit cells, whose stack nodes cannot be changed here.
 
-At ss_cold in this run SHARE was high from 6.8 to 10.8 ns after CLK rose and PHI1E rose at 14.0 ns, with PHI1 at 14.2 ns and STROBE at 41 ns. Phase 2 ended 0.8 ns (PHI2E) and 3.2 ns (PHI2) after CLK rose rather than before it. The share pulse therefore still comes before the bottom plates are held, which is the order that the timing table of the architecture replaced.
+The order of SHARE and PHI1E is described in the note "Clock phase order against the timing table".
