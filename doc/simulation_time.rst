@@ -54,34 +54,48 @@ Strobes
 
 With gear, a time step longer than the comparator's regeneration can hold the latch balanced for tens of nanoseconds. Every segment after the first therefore gets a breakpoint every 0.5 ns from 1 ns before to 4 ns after the strobe, placed from the strobes of the first segment (29.1 ns after CLK rises at tt, 41.1 ns at ss_cold). The first segment ends before READY. The bench times each strobe after READY from STROBE crossing half the supply to the first point at which the latch nodes xp and xn stand apart by half the supply, and counts the strobes that have not parted within 10 ns.
 
-We measured the effect at ss_cold on the first 40 clocks after READY. The run without breakpoints was `tclsh benches/modulator.tcl 40 -no-breakpoints` with the signoff environment of the ss_cold run (80 clocks, 12.4 minutes of one core, 2026-12-25). The run with them is the full ss_cold run above, analysed over the same number of clocks with `tclsh benches/modulator.tcl 40 -analyse`. The two bitstreams differ from the first clock after READY, because OTA2 leaves reset near zero and the first decisions go either way, so the comparison is by count.
+We measured the effect on the first 40 clocks after READY at tt and ss_cold. The runs without breakpoints were `tclsh benches/modulator.tcl 40 -no-breakpoints` with the signoff environment of each corner (80 clocks, 10.3 minutes of one core at tt and 12.4 at ss_cold, 2026-12-25). The runs with them are the full runs above, analysed over the same number of clocks with `tclsh benches/modulator.tcl 40 -analyse`. The bitstreams differ from the first clock after READY, because OTA2 leaves reset near zero and the first decisions go either way, so the comparison is by count.
 
 .. list-table::
    :header-rows: 1
 
-   * - 40 clocks after READY, ss_cold
-     - Breakpoints
-     - No breakpoints
+   * - 40 clocks after READY
+     - tt, breakpoints
+     - tt, none
+     - ss_cold, breakpoints
+     - ss_cold, none
    * - wrong_decisions (bits against OTA2's sign beyond 2 mV)
+     - 0 of 40
+     - 7 of 39
      - 0 of 40
      - 3 of 40
    * - strobes not resolved within 10 ns
      - 0
+     - 5
+     - 0
      - 1
    * - slowest regeneration of the resolved strobes
+     - 0.31 ns
+     - 0.78 ns
      - 0.68 ns
      - 2.06 ns
    * - slowest STROBE to D where the bit changes
+     - 0.57 ns
+     - 1.53 ns
      - 1.01 ns
      - 7.30 ns
    * - ones density
      - 0.625
+     - 0.650
+     - 0.625
      - 0.600
-   * - stalls in the run
+   * - stalls
+     - 4 in 240 clocks
+     - none in 80
      - 2 in 240 clocks
-     - 7 in 80 clocks
+     - 7 in 80
 
-Without the breakpoints the integration held the latch balanced at one strobe in 40 and lost three decisions, and the 40-clock ones density fell from 0.625 to 0.600. With them no decision was lost in the 200 clocks after READY at any of the three corners, and the slowest regeneration was 0.39, 0.95 and 0.22 ns at tt, ss_cold and ff_hot.
+Without the breakpoints the integration held the latch balanced at 5 strobes in 40 at tt and at one at ss_cold, and lost 7 and 3 decisions. With them no decision was lost in the 200 clocks after READY at any of the three corners, and the slowest regeneration was 0.39, 0.95 and 0.22 ns at tt, ss_cold and ff_hot.
 
 CI time
 -------
