@@ -47,7 +47,7 @@ SG13G2's MOS models stop now and then with a time step too small, which we read 
 
 The co-simulated sequencer starts each segment from its saved flops. The wrapper forces each flop's delayed_D to the saved bit and clocks its delayed_CLK once while CLK is low, and logs its flops and outputs 30 ps later. The bench stops unless the flops and output levels match the saved ones with no unknown bit, and unless each sequencer output has reached its saved level in the core 1 ns into the segment. d_cosim outputs start at 0, so an output saved high is sent inverted and turned back by an inverter cell, and no net of the core moves at the restart.
 
-The bench allows 20 restarts, five times the most that a run took (4 at tt), and prints the count with the limit. The runs above were made with a limit of 60 and needed 4, 2 and 1. Before the stack nodes of the clock generator had a path to a rail (note "Stack nodes with a path to a rail"), the first segment at ss_cold stalled at 1.185 us and a later run of the same circuit stalled about every 1 us. With them the ss_cold run stalled twice in 240 clocks.
+The bench allows 20 restarts, five times the most that a run took (4 at tt), and prints the count with the limit. The runs above were made with a limit of 60 and needed 4, 2 and 1. Before the stack nodes of the clock generator had a path to a rail (note "Stack nodes with a path to a rail"), a run at ss_cold stalled at 1.185 us and again at 2.16 us before we stopped it. With them the ss_cold run stalled twice in 240 clocks.
 
 Strobes
 -------
