@@ -19,13 +19,13 @@ rpd pd_s pd 50
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(xdut.pda) v(xdut.d) v(xdut.phi1)
+save i(vdda) i(vddd) v(xdut.pda) v(xdut.d) v(xdut.phi1) v(pd)
 set worst = 0
 foreach tpd 1.6602u 1.6125u
-  set case = hold
+  set case = at_clk_fall
   let t = $tpd
   if t < 1.64e-6
-    set case = phase1
+    set case = in_phase1
     alterparam tpd=$tpd
     reset
   end
@@ -36,11 +36,13 @@ foreach tpd 1.6602u 1.6125u
   let phi1_at_pd = 1e9
   meas tran pda_awake find v(xdut.pda) at=1.6u
   meas tran phi1_at_pd find v(xdut.phi1) at=$tpd
+  let pd_rise = 0
+  meas tran pd_rise when v(pd)=0.5 rise=1 td=1u
   let idda = 1e9
   let iddd = 1e9
   meas tran idda avg i(vdda) from=3.515625u to=5.46875u
   meas tran iddd avg i(vddd) from=3.515625u to=5.46875u
-  if pda_awake > 1e8 | phi1_at_pd > 1e8 | idda > 1e8 | iddd > 1e8
+  if pda_awake > 1e8 | phi1_at_pd > 1e8 | pd_rise < 1e-6 | idda > 1e8 | iddd > 1e8
     echo "power-down case $case did not measure"
     quit 1
   end
@@ -49,13 +51,13 @@ foreach tpd 1.6602u 1.6125u
   let idd = -(idda + iddd) * 1e6
   let idda_ua = -idda * 1e6
   let iddd_ua = -iddd * 1e6
-  let t_ns = t * 1e9
-  echo "${case}_pd_ns = $&t_ns"
-  echo "${case}_pda_awake_v = $&pda_awake"
-  echo "${case}_phi1_at_pd_v = $&phi1_at_pd"
-  echo "${case}_idda_ua = $&idda_ua"
-  echo "${case}_iddd_ua = $&iddd_ua"
-  echo "${case}_idd_ua = $&idd"
+  let t_ns = pd_rise * 1e9
+  echo "pd_ns_$case = $&t_ns"
+  echo "pda_awake_v_$case = $&pda_awake"
+  echo "phi1_at_pd_v_$case = $&phi1_at_pd"
+  echo "idda_ua_$case = $&idda_ua"
+  echo "iddd_ua_$case = $&iddd_ua"
+  echo "idd_ua_$case = $&idd"
   let last = $worst
   if idd > last
     set worst = "$&idd"

@@ -25,13 +25,13 @@ rpd pd_s pd 50
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(xdut.pda) v(clk) v(xdut.phi1)
+save i(vdda) i(vddd) v(xdut.pda) v(clk) v(xdut.phi1) v(pd)
 set worst = 0
 foreach tpd 1.4648u 1.4176u
-  set case = hold
+  set case = at_clk_fall
   let t = $tpd
   if t < 1.44e-6
-    set case = phase1
+    set case = in_phase1
     alterparam tstop=10u
     alterparam tpd=$tpd
     reset
@@ -45,18 +45,20 @@ foreach tpd 1.4648u 1.4176u
   let iddd = 1e9
   meas tran pda_before find v(xdut.pda) at=1.4u
   meas tran phi1_at_pd find v(xdut.phi1) at=$tpd
+  let pd_rise = 0
+  meas tran pd_rise when v(pd)=0.5 rise=1 td=1u
   meas tran idda avg i(vdda) from=3u to=4u
   meas tran iddd avg i(vddd) from=3u to=4u
-  if pda_before > 1e8 | phi1_at_pd > 1e8 | idda > 1e8 | iddd > 1e8
+  if pda_before > 1e8 | phi1_at_pd > 1e8 | pd_rise < 1e-6 | idda > 1e8 | iddd > 1e8
     echo "power-down case $case did not measure"
     quit 1
   end
   let idd = -(idda + iddd) * 1e6
-  let t_ns = t * 1e9
-  echo "${case}_pd_ns = $&t_ns"
-  echo "${case}_pda_before_v = $&pda_before"
-  echo "${case}_phi1_at_pd_v = $&phi1_at_pd"
-  echo "${case}_idd_ua = $&idd"
+  let t_ns = pd_rise * 1e9
+  echo "pd_ns_$case = $&t_ns"
+  echo "pda_before_v_$case = $&pda_before"
+  echo "phi1_at_pd_v_$case = $&phi1_at_pd"
+  echo "idd_ua_$case = $&idd"
   let last = $worst
   if idd > last
     set worst = "$&idd"

@@ -68,16 +68,16 @@ set num_threads=1
 save v(phi1e) v(phi2) v(srcp) v(botp) v(botn)
 + v(outp) v(xdut.gp) v(inp) v(xdut.wp) v(xdut.xcore.yp) v(xdut.xcore.hgp) v(xdut.ap) v(xdut.xcore.hp)
 + v(xdut.d) v(vdda) v(xdut.bp) v(xdut.xcore.hbp) v(xdut.hr) v(xdut.kb) v(xdut.xcore.hcp) v(phi1)
-+ v(xdut.xcore.hmp) v(xdut.sb) v(outn) v(xdut.gn) v(inn) v(xdut.wn) v(xdut.xcore.yn) v(xdut.xcore.hgn)
++ v(xdut.xcore.hmp) v(xdut.xboost.sb) v(outn) v(xdut.gn) v(inn) v(xdut.wn) v(xdut.xcore.yn) v(xdut.xcore.hgn)
 + v(xdut.an) v(xdut.xcore.hn) v(xdut.bn) v(xdut.xcore.hbn) v(xdut.xcore.hcn) v(xdut.xcore.hmn)
-+ v(xdut.s) v(xdut.xboost.d1) v(xdut.xboost.d2) v(xdut.xboost.o1) v(xdut.xboost.db) v(xdut.xboost.m4g)
-+ v(xdut.xboost.phi1l) v(xdut.xboost.r1) v(xdut.xboost.kda) v(xdut.xboost.ke) v(xdut.xboost.kdm)
++ v(xdut.xboost.s) v(xdut.xboost.d1) v(xdut.xboost.d2) v(xdut.xboost.o1) v(xdut.xboost.db) v(xdut.xboost.m4g)
++ v(xdut.pb) v(xdut.xboost.r1) v(xdut.xboost.kda) v(xdut.xboost.ke) v(xdut.xboost.kdm)
 + v(xdut.xboost.kea) v(xdut.xboost.kd) v(xdut.xboost.kem) v(xdut.xboost.kdb) v(xdut.xboost.keb)
 + v(xdut.xboost.k) v(xdut.xboost.xp) v(vwb) v(xdut.xboost.s2) v(xdut.xboost.qp) v(xdut.xboost.qip)
 + v(xdut.xboost.qbp) v(xdut.xboost.xn) v(xdut.xboost.qn) v(xdut.xboost.qin) v(xdut.xboost.qbn)
 + v(xdut.xboost.p1d) v(xdut.xboost.sb_x) v(xdut.xboost.t1_in) v(xdut.xboost.t1_x) v(xdut.xboost.t1_rc)
 + v(xdut.xboost.p1db) v(xdut.xboost.t2_in) v(xdut.xboost.t2_x) v(xdut.xboost.t2_rc)
-+ v(xdut.xboost.p2db) v(xdut.xboost.p2d) v(xdut.xboost.sb2) v(xdut.xboost.sb2_x) v(xdut.xboost.hr_x)
++ v(xdut.xboost.p2db) v(xdut.xboost.p2d) v(xdut.xboost.sb2) v(xdut.xboost.sb2_x)
 tran 0.2n 26562.5n 0 1n
 let tclk = 195.3125e-9
 let clocks = 136
@@ -129,13 +129,17 @@ end
 
 * SEQUENCE AT THE END OF TRACK
 * For each held sample: G starts its return (0.25 V above its track level)
-* after the bottom plate opens, W settles at VDDA after that and before
-* phi2, and INP stays quiet before the bottom plate opens. The kick that
-* M1 and the booster leave on INP after the sample is printed too.
+* after the bottom plate opens and after HG has opened the A switch, W settles
+* at VDDA after that and before phi2, and INP stays quiet before the bottom
+* plate opens. The kick that M1 and the booster leave on INP after the sample
+* is printed too. SFDR alone would miss a booster that returns A through a
+* closed A switch (the kick then depends on the input and lands while M1 is
+* still on), and the stress figure would miss W returning before G.
 let wtop = vd - 0.05
 let gate_in = v(xdut.gp) - v(inp)
 let inp_error = v(inp) - v(srcp)
 let bp_to_g = 1e9
+let hg_to_g = 1e9
 let w_after_g = 1e9
 let w_to_phi2 = 1e9
 let quiet = 0
@@ -151,7 +155,9 @@ while n < 128
   let glevel = g0 + 0.25
   let tg = 0
   let tw = 0
+  let thg = 0
   meas tran tg when gate_in=$&glevel rise=1 td=$&before
+  meas tran thg when v(xdut.xcore.hgp)=0.25 fall=1 td=$&before
   meas tran tw when v(xdut.wp)=$&wtop rise=1 td=$&from
   let qhigh = 1e9
   let qlow = 1e9
@@ -161,12 +167,14 @@ while n < 128
   meas tran qlow min inp_error from=$&from to=$&before
   meas tran khigh max inp_error from=$&tbp to=$&tp2
   meas tran klow min inp_error from=$&tbp to=$&tp2
-  if g0 > 1e8 | tg < from | tw < from | qhigh > 1e8 | qlow > 1e8 | khigh > 1e8 | klow > 1e8
+  if g0 > 1e8 | tg < from | tw < from | thg < from | qhigh > 1e8 | qlow > 1e8 | khigh > 1e8 | klow > 1e8
     echo "end-of-track edges of sample $&n did not measure"
     quit 1
   end
   let a = (tg - tbp) * 1e9
   let bp_to_g = (a lt bp_to_g) * a + (a ge bp_to_g) * bp_to_g
+  let a = (tg - thg) * 1e9
+  let hg_to_g = (a lt hg_to_g) * a + (a ge hg_to_g) * hg_to_g
   let a = (tw - tg) * 1e9
   let w_after_g = (a lt w_after_g) * a + (a ge w_after_g) * w_after_g
   let a = (tp2 - tw) * 1e9
@@ -182,10 +190,49 @@ while n < 128
   let n = n + 1
 end
 echo "bp_to_g_return_ns = $&bp_to_g"
+echo "hg_low_to_g_ns = $&hg_to_g"
 echo "w_after_g_ns = $&w_after_g"
 echo "w_to_phi2_ns = $&w_to_phi2"
 echo "inp_error_before_sample_mv = $&quiet"
 echo "inp_kick_after_sample_mv = $&kick"
+
+* SEQUENCE AT THE START OF TRACK
+* W must leave VDDA before or with G leaving its hold level, and G must take
+* 2 ns or more from 10 to 90 % of its fall. The stress figure would miss a
+* fast G fall at an input where the drain happens to sit near the source.
+let w_lead = 1e9
+let g_fall = 1e9
+let n = 0
+while n < 127
+  let ton = phi1_on + n * tclk
+  let before = ton - 0.5e-9
+  let settled = ton + 20e-9
+  let ghold = 1e9
+  let gtrack = 1e9
+  meas tran ghold find v(xdut.gp) at=$&before
+  meas tran gtrack find v(xdut.gp) at=$&settled
+  let step = ghold - gtrack
+  let g10 = ghold - 0.1 * step
+  let g90 = ghold - 0.9 * step
+  let wlevel = vd - 0.05
+  let tg10 = 0
+  let tg90 = 0
+  let tw = 0
+  meas tran tg10 when v(xdut.gp)=$&g10 fall=1 td=$&before
+  meas tran tg90 when v(xdut.gp)=$&g90 fall=1 td=$&before
+  meas tran tw when v(xdut.wp)=$&wlevel fall=1 td=$&before
+  if ghold > 1e8 | gtrack > 1e8 | tg10 < before | tg90 < before | tw < before
+    echo "start-of-track edges of track $&n did not measure"
+    quit 1
+  end
+  let a = (tg10 - tw) * 1e9
+  let w_lead = (a lt w_lead) * a + (a ge w_lead) * w_lead
+  let a = (tg90 - tg10) * 1e9
+  let g_fall = (a lt g_fall) * a + (a ge g_fall) * g_fall
+  let n = n + 1
+end
+echo "w_lead_g_ns = $&w_lead"
+echo "g_fall_ns = $&g_fall"
 
 * BOOSTER MEMORY
 * C_gate's voltage just before each track against the input it last
@@ -216,7 +263,7 @@ echo "cgate_v = $&cgate_mean"
 * STRESS WAVEFORMS
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(outp) v(xdut.gp) v(inp) v(xdut.wp) v(xdut.xcore.yp) v(xdut.xcore.hgp) v(xdut.ap) v(xdut.xcore.hp) v(xdut.d) v(vdda) v(xdut.bp) v(xdut.xcore.hbp) v(xdut.hr) v(xdut.kb) v(xdut.xcore.hcp) v(phi1) v(xdut.xcore.hmp) v(xdut.sb) v(outn) v(xdut.gn) v(inn) v(xdut.wn) v(xdut.xcore.yn) v(xdut.xcore.hgn) v(xdut.an) v(xdut.xcore.hn) v(xdut.bn) v(xdut.xcore.hbn) v(xdut.xcore.hcn) v(xdut.xcore.hmn) v(xdut.s) v(xdut.xboost.d1) v(xdut.xboost.d2) v(xdut.xboost.o1) v(xdut.xboost.db) v(xdut.xboost.m4g) v(xdut.xboost.phi1l) v(xdut.xboost.r1) v(xdut.xboost.kda) v(xdut.xboost.ke) v(xdut.xboost.kdm) v(xdut.xboost.kea) v(xdut.xboost.kd) v(xdut.xboost.kem) v(xdut.xboost.kdb) v(xdut.xboost.keb) v(xdut.xboost.k) v(xdut.xboost.xp) v(vwb) v(xdut.xboost.s2) v(xdut.xboost.qp) v(xdut.xboost.qip) v(xdut.xboost.qbp) v(xdut.xboost.xn) v(xdut.xboost.qn) v(xdut.xboost.qin) v(xdut.xboost.qbn) v(xdut.xboost.p1d) v(xdut.xboost.sb_x) v(xdut.xboost.t1_in) v(xdut.xboost.t1_x) v(xdut.xboost.t1_rc) v(xdut.xboost.p1db) v(xdut.xboost.t2_in) v(xdut.xboost.t2_x) v(xdut.xboost.t2_rc) v(xdut.xboost.p2db) v(xdut.xboost.p2d) v(xdut.xboost.sb2) v(xdut.xboost.sb2_x) v(xdut.xboost.hr_x)
+wrdata waves.txt v(outp) v(xdut.gp) v(inp) v(xdut.wp) v(xdut.xcore.yp) v(xdut.xcore.hgp) v(xdut.ap) v(xdut.xcore.hp) v(xdut.d) v(vdda) v(xdut.bp) v(xdut.xcore.hbp) v(xdut.hr) v(xdut.kb) v(xdut.xcore.hcp) v(phi1) v(xdut.xcore.hmp) v(xdut.xboost.sb) v(outn) v(xdut.gn) v(inn) v(xdut.wn) v(xdut.xcore.yn) v(xdut.xcore.hgn) v(xdut.an) v(xdut.xcore.hn) v(xdut.bn) v(xdut.xcore.hbn) v(xdut.xcore.hcn) v(xdut.xcore.hmn) v(xdut.xboost.s) v(xdut.xboost.d1) v(xdut.xboost.d2) v(xdut.xboost.o1) v(xdut.xboost.db) v(xdut.xboost.m4g) v(xdut.pb) v(xdut.xboost.r1) v(xdut.xboost.kda) v(xdut.xboost.ke) v(xdut.xboost.kdm) v(xdut.xboost.kea) v(xdut.xboost.kd) v(xdut.xboost.kem) v(xdut.xboost.kdb) v(xdut.xboost.keb) v(xdut.xboost.k) v(xdut.xboost.xp) v(vwb) v(xdut.xboost.s2) v(xdut.xboost.qp) v(xdut.xboost.qip) v(xdut.xboost.qbp) v(xdut.xboost.xn) v(xdut.xboost.qn) v(xdut.xboost.qin) v(xdut.xboost.qbn) v(xdut.xboost.p1d) v(xdut.xboost.sb_x) v(xdut.xboost.t1_in) v(xdut.xboost.t1_x) v(xdut.xboost.t1_rc) v(xdut.xboost.p1db) v(xdut.xboost.t2_in) v(xdut.xboost.t2_x) v(xdut.xboost.t2_rc) v(xdut.xboost.p2db) v(xdut.xboost.p2d) v(xdut.xboost.sb2) v(xdut.xboost.sb2_x)
 setplot new
 let held = tran1.samples
 unset wr_vecnames

@@ -16,11 +16,10 @@ C {iopin.sym} -400 -240 0 0 {name=p9 lab=KB}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=VWB}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=PHI1}
 C {iopin.sym} -400 -180 0 0 {name=p12 lab=HR}
-C {iopin.sym} -400 -160 0 0 {name=p13 lab=SB}
-C {iopin.sym} -400 -140 0 0 {name=p14 lab=S}
-C {iopin.sym} -400 -120 0 0 {name=p15 lab=D}
-C {iopin.sym} -400 -100 0 0 {name=p16 lab=VDDA}
-C {iopin.sym} -400 -80 0 0 {name=p17 lab=VSSA}
+C {iopin.sym} -400 -160 0 0 {name=p13 lab=PB}
+C {iopin.sym} -400 -140 0 0 {name=p14 lab=D}
+C {iopin.sym} -400 -120 0 0 {name=p15 lab=VDDA}
+C {iopin.sym} -400 -100 0 0 {name=p16 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MD1P l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=D1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PHI1}
@@ -82,7 +81,7 @@ C {lab_pin.sym} 920 330 0 1 {name=l43 lab=VSSA}
 C {lab_pin.sym} 920 300 0 1 {name=l44 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MR1P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 1 {name=l45 lab=M4G}
-C {lab_pin.sym} 1180 300 0 0 {name=l46 lab=PHI1L}
+C {lab_pin.sym} 1180 300 0 0 {name=l46 lab=SB}
 C {lab_pin.sym} 1220 270 0 1 {name=l47 lab=VDDA}
 C {lab_pin.sym} 1220 300 0 1 {name=l48 lab=VDDA}
 T {NAND} 1140 190 0 0 0.2 0.2 {}
@@ -93,7 +92,7 @@ C {lab_pin.sym} 1520 270 0 1 {name=l51 lab=VDDA}
 C {lab_pin.sym} 1520 300 0 1 {name=l52 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MR1N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 1 {name=l53 lab=M4G}
-C {lab_pin.sym} 1780 300 0 0 {name=l54 lab=PHI1L}
+C {lab_pin.sym} 1780 300 0 0 {name=l54 lab=SB}
 C {lab_pin.sym} 1820 330 0 1 {name=l55 lab=R1}
 C {lab_pin.sym} 1820 300 0 1 {name=l56 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=MR2N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -485,7 +484,7 @@ C {lab_pin.sym} 240 4530 0 1 {name=lk41 lab=VDDA}
 C {lab_pin.sym} 200 4560 0 0 {name=lk42 lab=P1D}
 C {lab_pin.sym} 240 4590 0 1 {name=lk43 lab=T2_IN}
 C {lab_pin.sym} 240 4560 0 1 {name=lk44 lab=VDDA}
-C {sg13g2_pr/rppd.sym} 440 4560 0 0 {name=RT2 w=0.5e-6 l=6e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 4560 0 0 {name=RT2 w=0.5e-6 l=8e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 4530 0 1 {name=lk45 lab=T2_IN}
 C {lab_pin.sym} 440 4590 0 1 {name=lk46 lab=T2_RC}
 C {sg13g2_pr/cap_cmim.sym} 660 4560 0 0 {name=CT2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
@@ -562,43 +561,27 @@ C {lab_pin.sym} 1340 4860 0 1 {name=lk100 lab=VDDA}
 C {capa.sym} 1540 4860 0 0 {name=Cwl_s2 m=1 value=10f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 1540 4830 0 1 {name=lk101 lab=S2}
 C {lab_pin.sym} 1540 4890 0 1 {name=lk102 lab=VSSA}
-T {HR = not (phi1 and P1D): HB is held 0.5 ns into track and released at the fall of phi1} -60 5410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5490 0 0 {name=MHR1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {HR = not P1D: HB is held 0.5 ns into track and pulled down 0.5 ns after phi1 falls, once HG is low} -60 5410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5490 0 0 {name=MHRN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 5460 0 1 {name=lk1 lab=HR}
 C {lab_pin.sym} -20 5490 0 0 {name=lk2 lab=P1D}
-C {lab_pin.sym} 20 5520 0 1 {name=lk3 lab=HR_X}
+C {lab_pin.sym} 20 5520 0 1 {name=lk3 lab=VSSA}
 C {lab_pin.sym} 20 5490 0 1 {name=lk4 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 5490 0 0 {name=MHR2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 5460 0 1 {name=lk5 lab=HR_X}
-C {lab_pin.sym} 200 5490 0 0 {name=lk6 lab=PHI1}
-C {lab_pin.sym} 240 5520 0 1 {name=lk7 lab=VSSA}
-C {lab_pin.sym} 240 5490 0 1 {name=lk8 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 5490 0 0 {name=MHR1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 5490 0 0 {name=MHRP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 5460 0 1 {name=lk9 lab=VDDA}
-C {lab_pin.sym} 420 5490 0 0 {name=lk10 lab=PHI1}
+C {lab_pin.sym} 420 5490 0 0 {name=lk10 lab=P1D}
 C {lab_pin.sym} 460 5520 0 1 {name=lk11 lab=HR}
 C {lab_pin.sym} 460 5490 0 1 {name=lk12 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 5490 0 0 {name=MHR2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 5460 0 1 {name=lk13 lab=VDDA}
-C {lab_pin.sym} 640 5490 0 0 {name=lk14 lab=P1D}
-C {lab_pin.sym} 680 5520 0 1 {name=lk15 lab=HR}
-C {lab_pin.sym} 680 5490 0 1 {name=lk16 lab=VDDA}
-T {stack keeper} 820 5410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 5490 0 0 {name=MHRKP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 900 5460 0 1 {name=lk17 lab=HR}
-C {lab_pin.sym} 860 5490 0 0 {name=lk18 lab=PHI1}
-C {lab_pin.sym} 900 5520 0 1 {name=lk19 lab=HR_X}
-C {lab_pin.sym} 900 5490 0 1 {name=lk20 lab=VDDA}
-T {local phi1b for the A return} 1040 5410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 5490 0 0 {name=MPBN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 5460 0 1 {name=lk21 lab=PHI1L}
+T {local phi1b: HG pull-down and HC kick} 1040 5410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 5490 0 0 {name=MPBN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 5460 0 1 {name=lk21 lab=PB}
 C {lab_pin.sym} 1080 5490 0 0 {name=lk22 lab=PHI1}
 C {lab_pin.sym} 1120 5520 0 1 {name=lk23 lab=VSSA}
 C {lab_pin.sym} 1120 5490 0 1 {name=lk24 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 5490 0 0 {name=MPBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 5490 0 0 {name=MPBP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 5460 0 1 {name=lk25 lab=VDDA}
 C {lab_pin.sym} 1300 5490 0 0 {name=lk26 lab=PHI1}
-C {lab_pin.sym} 1340 5520 0 1 {name=lk27 lab=PHI1L}
+C {lab_pin.sym} 1340 5520 0 1 {name=lk27 lab=PB}
 C {lab_pin.sym} 1340 5490 0 1 {name=lk28 lab=VDDA}
 C {capa.sym} 1540 5490 0 0 {name=Cwl_hr m=1 value=10f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 1540 5460 0 1 {name=lk29 lab=HR}

@@ -17,13 +17,11 @@ C {iopin.sym} -400 -220 0 0 {name=p10 lab=WN}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=BP}
 C {iopin.sym} -400 -180 0 0 {name=p12 lab=BN}
 C {iopin.sym} -400 -160 0 0 {name=p13 lab=KB}
-C {iopin.sym} -400 -140 0 0 {name=p14 lab=PHI1}
 C {iopin.sym} -400 -120 0 0 {name=p15 lab=HR}
-C {iopin.sym} -400 -100 0 0 {name=p16 lab=SB}
-C {iopin.sym} -400 -80 0 0 {name=p17 lab=S}
-C {iopin.sym} -400 -60 0 0 {name=p18 lab=D}
-C {iopin.sym} -400 -40 0 0 {name=p19 lab=VDDA}
-C {iopin.sym} -400 -20 0 0 {name=p20 lab=VSSA}
+C {iopin.sym} -400 -100 0 0 {name=p16 lab=PB}
+C {iopin.sym} -400 -80 0 0 {name=p17 lab=D}
+C {iopin.sym} -400 -60 0 0 {name=p18 lab=VDDA}
+C {iopin.sym} -400 -40 0 0 {name=p19 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1P l=0.13u w=56u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=OUTP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GP}
@@ -73,12 +71,12 @@ C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=CHBP model=cap_cmim w=11.5e-6 l=11.
 C {lab_pin.sym} 300 270 0 0 {name=l29 lab=HBP}
 C {lab_pin.sym} 300 330 0 0 {name=l30 lab=VSSA}
 T {0.2 pF holds the H pair down while HG first charges, before KB is pumped} 240 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MHRP l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MHRP l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 270 0 1 {name=l31 lab=HBP}
 C {lab_pin.sym} 580 300 0 0 {name=l32 lab=HR}
 C {lab_pin.sym} 620 330 0 1 {name=l33 lab=VSSA}
 C {lab_pin.sym} 620 300 0 1 {name=l34 lab=VSSA}
-T {strong: HB and H drop first, so HG comes down with them} 540 190 0 0 0.2 0.2 {}
+T {slow: HB falls over about 2 ns, so HC follows H down through MGQ} 540 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MHPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l35 lab=VDDA}
 C {lab_pin.sym} 880 300 0 0 {name=l36 lab=KB}
@@ -97,14 +95,14 @@ C {lab_pin.sym} 1480 300 0 0 {name=l44 lab=HCP}
 C {lab_pin.sym} 1520 270 0 1 {name=l45 lab=HP}
 C {lab_pin.sym} 1520 300 0 1 {name=l46 lab=HP}
 T {well at H} 1440 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MGQP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MGQP l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 330 0 1 {name=l47 lab=HCP}
 C {lab_pin.sym} 1780 300 0 0 {name=l48 lab=HGP}
 C {lab_pin.sym} 1820 270 0 1 {name=l49 lab=HP}
 C {lab_pin.sym} 1820 300 0 1 {name=l50 lab=HP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=MGLP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=MGLP l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 270 0 1 {name=l51 lab=HCP}
-C {lab_pin.sym} 2080 300 0 0 {name=l52 lab=PHI1}
+C {lab_pin.sym} 2080 300 0 0 {name=l52 lab=HGP}
 C {lab_pin.sym} 2120 330 0 1 {name=l53 lab=HBP}
 C {lab_pin.sym} 2120 300 0 1 {name=l54 lab=HBP}
 T {isolated p-well at HB} 2040 190 0 0 0.2 0.2 {}
@@ -114,12 +112,12 @@ C {lab_pin.sym} 280 600 0 0 {name=l60 lab=VDDA}
 C {lab_pin.sym} 320 630 0 1 {name=l61 lab=HMP}
 C {lab_pin.sym} 320 600 0 1 {name=l62 lab=HMP}
 T {cascode, isolated p-well at HM} 240 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MGN1P l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MGN1P l=0.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l63 lab=HMP}
-C {lab_pin.sym} 580 600 0 0 {name=l64 lab=SB}
+C {lab_pin.sym} 580 600 0 0 {name=l64 lab=PB}
 C {lab_pin.sym} 620 630 0 1 {name=l65 lab=VSSA}
 C {lab_pin.sym} 620 600 0 1 {name=l66 lab=VSSA}
-T {slow: HM must not run ahead of HG} 540 490 0 0 0.2 0.2 {}
+T {HM must not run ahead of HG} 540 490 0 0 0.2 0.2 {}
 C {capa.sym} 900 600 0 0 {name=Cwl_ap m=1 value=20f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 900 570 0 0 {name=l67 lab=AP}
 C {lab_pin.sym} 900 630 0 0 {name=l68 lab=VSSA}
@@ -193,12 +191,12 @@ C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CHBN model=cap_cmim w=11.5e-6 l=1
 C {lab_pin.sym} 1200 1170 0 0 {name=l111 lab=HBN}
 C {lab_pin.sym} 1200 1230 0 0 {name=l112 lab=VSSA}
 T {0.2 pF holds the H pair down while HG first charges, before KB is pumped} 1140 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MHRN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=MHRN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1170 0 1 {name=l113 lab=HBN}
 C {lab_pin.sym} 1480 1200 0 0 {name=l114 lab=HR}
 C {lab_pin.sym} 1520 1230 0 1 {name=l115 lab=VSSA}
 C {lab_pin.sym} 1520 1200 0 1 {name=l116 lab=VSSA}
-T {strong: HB and H drop first, so HG comes down with them} 1440 1090 0 0 0.2 0.2 {}
+T {slow: HB falls over about 2 ns, so HC follows H down through MGQ} 1440 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MHPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1170 0 1 {name=l117 lab=VDDA}
 C {lab_pin.sym} 1780 1200 0 0 {name=l118 lab=KB}
@@ -217,14 +215,14 @@ C {lab_pin.sym} -20 1500 0 0 {name=l126 lab=HCN}
 C {lab_pin.sym} 20 1470 0 1 {name=l127 lab=HN}
 C {lab_pin.sym} 20 1500 0 1 {name=l128 lab=HN}
 T {well at H} -60 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=MGQN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1500 0 0 {name=MGQN l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 1530 0 1 {name=l129 lab=HCN}
 C {lab_pin.sym} 280 1500 0 0 {name=l130 lab=HGN}
 C {lab_pin.sym} 320 1470 0 1 {name=l131 lab=HN}
 C {lab_pin.sym} 320 1500 0 1 {name=l132 lab=HN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=MGLN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=MGLN l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1470 0 1 {name=l133 lab=HCN}
-C {lab_pin.sym} 580 1500 0 0 {name=l134 lab=PHI1}
+C {lab_pin.sym} 580 1500 0 0 {name=l134 lab=HGN}
 C {lab_pin.sym} 620 1530 0 1 {name=l135 lab=HBN}
 C {lab_pin.sym} 620 1500 0 1 {name=l136 lab=HBN}
 T {isolated p-well at HB} 540 1390 0 0 0.2 0.2 {}
@@ -234,12 +232,12 @@ C {lab_pin.sym} 1180 1500 0 0 {name=l142 lab=VDDA}
 C {lab_pin.sym} 1220 1530 0 1 {name=l143 lab=HMN}
 C {lab_pin.sym} 1220 1500 0 1 {name=l144 lab=HMN}
 T {cascode, isolated p-well at HM} 1140 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1500 0 0 {name=MGN1N l=0.4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1500 0 0 {name=MGN1N l=0.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1470 0 1 {name=l145 lab=HMN}
-C {lab_pin.sym} 1480 1500 0 0 {name=l146 lab=SB}
+C {lab_pin.sym} 1480 1500 0 0 {name=l146 lab=PB}
 C {lab_pin.sym} 1520 1530 0 1 {name=l147 lab=VSSA}
 C {lab_pin.sym} 1520 1500 0 1 {name=l148 lab=VSSA}
-T {slow: HM must not run ahead of HG} 1440 1390 0 0 0.2 0.2 {}
+T {HM must not run ahead of HG} 1440 1390 0 0 0.2 0.2 {}
 C {capa.sym} 1800 1500 0 0 {name=Cwl_an m=1 value=20f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 1800 1470 0 0 {name=l149 lab=AN}
 C {lab_pin.sym} 1800 1530 0 0 {name=l150 lab=VSSA}
@@ -264,37 +262,30 @@ C {lab_pin.sym} 1200 1830 0 0 {name=l162 lab=VSSA}
 C {capa.sym} 1500 1800 0 0 {name=Cwl_outn m=1 value=10f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 1500 1770 0 0 {name=l163 lab=OUTN}
 C {lab_pin.sym} 1500 1830 0 0 {name=l164 lab=VSSA}
-C {capa.sym} 1800 1800 0 0 {name=Cwl_phi1 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1800 1770 0 0 {name=l165 lab=PHI1}
-C {lab_pin.sym} 1800 1830 0 0 {name=l166 lab=VSSA}
 C {capa.sym} 2100 1800 0 0 {name=Cwl_hr m=1 value=10f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 2100 1770 0 0 {name=l167 lab=HR}
 C {lab_pin.sym} 2100 1830 0 0 {name=l168 lab=VSSA}
-C {capa.sym} 0 2100 0 0 {name=Cwl_sb m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 0 2070 0 0 {name=l169 lab=SB}
+C {capa.sym} 0 2100 0 0 {name=Cwl_pb m=1 value=10f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 0 2070 0 0 {name=l169 lab=PB}
 C {lab_pin.sym} 0 2130 0 0 {name=l170 lab=VSSA}
 C {capa.sym} 300 2100 0 0 {name=Cwl_kb m=1 value=10f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 300 2070 0 0 {name=l171 lab=KB}
 C {lab_pin.sym} 300 2130 0 0 {name=l172 lab=VSSA}
-T {lifts HC once HB has dropped, so MGP is off before the HG pull-down acts} -60 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2730 0 0 {name=MGHP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2700 0 1 {name=lk1 lab=VDDA}
-C {lab_pin.sym} -20 2730 0 0 {name=lk2 lab=S}
-C {lab_pin.sym} 20 2760 0 1 {name=lk3 lab=HCP}
-C {lab_pin.sym} 20 2730 0 1 {name=lk4 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 2730 0 0 {name=MGHN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 240 2700 0 1 {name=lk5 lab=VDDA}
-C {lab_pin.sym} 200 2730 0 0 {name=lk6 lab=S}
-C {lab_pin.sym} 240 2760 0 1 {name=lk7 lab=HCN}
-C {lab_pin.sym} 240 2730 0 1 {name=lk8 lab=VDDA}
-T {weak keeper, isolated p-well at HB: MGH overturns it} -60 3280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3360 0 0 {name=MGMP l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3330 0 1 {name=lk1 lab=HCP}
-C {lab_pin.sym} -20 3360 0 0 {name=lk2 lab=HGP}
-C {lab_pin.sym} 20 3390 0 1 {name=lk3 lab=HBP}
-C {lab_pin.sym} 20 3360 0 1 {name=lk4 lab=HBP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 3360 0 0 {name=MGMN l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 240 3330 0 1 {name=lk5 lab=HCN}
-C {lab_pin.sym} 200 3360 0 0 {name=lk6 lab=HGN}
-C {lab_pin.sym} 240 3390 0 1 {name=lk7 lab=HBN}
-C {lab_pin.sym} 240 3360 0 1 {name=lk8 lab=HBN}
+T {kicks HC across the latch at each phi1 edge: MGP is off before the pull-down acts} -60 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2730 0 0 {name=CKP model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 2700 0 0 {name=lk1 lab=HCP}
+C {lab_pin.sym} 0 2760 0 0 {name=lk2 lab=PB}
+C {sg13g2_pr/cap_cmim.sym} 300 2730 0 0 {name=CKN model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 2700 0 0 {name=lk3 lab=HCN}
+C {lab_pin.sym} 300 2760 0 0 {name=lk4 lab=PB}
+T {HG to HB while H is still boosted, isolated p-well at HB} -60 2950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3030 0 0 {name=MGZP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3000 0 1 {name=lk5 lab=HGP}
+C {lab_pin.sym} -20 3030 0 0 {name=lk6 lab=HCP}
+C {lab_pin.sym} 20 3060 0 1 {name=lk7 lab=HBP}
+C {lab_pin.sym} 20 3030 0 1 {name=lk8 lab=HBP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3030 0 0 {name=MGZN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 3000 0 1 {name=lk9 lab=HGN}
+C {lab_pin.sym} 280 3030 0 0 {name=lk10 lab=HCN}
+C {lab_pin.sym} 320 3060 0 1 {name=lk11 lab=HBN}
+C {lab_pin.sym} 320 3030 0 1 {name=lk12 lab=HBN}
