@@ -6,12 +6,14 @@
 .param vwb=0.2 fin={27 * 5.12e6 / 128} period=195.3125n
 
 * SUPPLIES AND REFERENCES
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd}
-vref vref 0 {vref}
-vwbpin vwb 0 {vdd - vwb}
-vcmi vcmi 0 0.3
-vgnd vgnd 0 0.3
+* Everything ramps up from 0 V over 20 ns. ngspice finds no operating point
+* for the clock generator at ss_cold, and a powered-up start from 0 V needs none.
+vdda vdda 0 PWL(0 0 20n {vdd})
+vddd vddd 0 PWL(0 0 20n {vdd})
+vref vref 0 PWL(0 0 20n {vref})
+vwbpin vwb 0 PWL(0 0 20n {vdd - vwb})
+vcmi vcmi 0 PWL(0 0 20n 0.3)
+vgnd vgnd 0 PWL(0 0 20n 0.3)
 
 * SOURCE, 50 OHM DIFFERENTIAL
 vsp srcp 0 SIN(0.4 0.4 {fin} 0 0 0)
@@ -22,7 +24,7 @@ rsn srcn inn 25
 * CLOCK GENERATOR
 vclk clk_s 0 PULSE(0 {vdd} 0 0.2n 0.2n {period / 2 - 0.2n} {period})
 rclk clk_s clk 50
-ven en 0 {vdd}
+ven en 0 PWL(0 0 20n {vdd})
 xclock clk en phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb share shareb strobe vddd 0 clockgen
 
 * PHASE LOADS
@@ -87,7 +89,8 @@ echo "points_per_clock = $&points_per_clock"
 * EDGES OF CLOCK 8
 * Everything below is read from clock 8 on, past the clock generator's
 * start-up; the phases repeat every clock from there.
-let vd = v(vdda)[1]
+let vd = 0
+meas tran vd find v(vdda) at=100n
 let vh = vd / 2
 let vl = vd / 10
 let start = 8 * tclk

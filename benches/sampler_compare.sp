@@ -47,8 +47,8 @@ cother_phi2e phi2e 0 0.2p
 cother_strobe strobe 0 20f
 
 * BOTH SAMPLERS ON ONE SOURCE
-xdut inp inn outp outn vwb phi1 phi1b phi1e phi1eb vdda 0 sampler
-xgo inp inn gooutp gooutn vwb phi1 phi1b phi1e phi1eb vdda 0 sampler_gate_only
+xdut inp inn outp outn vwb phi1 vdda 0 sampler
+xgo inp inn gooutp gooutn vwb phi1 vdda 0 sampler_gate_only
 
 * STAGE-1 LOADS
 xcs1p botp outp cs1_array

@@ -112,12 +112,12 @@ C {lab_pin.sym} 280 600 0 0 {name=l60 lab=VDDA}
 C {lab_pin.sym} 320 630 0 1 {name=l61 lab=HMP}
 C {lab_pin.sym} 320 600 0 1 {name=l62 lab=HMP}
 T {cascode, isolated p-well at HM} 240 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MGN1P l=0.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MGN1P l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l63 lab=HMP}
 C {lab_pin.sym} 580 600 0 0 {name=l64 lab=PB}
 C {lab_pin.sym} 620 630 0 1 {name=l65 lab=VSSA}
 C {lab_pin.sym} 620 600 0 1 {name=l66 lab=VSSA}
-T {HM must not run ahead of HG} 540 490 0 0 0.2 0.2 {}
+T {weak keeper: HG reaches HB through MGZ first, so HM never runs ahead of HG} 540 490 0 0 0.2 0.2 {}
 C {capa.sym} 900 600 0 0 {name=Cwl_ap m=1 value=20f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 900 570 0 0 {name=l67 lab=AP}
 C {lab_pin.sym} 900 630 0 0 {name=l68 lab=VSSA}
@@ -232,12 +232,12 @@ C {lab_pin.sym} 1180 1500 0 0 {name=l142 lab=VDDA}
 C {lab_pin.sym} 1220 1530 0 1 {name=l143 lab=HMN}
 C {lab_pin.sym} 1220 1500 0 1 {name=l144 lab=HMN}
 T {cascode, isolated p-well at HM} 1140 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1500 0 0 {name=MGN1N l=0.4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1500 0 0 {name=MGN1N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1470 0 1 {name=l145 lab=HMN}
 C {lab_pin.sym} 1480 1500 0 0 {name=l146 lab=PB}
 C {lab_pin.sym} 1520 1530 0 1 {name=l147 lab=VSSA}
 C {lab_pin.sym} 1520 1500 0 1 {name=l148 lab=VSSA}
-T {HM must not run ahead of HG} 1440 1390 0 0 0.2 0.2 {}
+T {weak keeper: HG reaches HB through MGZ first, so HM never runs ahead of HG} 1440 1390 0 0 0.2 0.2 {}
 C {capa.sym} 1800 1500 0 0 {name=Cwl_an m=1 value=20f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 1800 1470 0 0 {name=l149 lab=AN}
 C {lab_pin.sym} 1800 1530 0 0 {name=l150 lab=VSSA}
