@@ -132,7 +132,8 @@ end
 
 * SEQUENCE AT THE END OF TRACK
 * For each held sample: G starts its return (0.25 V above its track level)
-* after the bottom plate opens and after HG has opened the A switch, W settles
+* after the bottom plate opens and after HG has come within 0.25 V of INP,
+* which opens the A switch, W settles
 * at VDDA after that and before phi2, and INP stays quiet before the bottom
 * plate opens. The kick that M1 and the booster leave on INP after the sample
 * is printed too. SFDR alone would miss a booster that returns A through a
@@ -140,6 +141,7 @@ end
 * still on), and the stress figure would miss W returning before G.
 let wtop = vd - 0.05
 let gate_in = v(xdut.gp) - v(inp)
+let hg_in = v(xdut.xcore.hgp) - v(inp)
 let inp_error = v(inp) - v(srcp)
 let bp_to_g = 1e9
 let hg_to_g = 1e9
@@ -160,7 +162,7 @@ while n < 128
   let tw = 0
   let thg = 0
   meas tran tg when gate_in=$&glevel rise=1 td=$&before
-  meas tran thg when v(xdut.xcore.hgp)=0.25 fall=1 td=$&before
+  meas tran thg when hg_in=0.25 fall=1 td=$&before
   meas tran tw when v(xdut.wp)=$&wtop rise=1 td=$&from
   let qhigh = 1e9
   let qlow = 1e9
