@@ -62,7 +62,7 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l23 lab=BP}
 C {lab_pin.sym} 2080 0 0 0 {name=l24 lab=HGP}
 C {lab_pin.sym} 2120 30 0 1 {name=l25 lab=INP}
 C {lab_pin.sym} 2120 0 0 1 {name=l26 lab=INP}
-T {faster than the A path, so W leads G} 2040 -110 0 0 0.2 0.2 {}
+T {faster than the A path} 2040 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=CHP model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l27 lab=HP}
 C {lab_pin.sym} 0 330 0 0 {name=l28 lab=HBP}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 620 570 0 1 {name=l63 lab=HMP}
 C {lab_pin.sym} 580 600 0 0 {name=l64 lab=PB}
 C {lab_pin.sym} 620 630 0 1 {name=l65 lab=VSSA}
 C {lab_pin.sym} 620 600 0 1 {name=l66 lab=VSSA}
-T {weak keeper: HG reaches HB through MGZ first, so HM never runs ahead of HG} 540 490 0 0 0.2 0.2 {}
+T {weak keeper: holds HG at ground in hold and in power-down} 540 490 0 0 0.2 0.2 {}
 C {capa.sym} 900 600 0 0 {name=Cwl_ap m=1 value=20f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 900 570 0 0 {name=l67 lab=AP}
 C {lab_pin.sym} 900 630 0 0 {name=l68 lab=VSSA}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 620 1170 0 1 {name=l105 lab=BN}
 C {lab_pin.sym} 580 1200 0 0 {name=l106 lab=HGN}
 C {lab_pin.sym} 620 1230 0 1 {name=l107 lab=INN}
 C {lab_pin.sym} 620 1200 0 1 {name=l108 lab=INN}
-T {faster than the A path, so W leads G} 540 1090 0 0 0.2 0.2 {}
+T {faster than the A path} 540 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 1200 0 0 {name=CHN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 1170 0 0 {name=l109 lab=HN}
 C {lab_pin.sym} 900 1230 0 0 {name=l110 lab=HBN}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 1520 1470 0 1 {name=l145 lab=HMN}
 C {lab_pin.sym} 1480 1500 0 0 {name=l146 lab=PB}
 C {lab_pin.sym} 1520 1530 0 1 {name=l147 lab=VSSA}
 C {lab_pin.sym} 1520 1500 0 1 {name=l148 lab=VSSA}
-T {weak keeper: HG reaches HB through MGZ first, so HM never runs ahead of HG} 1440 1390 0 0 0.2 0.2 {}
+T {weak keeper: holds HG at ground in hold and in power-down} 1440 1390 0 0 0.2 0.2 {}
 C {capa.sym} 1800 1500 0 0 {name=Cwl_an m=1 value=20f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 1800 1470 0 0 {name=l149 lab=AN}
 C {lab_pin.sym} 1800 1530 0 0 {name=l150 lab=VSSA}

@@ -5,8 +5,19 @@ A host that duty-cycles Tisma will often stop CLK in the same cycle that it rais
 
 The sequencer now lets PD set the synchroniser and clear every counting flop asynchronously, so power-down needs no clock. Only the release of PD is synchronised, which keeps the wake-up count exact.
 
-The case is kept as a row of the project's configuration, powerdown_clock_stopped, with its own bench. The bench runs the macro for eight clocks, raises PD as the last one falls and holds CLK low from then on. The analog power-down was low (bias on) before PD rose, and the supply current 1.5 to 2.5 us later was 0.084 uA at tt and 0.0067 uA at ss_cold, so the sequencer's part of the case holds. At ff_hot the same bench gives 331 uA, drawn by the sampler once its phases have parked, which is the open fault of the power-down row (schematic, `signoff sim signoff/tisma.toml powerdown_stopped` on 2026-12-25, repeated by the CI run on 6ae28db).
+The case is kept as a row of the project's configuration, powerdown_clock_stopped, with its own bench. The bench runs the macro for eight clocks, raises PD as the last one falls and holds CLK low from then on. The analog power-down was low (bias on) before PD rose, and the supply current 1.5 to 2.5 us later was 0.084 uA at tt and 0.0067 uA at ss_cold, so the sequencer's part of the case holds. At ff_hot the same bench gave 331 uA on the first circuit, drawn by the sampler once its phases had parked (schematic, `signoff sim signoff/tisma.toml powerdown_stopped` on 2026-12-25, repeated by the CI run on 6ae28db).
 
 The bench's clock is a PWL of eight cycles. A first version gated a PULSE source with a behavioural source, and at ss_cold ngspice found no operating point for it.
 
-The ff_hot current was traced with the powerdown deck at ff_hot on the schematic, run once by hand on 2026-12-25 with every node saved. With the phases parked in hold (PHI1EB high), HG of the sampler's input-switch bootstrap stayed at 1.17 V, H at 1.28 V, HC at 0.07 V and HM at 0.53 V. The reset stack (MGN2 over MGN1, kept slow so that HM never runs ahead of HG) cannot overturn MGP, which still ties HG to H, so the latch stays set and the switches that HG drives conduct against the hold pull-downs. At tt and ss_cold the reset wins. The fix is to turn MGP off from the reset path, or to add a keeper that holds HG low in power-down, and it is still open.
+The ff_hot current was traced to the reset of HG, the gate of the sampler's plate switches. With the phases parked in hold, HG stayed at 1.17 V because the slow pull-down stack could not overturn MGP, which still tied HG to H, so the switches that HG drives conducted against the hold pull-downs.
+
+The reset now turns MGP off before the pull-down acts, and the pull-down takes the local phi1b, which is high in hold and in power-down. Since PD can rise at any point of the clock, both power-down benches run two cases: PD rising as CLK falls at the end of phase 1, and PD rising 50 ns into phase 1 (in the stopped-clock bench CLK then stays high). Each case prints the time PD crossed 0.5 V and phi1 at that instant, and idd_ua is the larger of the two.
+
+| Bench | Circuit | Corner | PD at CLK fall (uA) | PD in phase 1 (uA) |
+|---|---|---|---|---|
+| powerdown | cbeeeb7 | ff_hot | 2.415 | 2.414 |
+| powerdown_stopped | 7538e73 | ff_hot | 76.00 | 75.99 |
+
+On cbeeeb7 MGP was turned off by a PMOS from VDDA to HC on a phase delayed from phi1, and commit a955e05 replaced it with the kick described in "Order of the sampler's switches at the end of track". In both cases of that run phi1 was high (1.32 V) as PD rose. The runs are `signoff sim signoff/tisma.toml powerdown --corner ff_hot` and `signoff sim signoff/tisma.toml powerdown_stopped --corner ff_hot` on the schematic, 2026-12-25.
+
+With the clock stopped the sampler's supply is now quiet (0.60 uA on VDDA in both cases), but VDDD draws 75.4 uA at ff_hot whether CLK stops low or high, against 1.8 uA on VDDD with the clock running. The cause is somewhere in the logic on VDDD (clock generator, sequencer or comparator) and has not been traced, so powerdown_clock_stopped still fails at ff_hot.
