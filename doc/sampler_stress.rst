@@ -28,4 +28,4 @@ Phase order
 
 The bench prints the order of the edges at both ends of each track. At the end of track the order is right at every corner: G returns 2.79 ns (tt), 2.14 ns (ff_hot) and 4.0 ns (ss_cold) after the bottom plate opens, W 0.63, 0.53 and 0.75 ns after G, and W is back 1.08, 0.96 and 1.16 ns before phi2. At the start of track the plan's rule is broken at every corner: G leaves its hold level 0.56 ns (tt), 0.31 ns (ff_hot) and 1.73 ns (ss_cold) before W does, and its 10 to 90 % fall takes 1.84 ns at tt and 1.67 ns at ff_hot, under the 2 ns asked for. The cause is in the booster. QBP falls with phi1, QP drops from 1.81 V to 0.74 V at ss_cold and takes A from 1.81 V to 1.42 V through M4 before the A switch acts, so G falls by 0.39 V about 1 ns before W moves. HG also rises slowly at ss_cold, over about 1.5 ns. Moving the fall of QBP behind P1D is the likely cure and has not been tried.
 
-The start-up stress seen at the first track with the circuit of commit cbeeeb7 (MQP's gate to source, 1.42 V at 16 ns at tt, same command) is gone since the bench ramps its supplies from 0 V; at ff_hot MQP now reaches 1.053 VDD at 208 ns.
+The start-up stress seen at the first track with the circuit of commit cbeeeb7 (MQP's gate to source, 1.42 V at 16 ns at tt, same command) is lower since the bench ramps its supplies from 0 V, but not gone: MQP reaches 1.094 VDD at 211 ns at tt and 1.053 VDD at 208 ns at ff_hot.
