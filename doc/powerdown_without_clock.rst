@@ -16,8 +16,9 @@ The reset now turns MGP off before the pull-down acts, and the pull-down takes t
 | Bench | Circuit | Corner | PD at CLK fall (uA) | PD in phase 1 (uA) |
 |---|---|---|---|---|
 | powerdown | cbeeeb7 | ff_hot | 2.415 | 2.414 |
+| powerdown | 7538e73 | ff_hot | 2.418 | 2.417 |
 | powerdown_stopped | 7538e73 | ff_hot | 76.00 | 75.99 |
 
-On cbeeeb7 MGP was turned off by a PMOS from VDDA to HC on a phase delayed from phi1, and commit a955e05 replaced it with the kick described in "Order of the sampler's switches at the end of track". In both cases of that run phi1 was high (1.32 V) as PD rose. The runs are `signoff sim signoff/tisma.toml powerdown --corner ff_hot` and `signoff sim signoff/tisma.toml powerdown_stopped --corner ff_hot` on the schematic, 2026-12-25.
+On cbeeeb7 MGP was turned off by a PMOS from VDDA to HC on a phase delayed from phi1, and commit a955e05 replaced it with the kick described in "Order of the sampler's switches at the end of track". In every case phi1 was high (1.32 V) as PD rose. The runs are `signoff sim signoff/tisma.toml powerdown --corner ff_hot` and `signoff sim signoff/tisma.toml powerdown_stopped --corner ff_hot` on the schematic, 2026-12-25.
 
 With the clock stopped the sampler's supply is now quiet (0.60 uA on VDDA in both cases), but VDDD draws 75.4 uA at ff_hot whether CLK stops low or high, against 1.8 uA on VDDD with the clock running. The cause is somewhere in the logic on VDDD (clock generator, sequencer or comparator) and has not been traced, so powerdown_clock_stopped still fails at ff_hot.
