@@ -19,7 +19,7 @@ rpd pd_s pd 50
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(xdut.pda) v(xdut.d) v(xdut.phi1) v(pd)
+save i(vdda) i(vddd) v(xdut.pda) v(xdut.d) v(xdut.xcore.phi1) v(pd)
 set worst = 0
 foreach tpd 1.6602u 1.6125u
   set case = at_clk_fall
@@ -35,7 +35,7 @@ foreach tpd 1.6602u 1.6125u
   let pda_awake = 1e9
   let phi1_at_pd = 1e9
   meas tran pda_awake find v(xdut.pda) at=1.6u
-  meas tran phi1_at_pd find v(xdut.phi1) at=$tpd
+  meas tran phi1_at_pd find v(xdut.xcore.phi1) at=$tpd
   let pd_rise = 0
   meas tran pd_rise when v(pd)=0.5 rise=1 td=1u
   let idda = 1e9

@@ -25,7 +25,7 @@ rpd pd_s pd 50
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(vdda) i(vddd) v(xdut.pda) v(clk) v(xdut.phi1) v(pd)
+save i(vdda) i(vddd) v(xdut.pda) v(clk) v(xdut.xcore.phi1) v(pd)
 set worst = 0
 foreach tpd 1.4648u 1.4176u
   set case = at_clk_fall
@@ -44,7 +44,7 @@ foreach tpd 1.4648u 1.4176u
   let idda = 1e9
   let iddd = 1e9
   meas tran pda_before find v(xdut.pda) at=1.4u
-  meas tran phi1_at_pd find v(xdut.phi1) at=$tpd
+  meas tran phi1_at_pd find v(xdut.xcore.phi1) at=$tpd
   let pd_rise = 0
   meas tran pd_rise when v(pd)=0.5 rise=1 td=1u
   meas tran idda avg i(vdda) from=3u to=4u
