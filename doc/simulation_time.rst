@@ -38,7 +38,7 @@ Each run is `signoff sim signoff/tisma.toml modulator --corner CORNER -j 1 --out
      - 1
      - 0
 
-CPU time is that of the bench's process tree (tclsh, ngspice and Icarus inside it), read from /proc every 5 s. The figures of all three runs were then taken again from each run's saved record with `tclsh benches/modulator.tcl -analyse` in the run folder, after the reading point of the integrators was moved (note "Integrator steps against the loop equations"). That reran only the sequencer's current deck, under a minute at ss_cold and ff_hot. At tt that deck stalled at reltol=1e-4 and raised READY eight clocks late at reltol=1e-3, so its figure comes from the third try (reltol=7e-4, 2.9 minutes in all), where READY rose in the same clock as in the macro. A fresh run of the bench as committed at tt (`--out build/final_tt`, 2026-12-25) stalled at the same four instants and printed the same figures, in 33.5 minutes of wall time and 32.2 of CPU, the sequencer's deck included.
+CPU time is that of the bench's process tree (tclsh, ngspice and Icarus inside it), read from /proc every 5 s. The figures of all three runs were then taken again from each run's saved record with `tclsh benches/modulator.tcl -analyse` in the run folder, after the reading point of the integrators was moved (note "Integrator steps against the loop equations"). That reran only the sequencer's current deck, under a minute at ss_cold and ff_hot. At tt that deck stalled at reltol=1e-4 and raised READY eight clocks late at reltol=1e-3, so its figure comes from the third try (reltol=7e-4, 2.9 minutes in all), where READY rose in the same clock as in the macro. Fresh runs of the bench as committed (`--out build/final_tt` and `build/final_ss_cold`, 2026-12-25) stalled at the same instants and printed the same figures, in 32.2 minutes of CPU at tt and 31.1 at ss_cold, the sequencer's deck included.
 
 Restarts
 --------
