@@ -18,7 +18,15 @@ The reset now turns MGP off before the pull-down acts, and the pull-down takes t
 | powerdown | cbeeeb7 | ff_hot | 2.415 | 2.414 |
 | powerdown | 7538e73 | ff_hot | 2.418 | 2.417 |
 | powerdown_stopped | 7538e73 | ff_hot | 76.00 | 75.99 |
+| powerdown_stopped | 7538e73 with the keeper below | ff_hot | 2.039 | 2.034 |
 
 On cbeeeb7 MGP was turned off by a PMOS from VDDA to HC on a phase delayed from phi1, and commit a955e05 replaced it with the kick described in "Order of the sampler's switches at the end of track". In every case phi1 was high (1.32 V) as PD rose. The runs are `signoff sim signoff/tisma.toml powerdown --corner ff_hot` and `signoff sim signoff/tisma.toml powerdown_stopped --corner ff_hot` on the schematic, 2026-12-25.
 
-With the clock stopped the sampler's supply is now quiet (0.60 uA on VDDA in both cases), but VDDD draws 75.4 uA at ff_hot whether CLK stops low or high, against 1.8 uA on VDDD with the clock running. The cause is somewhere in the logic on VDDD (clock generator, sequencer or comparator) and has not been traced, so powerdown_clock_stopped still fails at ff_hot.
+With the clock stopped the sampler's supply is now quiet (0.60 uA on VDDA in both cases), but on 7538e73 VDDD drew 75.4 uA at ff_hot whether CLK stopped low or high, against 1.8 uA on VDDD with the clock running.
+
+Design failure: a stack keeper fighting the gated clock
+-------------------------------------------------------
+
+Each gated clock of the clock generator is a three-input NOR whose PMOS stack runs from VDDD through the CLK (or its inverse) device, the enable flip-flop's enqb device and the enb device to the output. Every node of the stack had a keeper to the output, and the one on the lower node (cg_y, cgb_y) was gated by enb. With the clock stopped in power-down, EN is low at once but the enable flip-flop still holds enq high until a falling CLK edge, so the two upper PMOS were on while the keeper joined their node to the low output. The last state of every node, read from a saved run of the powerdown_stopped deck at ff_hot (PD at the CLK fall), showed cgb_y at 1.04 V and cgb at 0.21 V.
+
+The keeper on the lower node now follows enqb, the middle input, so it conducts only when the path above the node is open. The same deck then gives 2.039 and 2.034 uA at ff_hot (1.40 uA of it on VDDD), and the clockgen bench gives the same phase edges as before (`signoff sim signoff/tisma.toml powerdown_stopped --corner ff_hot -j 1` and `signoff sim signoff/tisma.toml clockgen --corner tt,ss_cold,ff_hot --samples 0 -j 1`, schematic, 2026-12-25).

@@ -1,19 +1,19 @@
 Stack nodes with a path to a rail
 =================================
 
-Every two-input NAND and NOR of the clock generator, and the NOR latch behind the comparator, has a node between its two series transistors. We give each such node a minimum device (W 0.15 um, L 0.13 um) to the opposite rail, gated like the series transistor on the rail side:
+Every two-input NAND and NOR of the clock generator, and the NOR latch behind the comparator, has a node between its two series transistors. Each such node has a minimum device (W 0.15 um, L 0.13 um) that gives it a path whenever the series transistor on the rail side is off:
 
-- the node between two series NMOS gets a PMOS from VDDD, so it sits at VDDD whenever the lower NMOS is off;
-- the node between two series PMOS gets an NMOS to VSSD, so it sits at VSSD whenever the upper PMOS is off.
+- in the clock generator the device joins the node to the gate's own output and is gated like the rail-side transistor, so the node follows the output, which is then driven to the opposite rail;
+- in the comparator's latch it is an NMOS from the node between the two series PMOS to VSSD, gated like the upper PMOS.
 
-The added device only conducts when the gate's output is already at the rail it pulls toward, so the logic and the static current are unchanged. The three-high PMOS stacks of the clock gates (cg_y, cgb_y) get two such devices, one for each transistor above them, because the middle PMOS cannot pull its lower node up from below VSSD.
+The added device leaves the logic unchanged, and with both series transistors steady it carries no current. The three-high PMOS stacks of the clock gates (cg_x, cg_y and cgb_x, cgb_y) have one such device on each node.
 
 Design failure: floating stack nodes
 ------------------------------------
 
 With both series transistors off a stack node had no path to any source. Gate coupling left it below VSSD, and it stayed there until the next edge. We ran the first 1.19 us of the modulator deck at ss_cold with every node saved (the first segment of `signoff sim signoff/tisma.toml modulator --corner ss_cold`, schematic, 2026-12-25) and listed the nodes outside the rails. In the clock generator, ss_x and ms_x were below -0.1 V for 33 % of the run, mr_x for 17 %, sr_x for 9 % (it sat at -0.25 V when ngspice stopped), and cg_y, cgb_y and mq_x reached -0.24 to -0.29 V. That segment stopped with a time step too small at 1.185 us.
 
-With the added devices the same segment ran to its end at 1.71 us, and no stack node of the clock generator left the rails by more than 0.1 V. Four driven gate outputs still overshoot at an edge, by up to 0.23 V (m at the first operating point and mb when EN rises) and 0.14 V below VSSD (d1, d2). This is one case, so we do not claim that the floating nodes started the stalls. The modulator runs on this circuit still stall now and then (see the note on simulation time).
+With a first set of added devices (each node to the opposite rail, gated like the rail-side transistor, in the clock generator of the first phase order) the same segment ran to its end at 1.71 us, and no stack node of the clock generator left the rails by more than 0.1 V. Four driven gate outputs still overshoot at an edge, by up to 0.23 V (m at the first operating point and mb when EN rises) and 0.14 V below VSSD (d1, d2). This is one case, so we do not claim that the floating nodes started the stalls. The modulator runs on this circuit still stall now and then (see the note on simulation time).
 
 Nodes we did not change
 -----------------------

@@ -1,0 +1,292 @@
+Crossings of the ranges
+=======================
+
+The specification's corners put slow transistors with low supply and cold, and fast ones with high supply and hot. The ranges also allow the crossings, so each block's shortest bench is run once at six more corners, outside CI, with `make -j6 crossings` (benches/crossings.toml):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - ss_hot_low
+     - ss
+     - 1.08
+     - 85
+     - wcs
+   * - ss_cold_high
+     - ss
+     - 1.32
+     - -40
+     - wcs
+   * - ff_hot_low
+     - ff
+     - 1.08
+     - 85
+     - bcs
+   * - ff_cold_high
+     - ff
+     - 1.32
+     - -40
+     - bcs
+   * - ss_cold_passives_bcs
+     - ss
+     - 1.08
+     - -40
+     - bcs
+   * - ff_hot_passives_wcs
+     - ff
+     - 1.32
+     - 85
+     - wcs
+
+Every row of the configuration is judged at these corners with its own limit. Figures are from the schematic.
+
+Loop blocks
+-----------
+
+OTA1, OTA2, the DAC with the stage-2 switches, and the comparator, each run with `signoff sim benches/crossings.toml BENCH --corner CORNER -j 1` (ota1_step with `--samples 0`) on 2026-12-25, on the circuits described in OTA1 headroom, gain and noise, OTA2 headroom and settling, and Stage-2 feedback DAC. The three specification corners are given for comparison, from `signoff sim signoff/tisma.toml BENCH --corner CORNER -j 1` on the same circuits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot_low
+     - ss_cold_high
+     - ff_hot_low
+     - ff_cold_high
+     - ss_cold_passives_bcs
+     - ff_hot_passives_wcs
+   * - ota1_gain_corners (at least 66 dB)
+     - 76.1
+     - 75.1
+     - 76.4
+     - 73.0
+     - 78.1
+     - 73.4
+     - 78.4
+     - 75.4
+     - 76.4
+   * - ota1_stability (at least 60 deg)
+     - 82.2
+     - 77.9
+     - 82.8
+     - 79.9
+     - 81.9
+     - 82.4
+     - 81.9
+     - 77.8
+     - 84.0
+   * - ota1_cm_stability (at least 45 deg)
+     - 95.7
+     - 95.1
+     - 96.9
+     - 95.6
+     - 94.2
+     - 97.9
+     - 96.1
+     - 97.3
+     - 94.8
+   * - ota1_saturation (at least 50 mV)
+     - 104
+     - 67
+     - 63
+     - 69
+     - 103
+     - 61
+     - 116
+     - 81
+     - 93
+   * - ota1_noise (at most 7 uV)
+     - 6.04
+     - 5.34
+     - 6.52
+     - 6.91
+     - 5.32
+     - 6.56
+     - 5.04
+     - 5.38
+     - 6.44
+   * - ota1_unity (at least 30 MHz)
+     - 33.1
+     - 37.3
+     - 31.1
+     - 27.6, missed
+     - 37.5
+     - 30.7
+     - 41.2
+     - 41.3
+     - 27.9, missed
+   * - ota1_settling (at most 0.05 %)
+     - 0.00019
+     - 0.00053
+     - 0.00006
+     - 0.00037
+     - 0.00090
+     - 0.00041
+     - 0.00018
+     - 0.00030
+     - 0.00026
+   * - ota1_step_ratio (0.99 to 1.01)
+     - 1.001
+     - 1.000
+     - 1.002
+     - 1.003
+     - 1.000
+     - 1.003
+     - 1.000
+     - 1.000
+     - 1.003
+   * - ota2_stability (at least 60 deg)
+     - 64.4
+     - 65.2
+     - 63.0
+     - 65.2
+     - 65.0
+     - 63.3
+     - 63.3
+     - 63.4
+     - 64.8
+   * - ota2_cm_stability (at least 45 deg)
+     - 70.5
+     - 68.6
+     - 72.6
+     - 69.7
+     - 67.8
+     - 73.5
+     - 71.6
+     - 72.3
+     - 68.9
+   * - stage2_memory (at most 0.5 %)
+     - 0.099
+     - 0.087
+     - 0.112
+     - 0.170
+     - 0.078
+     - 0.169
+     - 0.091
+     - 0.090
+     - 0.103
+   * - stage2_step (0.99 to 1.01)
+     - 0.9970
+     - 0.9971
+     - 0.9969
+     - 0.9909
+     - 0.9979
+     - 0.9953
+     - 0.9983
+     - 0.9977
+     - 0.9955
+   * - stage2_sign (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - comparator_decision (at most 10 ns)
+     - 0.54
+     - 1.28
+     - 0.35
+     - 0.95
+     - 0.54
+     - 0.52
+     - 0.34
+     - 1.28
+     - 0.35
+   * - comparator_sign (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The first pass at the crossings found three faults, each mended and described in its block's note: OTA1's booster input device had 36 mV of saturation margin at ss_hot_low, OTA2's cascode had 19 to 20 mV at 1.08 V and 85 C (stage2_step 0.9825 at ss_hot_low, stage2_memory 0.555 % at ff_hot_low), and the stage-2 top-plate short settled with a 17 ns time constant at ss_hot_low.
+
+OTA1's unity gain is still under 30 MHz at ss_hot_low (27.6 MHz) and ff_hot_passives_wcs (27.9 MHz). The plan asks for 30 MHz at ff_hot, where the row is judged in CI and passes with 31.1 MHz. Both misses pair slow or hot devices with the largest capacitors, which lowers the loop's unity gain. The settling that the unity gain stands for is met there with a wide margin (0.00037 % and 0.00026 % against 0.05 %), so OTA1's current was not raised. The miss stays on the pending list under corner_crossings.
+
+Clock generator
+---------------
+
+The clockgen bench has no row. Its figures at the crossings, from `signoff sim benches/crossings.toml clockgen --corner CORNER --samples 0 -j 2` on 2026-12-25, in ns after CLK rises:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - phi1e rises
+     - share
+     - phi1 rises
+     - strobe rises
+     - phi2 falls
+     - Smallest non-overlap
+     - Smallest lead of an early phase
+     - Share after phi1e
+   * - ss_hot_low
+     - 11.2
+     - 12.4 to 16.9
+     - 20.1
+     - 33.2
+     - 198.6
+     - 2.58
+     - 2.43
+     - 0.53
+   * - ss_cold_high
+     - 9.0
+     - 9.7 to 13.5
+     - 16.0
+     - 35.2
+     - 197.8
+     - 2.19
+     - 1.98
+     - 0.28
+   * - ff_hot_low
+     - 7.5
+     - 8.3 to 11.4
+     - 13.5
+     - 19.2
+     - 197.4
+     - 1.76
+     - 1.50
+     - 0.38
+   * - ff_cold_high
+     - 6.2
+     - 6.7 to 9.4
+     - 11.3
+     - 20.8
+     - 196.9
+     - 1.56
+     - 1.25
+     - 0.21
+   * - ss_cold_passives_bcs
+     - 8.8
+     - 9.8 to 13.1
+     - 15.4
+     - 23.6
+     - 198.1
+     - 1.80
+     - 1.91
+     - 0.47
+   * - ff_hot_passives_wcs
+     - 8.8
+     - 9.4 to 13.4
+     - 16.0
+     - 30.5
+     - 197.5
+     - 2.33
+     - 1.77
+     - 0.28
+
+Every corner keeps at least 1.5 ns of non-overlap and 1 ns of lead, and the share pulse starts after phi1e and ends before phi1. The phases run later than the timing table of the architecture by 4 to 13 ns, and phase 2 ends 1.6 to 3.3 ns into the next clock, which the non-overlap to the next phi1e still covers.
