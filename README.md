@@ -1,6 +1,6 @@
 # Tisma
 
-Tisma is a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator macro for IHP SG13G2. It samples at 5.12 MHz for a 20 kHz band (OSR 128) and runs from 1.08 to 1.32 V over -40 to 85 C, with a power-down pin and a counted wake-up. Its input sampler is a PMOS switch whose gate and n-well are both bootstrapped, so its on-resistance does not follow the input and no two terminals of any device see more than VDD.
+Tisma is a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator macro for IHP SG13G2. It samples at 5.12 MHz for a 20 kHz band (OSR 128) and runs from 1.08 to 1.32 V over -40 to 85 C, with a power-down pin and a counted wake-up. Its input sampler is a PMOS switch whose gate and n-well are both bootstrapped, to keep its on-resistance flat over the input and to keep every pair of device terminals within VDD. The schematic does not yet hold that terminal bound at every corner (row sampler_stress under Results).
 
 ```
  INP,INN -> sampler -> Cs1 -> OTA1 (Ci1) -> Cs2 -> OTA2 (Ci2) -> comparator -> SR latch -> D --+--> sequencer -> BS, READY
