@@ -39,7 +39,7 @@ Findings of the plan review
      - Minimum-length switches passing mid-supply are subthreshold at ss_cold, so the stage-2 input, reset and SC-CMFB switches are far too slow.
      - serious
      - Every switch keeps 0.15 V of overdrive at ss_cold. Mid-supply switches are 1 um or longer, or boosted.
-     - wakeup_ota1 and startup_ota2 (bench wakeup) and function_corners (bench modulator), all at ss_cold; the modulator run there still stops short after 20 restarts and is listed as pending
+     - wakeup_ota1 and startup_ota2 (bench wakeup) and function_corners (bench modulator), all at ss_cold
    * - 6
      - The CPU budget counted only the modulator bench and CI came to 155 to 200 core-minutes.
      - serious
@@ -98,42 +98,42 @@ The first circuit was read as netlists and waveforms, and its short benches were
      - The stage-2 DAC kept about 77 % of the previous bit, because Cd2's top plates were shorted only during the share pulse while their bottom plates floated. An ideal model of that loop gives about 28 dB, yet the ones density at +0.25 FS still fell inside the function rows, and the DAC bench hid it by holding Cd2's bottom plate on a source.
      - fatal
      - Cd2's top plates are shorted for the whole of phase 1 while the stage-2 switches hold their bottom plates. The DAC bench feeds Cd2 through the real stage-2 switches and OTA2's input.
-     - @F9@
+     - Fixed. stage2_memory (own row, bench dac) 0.099, 0.087 and 0.112 % at tt, ss_cold and ff_hot, and the planted fault that shorts Cd2 only while its bottom plates float fails it (1.97 % at tt, 39.7 % at ss_cold); loop_error (own row, bench modulator). Runs in the notes "Stage-2 feedback DAC" and "Crossings of the ranges"
    * - 10
      - Shorting the Cs1 top plates while the bottom plates float moves no charge, so M1's drain still started 24 of 130 tracks 0.54 V above its well.
      - serious
      - The share pulse sits in phase 1, after phi1e holds the bottom plates and before phi1 turns M1 on.
-     - @F10@
+     - Fixed in the clock generator: SHARE rises 0.28 to 0.47 ns after PHI1E and ends 1.6 to 2.5 ns before PHI1 at every corner (note "Clock phase order against the timing table"). sampler_stress and sampler_sfdr, both still open and listed
    * - 11
      - The reset of the plate switches' own bootstrap (HG) was a ratio fight that it lost at ff_hot, so C_well remembered the last sample, gate to well reached 2.24 V and 331 uA flowed in power-down.
      - fatal
      - A PMOS on phi1 turns the latch's PMOS off before the pull-down acts, and the pull-down follows a locally delayed phi1b.
-     - @F11@
+     - Partly fixed: a kick on HC turns MGP off before the pull-down, the pull-down follows the local phi1b, and powerdown_current is 2.42 uA at ff_hot. sampler_stress is still open and listed (1.151, 1.286 and 1.252), with HM under the HG keeper the worst device
    * - 12
      - Plate A returned on the early phase, so M1 opened 0.15 ns before the bottom plate and booster charge kicked INP by 14 to 20 mV. This set the SFDR of 79.2, 80.2 and 75.9 dB.
      - serious
      - A returns on phi1's fall, and W returns after G and before phi2.
-     - @F12@
+     - Partly fixed: A and the HB pull-down wait 0.5 ns after phi1 falls (note "Order of the sampler's switches at the end of track"). sampler_sfdr 76.05, 75.95 and 76.99 dB, still open at ss_cold and listed
    * - 13
      - The node table left no margin against the terminal bound: gate to well was VDDA by design, C_gate was charged through a ratio that moves with supply, and a booster inverter undershot VSSA by 82 mV.
      - serious
      - C_gate's voltage is set by a level, and no non-boosted node of the booster leaves the rails.
-     - @F13@
+     - Open and listed: C_gate is still charged through a capacitor ratio and the booster logic overshoots the rails by 0.06 to 0.11 VDD. sampler_stress at every corner
    * - 14
      - OTA1's folding sinks and gain-boost output device left saturation at the corners, and the gain was 55.3 dB at ff_hot.
      - serious
      - Longer sinks, a larger gain-boost pair and a higher folding-node level.
-     - @F14@
+     - Fixed. ota1_gain_corners and ota1_saturation (own rows, bench ota1_loop): 76.1, 75.1 and 76.4 dB with at least 63 mV of margin, and 73.0 dB or more at the crossings (note "OTA1 headroom, gain and noise")
    * - 15
      - The OTA loop benches integrated the leakage and gate-current noise of the virtual grounds on Ci1, which the clocked circuit never sees (99 uV at ff_hot).
      - serious
      - The .noise pass holds each virtual ground with a large noiseless capacitor.
-     - @F15@
+     - Fixed. ota1_noise (own row, bench ota1_loop) 6.04, 5.34 and 6.52 uV with the virtual grounds held; the bench says why
    * - 16
      - The noise budget had under 1 dB of margin and left out OTA1's wideband noise sampled at the end of phase 2.
      - serious
      - More flicker area in the gain-boost pair and the sinks, and the sampled term in the budget.
-     - @F16@
+     - OTA1 is now within 7 uV at every corner and crossing (6.91 uV at worst). sndr through the model, not built yet and listed
    * - 17
      - With gear a time step longer than the latch's regeneration time held the comparator balanced for 70 ns with +99 mV at its input.
      - serious
@@ -153,7 +153,7 @@ The first circuit was read as netlists and waveforms, and its short benches were
      - The stage-2 input switches had their PMOS wells on OTA1's outputs, so their drain junctions were forward-biased by up to 0.3 V in phase 2.
      - minor
      - Their wells go to VDDA.
-     - @F20@
+     - Fixed. The stage-2 input switches' wells are on VDDA (note "Wells of the stage-2 input switches"); wakeup rows and function_corners at ss_cold
 
 Findings of the review of the changed plan
 ------------------------------------------
@@ -171,12 +171,12 @@ Findings of the review of the changed plan
      - With phi1e 5 ns ahead of phi1, plate switches set on phi1e would pull B to Vin while W is still at VDDA, charging C_well to VDDA - Vin.
      - fatal
      - phi1e drives the bottom-plate switches only, and every sampler and booster switch follows phi1 or delays built from it.
-     - @F21@
+     - Fixed: the sampler takes only PHI1 from the clock generator and builds its other delays inside the booster. sampler_stress and sampler_sfdr, still open and listed
    * - 22
      - A pull-down of HG on phi2 never fires once the phases are parked, so HG floats high with PD raised in phase 1.
      - serious
      - The pull-down follows a locally delayed phi1b, which is high in hold and in power-down. Both power-down benches have a case with PD rising in phase 1.
-     - @F22@
+     - Fixed: the HG pull-down follows the local phi1b. Both power-down benches run PD at the CLK fall and 50 ns into phase 1: 2.42 uA (powerdown) and 2.04 uA (powerdown_stopped) at ff_hot
    * - 23
      - A restarted segment with a fresh Icarus starts the co-simulated sequencer at X.
      - serious
@@ -186,7 +186,7 @@ Findings of the review of the changed plan
      - Clearing Cd2 only during a 3 ns pulse leaves 5 to 12 % of the last bit at ss_cold.
      - serious
      - Cd2's top plates are shorted for the whole of phase 1.
-     - @F24@
+     - Fixed, as finding 9: Cd2's top plates are shorted for the whole of phase 1
    * - 25
      - The CI estimate ignored scheduling: configurations ran one after the other and the long runs started late.
      - serious
