@@ -290,3 +290,37 @@ The clockgen bench has no row. Its figures at the crossings, from `signoff sim b
      - 0.28
 
 Every corner keeps at least 1.5 ns of non-overlap and 1 ns of lead, and the share pulse starts after phi1e and ends before phi1. The phases run later than the timing table of the architecture by 4 to 13 ns, and phase 2 ends 1.6 to 3.3 ns into the next clock, which the non-overlap to the next phi1e still covers.
+
+Sampler and power-down
+----------------------
+
+The sampler and powerdown benches ran at the six crossings with `nice -n 19 signoff sim benches/crossings.toml sampler powerdown --corner CORNERS --samples 0 -j 6` on b6e7b4c, 2026-12-25, at low priority beside the CI run of that commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sampler_sfdr (at least 76 dB)
+     - sampler_stress (at most 1.0)
+   * - ss_hot_low
+     - 77.65
+     - 1.149, missed
+   * - ss_cold_high
+     - 78.81
+     - 1.074, missed
+   * - ff_hot_low
+     - 65.91, missed
+     - 1.210, missed
+   * - ff_cold_high
+     - 70.09, missed
+     - 1.163, missed
+   * - ss_cold_passives_bcs
+     - no figure
+     - no figure
+   * - ff_hot_passives_wcs
+     - 78.17
+     - 1.252, missed
+
+The sampler's distortion is worst with fast devices, 6 to 10 dB under the limit at ff_hot_low and ff_cold_high against 77.18 dB at ff_hot, which points at the order of the switch edges at the start and end of track (note "Terminal stress in the sampler and booster") rather than at on-resistance. At ss_cold_passives_bcs the bench's measure of HG's fall found no crossing, so that run gave no figure. These misses are on the pending list under corner_crossings with the sampler rows.
+
+The powerdown deck gave no figure at any crossing. At ss_cold_high ngspice found no operating point, as at ss_cold in CI. The other five runs had not ended when signoff's 30-minute time-out stopped them, because at low priority they got almost no processor time while CI ran. They are still to be run.

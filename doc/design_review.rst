@@ -143,12 +143,12 @@ The first circuit was read as netlists and waveforms, and its short benches were
      - The whole-macro stalls are NaN Newton iterates in the MOS models, helped by floating nodes, and the restart states came from interpolated output, which wrote +212 V on a source node.
      - serious
      - Every node has a DC path in every state, and restarts and bits come from simulated points.
-     - function_corners at ss_cold (bench modulator, 2 restarts). The stack nodes of the clock generator and the comparator latch have a path to a rail; nodes left outside the rails in other cells are listed in the note "Stack nodes with a path to a rail"
+     - function_corners at ss_cold (bench modulator): 0.620 with 7 restarts in the CI run on b6e7b4c. Still open: the wake-up and power-down decks find no operating point at ss_cold and the wake-up deck stalled at tt in that run (listed). The stack nodes of the clock generator and the comparator latch have a path to a rail; nodes left outside the rails in other cells are listed in the note "Stack nodes with a path to a rail"
    * - 19
      - CI took 99 minutes, and 60 % of the whole-macro device load was the idle standard cells of the sequencer.
      - serious
      - In the modulator bench the sequencer runs in Icarus, its outputs entering through kit buffer cells, and its supply current comes from a short transistor deck.
-     - the modulator bench, 27 to 30 minutes of one core a corner (note "Simulation time of the whole macro"); CI time is read at each review
+     - the modulator bench, 31 to 32 minutes a corner in the CI run on b6e7b4c, which took 62.9 minutes on 8 cores (README, CPU time)
    * - 20
      - The stage-2 input switches had their PMOS wells on OTA1's outputs, so their drain junctions were forward-biased by up to 0.3 V in phase 2.
      - minor
@@ -191,4 +191,4 @@ Findings of the review of the changed plan
      - The CI estimate ignored scheduling: configurations ran one after the other and the long runs started late.
      - serious
      - Every configuration starts at once and the whole-macro rows come first.
-     - the Makefile's signoff target and the order of the locked rows; CI time is read at each review
+     - the Makefile's signoff target and the order of the locked rows; the CI run on b6e7b4c took 62.9 minutes on 8 cores

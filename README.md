@@ -14,33 +14,42 @@ Both integrators sample in phase 1 and integrate in phase 2, and the comparator 
 
 ## Results
 
-Every figure below is from the schematic (leaf cells as xschem netlists with estimated wire loads, the sequencer as synthesised kit cells, run in Icarus in the modulator bench and on transistors elsewhere). No figure comes from an extracted layout or from the model yet.
+Every figure below is from the schematic (leaf cells as xschem netlists with estimated wire loads, the sequencer as synthesised kit cells, run in Icarus in the modulator bench and on transistors elsewhere). No figure comes from an extracted layout or from the model yet. Every figure is from the CI run of `.ci/run` on a clean clone of b6e7b4c with an empty HOME on 2026-12-25, which took 62.9 minutes on 8 cores and ended SIGNOFF FAIL, because the wake-up and power-down rows gave no figure at some corners (below). Those rows are now on the pending list; CI has not been run again since.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| function_typical, function_corners (ones density at +0.25 FS) | 0.61 to 0.64 | 0.625 | 0.630 | 0.625 | schematic |
-| power | at most 1.0 mW | 0.818 mW | 0.664 mW (no row) | 1.163 mW (no row) | schematic |
-| loop_error (own row) | at most 2 % | 0.572 % | 0.620 % | 0.481 % | schematic |
+| function_typical, function_corners (ones density at +0.25 FS) | 0.61 to 0.64 | 0.625 | 0.620 | 0.625 | schematic |
+| power | at most 1.0 mW | 0.820 mW | 0.654 mW (no row) | 1.004 mW (no row) | schematic |
+| loop_error (own row) | at most 2 % | 0.311 % | 0.405 % | 0.275 % | schematic |
 | wrong_decisions (own row) | 0 | 0 | 0 | 0 | schematic |
-| powerdown_current | at most 5 uA | 0.35 uA | 0.24 uA | 330.8 uA | schematic |
-| powerdown_clock_stopped (own row) | at most 5 uA | 0.084 uA | 0.0067 uA | 330.6 uA | schematic |
-| wakeup_ready | at most 64 clocks | 36 | 36 | 36 | schematic |
-| wakeup_ota1 | at most 10 mV | 0.67 mV | 0.17 mV | 1.44 mV | schematic |
-| startup_ota2 | at most 10 mV | 0.66 mV | 0.24 mV | 1.47 mV | schematic |
-| ota1_settling | at most 0.05 % | 1.2e-4 % | 1.5e-4 % | 1.5e-4 % | schematic |
-| ota1_settling_mismatch (8 samples) | at most 0.05 % | 2.5e-4 % worst | | | schematic |
-| ota1_gain | at least 60 dB | | 65.4 dB | | schematic |
-| ota1_stability, ota1_cm_stability | 60 deg, 45 deg | 75.9, 87.0 deg | 72.7, 88.3 deg | 74.1, 85.3 deg | schematic |
-| ota2_stability, ota2_cm_stability | 60 deg, 45 deg | 65.8, 54.4 deg | 66.2, 52.2 deg | 64.7, 56.6 deg | schematic |
-| sampler_sfdr | at least 76 dB | 79.2 dB | 80.2 dB | 75.9 dB | schematic |
-| sampler_sfdr_mismatch (8 samples) | at least 76 dB | 78.8 dB worst | | | schematic |
-| sampler_stress | at most 1.0 | 1.07 | 1.18 | 1.69 | schematic |
-| sampler_advantage (stretch) | at least 6 dB | 5.9 dB | | | schematic |
+| powerdown_current | at most 5 uA | 0.406 uA | no operating point | 2.460 uA | schematic |
+| powerdown_clock_stopped (own row) | at most 5 uA | 0.092 uA | no operating point | 2.039 uA | schematic |
+| wakeup_ready | at most 64 clocks | stopped at 5.30 us | no operating point | 36 | schematic |
+| wakeup_ota1 | at most 10 mV | stopped | no operating point | 1.336 mV | schematic |
+| startup_ota2 | at most 10 mV | stopped | no operating point | 1.258 mV | schematic |
+| ota1_settling | at most 0.05 % | 1.9e-4 % | 5.2e-4 % | 8.3e-4 % | schematic |
+| ota1_settling_mismatch (8 samples) | at most 0.05 % | 2.9e-4 % worst | | | schematic |
+| ota1_gain, ota1_gain_corners (own row) | at least 60 dB at ss_cold, 66 dB everywhere | 76.1 dB | 75.1 dB | 76.4 dB | schematic |
+| ota1_saturation (own row) | at least 50 mV | 104 mV | 67 mV | 63 mV | schematic |
+| ota1_noise (own row) | at most 7 uV | 6.04 uV | 5.34 uV | 6.52 uV | schematic |
+| ota1_unity (own row) | at least 30 MHz at ff_hot | | | 31.1 MHz | schematic |
+| ota1_step_ratio (own row) | 0.99 to 1.01 | 1.002 | 1.000 | 1.003 | schematic |
+| ota1_stability, ota1_cm_stability | 60 deg, 45 deg | 82.2, 95.7 deg | 77.9, 95.1 deg | 82.8, 96.9 deg | schematic |
+| ota2_stability, ota2_cm_stability | 60 deg, 45 deg | 64.4, 70.5 deg | 65.2, 68.6 deg | 63.0, 72.5 deg | schematic |
+| stage2_memory (own row) | at most 0.5 % | 0.099 % | 0.087 % | 0.112 % | schematic |
+| stage2_step (own row) | 0.99 to 1.01 | 0.9970 | 0.9971 | 0.9969 | schematic |
+| comparator_decision (own row) | at most 10 ns | 0.54 ns | 1.28 ns | 0.35 ns | schematic |
+| sampler_sfdr | at least 76 dB | 75.88 dB | 76.07 dB | 77.18 dB | schematic |
+| sampler_sfdr_mismatch (8 samples) | at least 76 dB | 75.45 dB worst, 5 of 8 below | | | schematic |
+| sampler_stress | at most 1.0 | 1.153 | 1.286 | 1.253 | schematic |
+| sampler_advantage (stretch) | at least 6 dB | 14.3 dB | | | schematic |
 | sndr, model_agreement, model_sfdr | | not built | | | model |
 
-The four modulator rows are from `signoff sim signoff/tisma.toml modulator --corner CORNER -j 1` at each corner on 2026-12-25, with the sequencer co-simulated in Icarus, taken again from each run's record with `tclsh benches/modulator.tcl -analyse` (notes "Simulation time of the whole macro" and "Integrator steps against the loop equations" in doc/). The runs restarted 4, 2 and 1 times at tt, ss_cold and ff_hot. Every other figure is from the CI run of `.ci/run` on a clean clone of 6ae28db with an empty HOME on 2026-12-25, which ended SIGNOFF OPEN after 99 minutes.
+The stage2_sign and comparator_sign rows gave 0 at every corner, and the planted fault that shorts Cd2 only while its bottom plates float was caught by stage2_memory. The modulator runs restarted 0, 7 and 5 times at tt, ss_cold and ff_hot (bound 20).
 
-Rows that are not met, and every part not built yet, are listed in signoff/pending with their best figure and reason.
+sampler_advantage is a stretch row. In the comparison bench the two samplers read 117.3 dB (gate and well bootstrapped) and 103.0 dB (gate only), 26 to 40 dB above the sampler bench's 75.9 to 77.2 dB for the same sampler. That difference between the two benches was not traced, so the 14.3 dB is not taken to show that the well bootstrap earns its place in the macro. The review of the first circuit found the two samplers equal at this switch size once the sequencing was right (84.97 and 84.80 dB), and the well bootstrap is kept for the terminal bound.
+
+The wake-up deck stopped with a time step too small on VREF at 5.30 us at tt, and at ss_cold neither it nor the power-down decks found an operating point. The sampler bench met the same operating point at ss_cold with the reworked clock generator and now ramps its supplies from 0 V; the whole-macro decks do not ramp yet, and the wake-up deck has no restart from simulated points. Rows that are not met, and every part not built yet, are listed in signoff/pending with their best figure and reason.
 
 ## Pins
 
@@ -89,17 +98,15 @@ make check    # the tcltest suites, then signoff run on every configuration in s
 
 ## CPU time
 
-Measured on one thread of this machine with method=gear. Every deck runs at reltol=1e-4 except the modulator bench, which runs at reltol=1e-3 with its sequencer in Icarus and restarts from simulated points where ngspice stalls (note "Simulation time of the whole macro" in doc/). Points a clock were read from ngspice's data rows.
+Read from the CI run on b6e7b4c (2026-12-25, 8 cores, one thread a run, method=gear): the time a run's folder was written over, and points a clock from the bench's own print. Every deck runs at reltol=1e-4 except the modulator bench, which runs at reltol=1e-3 with its sequencer in Icarus and restarts from simulated points where ngspice stalls (note "Simulation time of the whole macro" in doc/).
 
-| Bench | Clocks | Points a clock | CPU a run | Runs in CI |
+| Bench | Clocks | Points a clock | Minutes a run | Runs in CI |
 |---|---|---|---|---|
-| modulator | 240 | 376 to 399 | 27 to 30 min | 3 |
-| wakeup | 42 | 927 | 19 min | 3 |
-| powerdown | 20 | 246 | 1.6 min | 3 |
-| powerdown_stopped | 20 | 276 | 2.5 min | 3 |
-| sampler | 136 | 981 | 17 min | 3 + 8 mismatch at tt |
-| sampler_compare | 136 | about 1000 | 23 min | 1 |
-| ota1_step | 8 | 960 | 45 s | 3 + 8 mismatch at tt |
-| ota1_loop, ota2_loop | .ac and .noise | | 3 s | 3 each |
+| modulator | 240 | 428 to 440 | 31 to 32 | 3 |
+| wakeup | 42 | | 20 (ff_hot; the other two stopped early) | 3 |
+| powerdown, powerdown_stopped | 20, two cases each | | 5 to 8 | 6 |
+| sampler | 136 | 1115 to 1129 | 18 to 20 | 3 + 8 mismatch at tt |
+| sampler_compare | 136 | 1126 | 29 | 1 |
+| ota1_step, loops, dac, comparator | | | under 1 | 3 each, 8 mismatch for ota1_step |
 
-The CI run on 6ae28db used 460 CPU minutes and took 99 minutes on 8 cores against the aim of 30 minutes, with the modulator runs (then 70 to 80 minutes each, the sequencer on transistors) starting about 20 minutes in. The locked rows now put the modulator runs first and the Makefile starts every configuration at once; CI has not been run again since. The clockgen bench carries no row, so `signoff run` does not run it; it is run with `signoff sim` while designing.
+CI took 62.9 minutes from clone to verdict, against the bound of 75 and the aim of 30. The three modulator runs start first and end about 37 minutes in; the sampler's mismatch samples and sampler_compare, which start later, set the end. The clockgen bench carries no row, so `signoff run` does not run it; it is run with `signoff sim` while designing.
