@@ -5,7 +5,7 @@ set period 195.3125e-9
 set clocks_after_ready 200
 set clocks_simulated 240
 set segment_clocks 8
-set restarts_allowed 20                 ;# five times the most stalls seen in a run (4, at tt)
+set restarts_allowed 20                 ;# about three times the most stalls seen in a run (7, at ss_cold in CI)
 set tolerances {{reltol=1e-3} {reltol=7e-4} {reltol=1.4e-3} {reltol=5e-4}}
 set input 0.2                          ;# differential, +0.25 FS
 set capacitors {cs1 12 ci1 72 cs2 3 cd2 1 ci2 6}

@@ -11,7 +11,7 @@ vinp inp_s 0 0.5
 rinp inp_s inp 50
 vinn inn_s 0 0.3
 rinn inn_s inn 50
-* The first case raises PD just after phi1 falls, the second 50 ns into phi1.
+* The first case raises PD as CLK falls, 2 to 4 ns before phi1 falls, and the second 50 ns into phi1.
 .param tpd=1.6602u
 vpd pd_s 0 PWL(0 {vdd} 100n {vdd} 100.2n 0 {tpd} 0 {tpd + 0.2n} {vdd})
 rpd pd_s pd 50
