@@ -12,3 +12,8 @@ A third case was the input itself. With INP and INN both at exactly 0.40 V the c
 The decoupling did not end the problem. In the CI run of 2026-12-25 the modulator bench stopped at 26.6 us (clock 136 of 244) at ss_cold and at 36.2 us (clock 185) at tt, both times with a time step too small on VREF, so function_typical, function_corners and power have no figure at those corners. The clocks after READY that were simulated give a ones density of 0.6395 at tt (147 clocks) and 0.643 at ss_cold (98 clocks), and 0.805 mW of supply power at tt, so the loop itself works. The stall is still to be traced. The DAC's 40 um reference switches meet VREF at every edge of phase 2, and the next thing to try is a series resistance of a few ohms in each DAC reference path, as the routing will have anyway.
 
 The sampler bench had the same failure at ss_cold on commits cbeeeb7 and a955e05. Gmin stepping, source stepping and the transient's own start all failed, with a time step too small on INP. The deck still failed with the sampler removed, and converged at once with ideal phase sources in place of the clock generator, so the clock generator with its loads is the part without an operating point (its own bench was not rerun at ss_cold). The deck also converged with every supply, reference and EN ramped from 0 V over 20 ns, where no operating point is needed. The sampler bench now starts that way at every corner, and its figures are read from clock 8 on.
+
+Whole-macro decks on the reworked clock generator
+-------------------------------------------------
+
+In the CI run on b6e7b4c (2026-12-25, schematic) the wakeup, powerdown and powerdown_stopped decks found no operating point at ss_cold, each with a time step too small on VREF at the initial time point, and the wakeup deck at tt stopped with a time step too small on VREF at 5.30 us. The modulator bench, whose segments start from its own saved states, converged at every corner in the same run. The three decks still start from a DC operating point with every supply at its full value. Ramping their supplies from 0 V, as the sampler bench does, and restarting the wakeup deck from simulated points as the modulator bench does, have not been tried. The five rows are on the pending list.
