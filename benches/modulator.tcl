@@ -81,6 +81,8 @@ proc write_deck {path segment start stop state tolerance} {
     puts $deck ".include $env(SIGNOFF_HEADER)"
     puts $deck ".include $env(SIGNOFF_NETLIST)"
     puts $deck [inline $root/spice/modulator.spice $root]
+    # Each segment starts from a simulated or a DC point at the full levels
+    puts $deck ".param ramp_from=1"
     puts $deck [inline $root/benches/macro_sources.spice $root {^(\* MACRO|xdut )}]
     puts $deck "xdut inp inn vref vwb ibias clk d pda pdab en rst rstb vdda vssa vddd vssd modulator_core"
     if {$start == 0} {

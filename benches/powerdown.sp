@@ -1,5 +1,7 @@
 Tisma power-down current with the clock running, whole macro on transistors
 .include $ROOT/spice/modulator.spice
+* Every source ramps up from 0 V over 20 ns, with PD high
+.param ramp_from=0
 .include $ROOT/benches/macro_sources.spice
 .include $ROOT/benches/macro_clock.spice
 
@@ -7,13 +9,13 @@ Tisma power-down current with the clock running, whole macro on transistors
 * The macro runs from 100 ns to clock 8 before PD rises, so every latch holds a
 * real state. Started in power-down, the SR latch of the comparator rests at its
 * metastable point in the simulator and draws 40 uA that no real latch would.
-vinp inp_s 0 0.5
+vinp inp_s 0 PWL(0 0 20n 0.5)
 rinp inp_s inp 50
-vinn inn_s 0 0.3
+vinn inn_s 0 PWL(0 0 20n 0.3)
 rinn inn_s inn 50
 * The first case raises PD as CLK falls, 2 to 4 ns before phi1 falls, and the second 50 ns into phi1.
 .param tpd=1.6602u
-vpd pd_s 0 PWL(0 {vdd} 100n {vdd} 100.2n 0 {tpd} 0 {tpd + 0.2n} {vdd})
+vpd pd_s 0 PWL(0 0 20n {vdd} 100n {vdd} 100.2n 0 {tpd} 0 {tpd + 0.2n} {vdd})
 rpd pd_s pd 50
 
 .option method=gear reltol=1e-4
