@@ -3,14 +3,15 @@ source [file join [file dirname [info script]] .. tcl measure.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set period 195.3125e-9
 set clocks_after_ready 200
-set clocks_simulated 240
+set clocks_to_ready 60                   ;# READY rises about clock 58 after the start
+set clocks_simulated [expr {$clocks_after_ready + $clocks_to_ready}]
 set segment_clocks 8
 set restarts_allowed 20                 ;# about three times the most stalls seen in a run (7, at ss_cold in CI)
 set tolerances {{reltol=1e-3} {reltol=7e-4} {reltol=1.4e-3} {reltol=5e-4}}
 set input 0.2                          ;# differential, +0.25 FS
 set capacitors {cs1 12 ci1 72 cs2 3 cd2 1 ci2 6}
 set decision_bound 2e-3                ;# V at OTA2's output, well above the comparator's offset
-set sequencer_clocks 46
+set sequencer_clocks 66                 ;# eight clocks after READY
 set strobe_marks {}                    ;# s after CLK rises, each a breakpoint
 set breakpoints 1
 set regeneration_window 10e-9          ;# the comparator's decision budget at ss_cold
@@ -484,7 +485,7 @@ measure::main {
             set analyse 1
         } elseif {[string is integer -strict $argument] && $argument > 0} {
             set clocks_after_ready $argument
-            set clocks_simulated [expr {$clocks_after_ready + 40}]
+            set clocks_simulated [expr {$clocks_after_ready + $clocks_to_ready}]
         } else {
             error "usage: modulator.tcl ?CLOCKS_AFTER_READY? ?-no-breakpoints? ?-analyse?"
         }

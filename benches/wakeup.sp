@@ -21,8 +21,10 @@ set wr_singlescale
 set wr_vecnames
 save v(ready) v(xdut.xcore.o1p) v(xdut.xcore.o1n) v(xdut.xcore.o2p) v(xdut.xcore.o2n)
 
-* 42 CLOCKS, READY IS DUE AT ABOUT 38
-tran 0.5n 8.203125u 0 1n
+* UNTIL HALF A CLOCK AFTER READY
+* Nothing after READY is read. A 62-clock run at ss_cold stopped with a time
+* step too small in the first clock after READY, once the loop ran.
+tran 0.5n 11.03515625u 0 1n
 wrdata wakeup.txt v(ready) v(xdut.xcore.o1p) v(xdut.xcore.o1n) v(xdut.xcore.o2p) v(xdut.xcore.o2n)
 .endc
 .end

@@ -38,18 +38,18 @@ C {lab_pin.sym} 820 30 0 1 {name=l9 lab=FP}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MSBP l=4u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MSBP l=4u w=265u ng=53 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=FP}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSSA}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSSA}
-T {sinks 2 x 100 uA each side, L 4 um for gain and flicker, W/L 40 keeps Vdsat 50 mV under the folding node at ff_hot} 1140 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MSCP l=4u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sinks 200 uA each side with the CMFB part, L 4 um for gain and flicker, 265 um so that the CMFB part balances near CMC = VBN} 1140 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MSCP l=4u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=FP}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=CMC}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=VSSA}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSSA}
-T {CMFB half of the sink} 1540 -80 0 0 0.2 0.2 {}
+T {CMFB eighth of the sink, small so that its gate area on CMC lets the SC-CMFB settle within the reset} 1540 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MNCP l=0.5u w=240u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=OUTP}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=VBNCP}
@@ -68,12 +68,12 @@ C {lab_pin.sym} 2780 0 0 0 {name=l30 lab=IBIAS}
 C {lab_pin.sym} 2820 -30 0 1 {name=l31 lab=VDDA}
 C {lab_pin.sym} 2820 0 0 1 {name=l32 lab=VDDA}
 T {source 100 uA, 10 units of the IBIAS diode} 2740 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MSBN l=4u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MSBN l=4u w=265u ng=53 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l33 lab=FN}
 C {lab_pin.sym} -20 300 0 0 {name=l34 lab=VBN}
 C {lab_pin.sym} 20 330 0 1 {name=l35 lab=VSSA}
 C {lab_pin.sym} 20 300 0 1 {name=l36 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MSCN l=4u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MSCN l=4u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l37 lab=FN}
 C {lab_pin.sym} 380 300 0 0 {name=l38 lab=CMC}
 C {lab_pin.sym} 420 330 0 1 {name=l39 lab=VSSA}

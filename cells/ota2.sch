@@ -38,18 +38,18 @@ C {lab_pin.sym} 820 30 0 1 {name=l9 lab=FP}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=TAIL}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MSBP l=4u w=15u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MSBP l=4u w=24u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=FP}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSSA}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSSA}
-T {sinks 2 x 12.5 uA each side, 1.5 um fingers like the VBN diode, 4 um long for output resistance} 1140 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MSCP l=4u w=15u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sinks 25 uA each side with the CMFB part, 1.5 um fingers like the VBN diode, 4 um long for output resistance} 1140 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MSCP l=4u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=FP}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=CMC}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=VSSA}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSSA}
-T {CMFB half of the sink} 1540 -80 0 0 0.2 0.2 {}
+T {CMFB fifth of the sink, small so that its gate area on CMC lets the SC-CMFB settle within the reset} 1540 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MNCP l=2u w=15.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=OUTP}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=VBNC}
@@ -68,12 +68,12 @@ C {lab_pin.sym} 2780 0 0 0 {name=l30 lab=IBIAS}
 C {lab_pin.sym} 2820 -30 0 1 {name=l31 lab=VDDA}
 C {lab_pin.sym} 2820 0 0 1 {name=l32 lab=VDDA}
 T {source 13 uA} 2740 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MSBN l=4u w=15u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MSBN l=4u w=24u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l33 lab=FN}
 C {lab_pin.sym} -20 300 0 0 {name=l34 lab=VBN}
 C {lab_pin.sym} 20 330 0 1 {name=l35 lab=VSSA}
 C {lab_pin.sym} 20 300 0 1 {name=l36 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MSCN l=4u w=15u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MSCN l=4u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l37 lab=FN}
 C {lab_pin.sym} 380 300 0 0 {name=l38 lab=CMC}
 C {lab_pin.sym} 420 330 0 1 {name=l39 lab=VSSA}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 2420 330 0 1 {name=l57 lab=VBN}
 C {lab_pin.sym} 2380 300 0 0 {name=l58 lab=IBIAS}
 C {lab_pin.sym} 2420 270 0 1 {name=l59 lab=VDDA}
 C {lab_pin.sym} 2420 300 0 1 {name=l60 lab=VDDA}
-T {VBN branch 5 uA, 1:1 with the IBIAS diode, so the CMFB half of each sink balances at CMC = VBN} 2340 220 0 0 0.2 0.2 {}
+T {VBN branch 5 uA, 1:1 with the IBIAS diode, so the CMFB part of each sink balances at CMC = VBN} 2340 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=MBN l=4u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 270 0 1 {name=l61 lab=VBN}
 C {lab_pin.sym} 2780 300 0 0 {name=l62 lab=VBN}

@@ -294,7 +294,7 @@ Every corner keeps at least 1.5 ns of non-overlap and 1 ns of lead, and the shar
 Sampler and power-down
 ----------------------
 
-The sampler and powerdown benches ran at the six crossings with `nice -n 19 signoff sim benches/crossings.toml sampler powerdown --corner CORNERS --samples 0 -j 6` on b6e7b4c, 2026-12-25, at low priority beside the CI run of that commit.
+The sampler bench ran at the six crossings with `nice -n 19 signoff sim benches/crossings.toml sampler powerdown --corner CORNERS --samples 0 -j 6` on b6e7b4c, 2026-12-25, at low priority beside the CI run of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -323,4 +323,36 @@ The sampler and powerdown benches ran at the six crossings with `nice -n 19 sign
 
 The sampler's distortion is worst with fast devices, 6 to 10 dB under the limit at ff_hot_low and ff_cold_high against 77.18 dB at ff_hot, which points at the order of the switch edges at the start and end of track (note "Terminal stress in the sampler and booster") rather than at on-resistance. At ss_cold_passives_bcs the bench's measure of HG's fall found no crossing, so that run gave no figure. These misses are on the pending list under corner_crossings with the sampler rows.
 
-The powerdown deck gave no figure at any crossing. At ss_cold_high ngspice found no operating point, as at ss_cold in CI. The other five runs had not ended when signoff's 30-minute time-out stopped them, because at low priority they got almost no processor time while CI ran. They are still to be run.
+In that run the powerdown deck gave no figure: at ss_cold_high ngspice found no operating point, and the other five runs were stopped by signoff's 30-minute time-out, having had almost no processor time beside CI. Since then the deck ramps every source from 0 V with PD high. It ran at the six crossings with `signoff sim benches/crossings.toml powerdown --corner CORNERS --samples 0 -j 4` on 9585f51, 2026-12-25, and met powerdown_current everywhere. The figure is the larger of the deck's two cases (PD rising as CLK falls, and 50 ns into phase 1), which differ by under 0.1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - powerdown_current (at most 5 uA)
+     - VDDA (uA)
+     - VDDD (uA)
+   * - ss_hot_low
+     - 0.353
+     - 0.051
+     - 0.302
+   * - ss_cold_high
+     - 0.356
+     - 0.002
+     - 0.354
+   * - ff_hot_low
+     - 1.746
+     - 0.558
+     - 1.188
+   * - ff_cold_high
+     - 0.630
+     - 0.019
+     - 0.611
+   * - ss_cold_passives_bcs
+     - 0.283
+     - 0.001
+     - 0.282
+   * - ff_hot_passives_wcs
+     - 2.460
+     - 0.640
+     - 1.820

@@ -2,7 +2,7 @@
 module sequencer #(
     parameter int BIAS_CLOCK  = 2,   // bias on, at the earliest when PD is synchronised
     parameter int CLOCK_CLOCK = 4,   // phases run, boosters charge, integrators held in reset
-    parameter int READY_CLOCK = 36   // integrators released, READY raised
+    parameter int READY_CLOCK = 56   // integrators released, READY raised, once both CMFB loops have settled
 ) (
     input  logic clk,
     input  logic pd,            // high is off, asynchronous

@@ -1,0 +1,85 @@
+Common-mode start-up of the OTAs
+================================
+
+Each OTA sets its output common mode with a switched-capacitor CMFB. A sense capacitor Cc runs from each output to the control node CMC, and in phase 1 a sampling capacitor Cs is charged between VCMO and VBN, to be placed beside Cc in phase 2. CMC drives part of the folding sinks, and the rest of each sink is biased from VBN. In power-down both outputs and CMC are pulled to VSSA, so every capacitor of the CMFB starts a wake-up empty, and the loop must bring CMC from 0 V to its working level while the integrators are held in reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA
+     - Cc (pF)
+     - Cs (pF)
+     - Sink on CMC
+     - Sink on VBN
+   * - OTA1
+     - 0.6
+     - 0.15
+     - 40 um x 4 um
+     - 265 um x 4 um
+   * - OTA2
+     - 0.22
+     - 0.074
+     - 6 um x 4 um
+     - 24 um x 4 um
+
+Failure
+-------
+
+Once the wake-up deck ramped its sources from 0 V and ran to the end at tt and ss_cold (`signoff sim signoff/tisma.toml wakeup --corner tt,ss_cold --samples 0` on 9585f51, 2026-12-25, schematic), OTA1's output common mode rose to the rail at clock 9 and came down over the next 25 clocks. At READY it still moved by 1 to 2 mV a clock, so the bench could not extrapolate a settled value (ratio 1.036 at tt, 1.022 at ss_cold) and no wake-up row had a figure. The earlier runs had hidden it, because the deck stopped early at tt, found no operating point at ss_cold, and settled in time at ff_hot (1.34 mV).
+
+Half of each sink was on CMC, 2 x 160 um x 4 um in OTA1. That gate area is roughly 13 to 19 pF on CMC against 1.2 pF of sense and 0.3 pF of sampling capacitance, so each clock moved CMC by under 2 % of its error, and charging it from 0 V took the whole reset and more. OTA2 had the same ratio (2 x 15 um x 4 um).
+
+Fix
+---
+
+- The CMFB part of each sink is now an eighth of it in OTA1 and a fifth in OTA2, which cuts the gate area on CMC by 8 and 5 times. The same total width keeps each sink's current and saturation margin.
+- The VBN part of OTA1's sink was trimmed from 280 um to 265 um, so that CMC balances near VBN. With the smaller lever the output common-mode error in the loop testbench would otherwise have grown from 10 mV to 46 mV at tt.
+- READY now rises at clock 56 (the sequencer's READY_CLOCK), not 36, within the specification's 64. With the smaller CMC part alone and READY at 36, the wake-up deck read OTA1 at 0.64 mV at tt and 1.71 mV at ff_hot, but at ss_cold the common mode was still moving by 0.6 mV a clock after an overshoot and the bench's extrapolation failed (ratio 1.53).
+
+After the change the OTA loop testbenches give (`signoff sim signoff/tisma.toml ota1_loop ota2_loop --corner tt,ss_cold,ff_hot --samples 0` on 2026-12-25, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - OTA1 output common mode against VCMO (mV)
+     - -10
+     - -14
+     - -8
+   * - OTA1 gain (dB)
+     - 76.2
+     - 75.2
+     - 76.5
+   * - OTA1 unity gain (MHz)
+     - 33.1
+     - 37.3
+     - 31.1
+   * - OTA1 common-mode phase margin (deg)
+     - 97.3
+     - 97.3
+     - 98.2
+   * - OTA1 saturation margin (mV)
+     - 104
+     - 67
+     - 63
+   * - OTA1 input noise (uV)
+     - 6.03
+     - 5.33
+     - 6.51
+   * - OTA2 output common mode against VCMO (mV)
+     - +9
+     - +18
+     - -3
+   * - OTA2 common-mode phase margin (deg)
+     - 69.3
+     - 66.9
+     - 71.8
+   * - OTA2 saturation margin (mV)
+     - 53
+     - 41
+     - 64
+
+OTA2's smallest margin, on the CMFB part of its sink at ss_cold, fell from 47 to 41 mV because CMC now sits 18 mV higher. OTA2 has no saturation row, and its gain and settling rows are met. The wake-up figures are in the README's results.

@@ -66,7 +66,7 @@ The wake-up deck stopped with a time step too small on VREF at 5.30 us at tt, an
 | VDDA, VSSA | supply | analog 1.2 V |
 | VDDD, VSSD | supply | digital 1.2 V |
 
-Wake-up after PD falls: PD is synchronised in clocks 0 to 1, the bias turns on at 2, the clocks run from 4 with both integrators held in reset, and reset is released with READY at 36.
+Wake-up after PD falls: PD is synchronised in clocks 0 to 1, the bias turns on at 2, the clocks run from 4 with both integrators held in reset, and reset is released with READY at 56, once both OTAs' common-mode loops have settled (note "Common-mode start-up of the OTAs").
 
 ## Commands
 
