@@ -82,4 +82,28 @@ After the change the OTA loop testbenches give (`signoff sim signoff/tisma.toml 
      - 41
      - 64
 
-OTA2's smallest margin, on the CMFB part of its sink at ss_cold, fell from 47 to 41 mV because CMC now sits 18 mV higher. OTA2 has no saturation row, and its gain and settling rows are met. The wake-up figures are in the README's results.
+OTA2's smallest margin, on the CMFB part of its sink at ss_cold, fell from 47 to 41 mV because CMC now sits 18 mV higher. OTA2 has no saturation row, and its gain and settling rows are met.
+
+With READY at 56, a 62-clock wake-up deck gave the figures below (`signoff sim signoff/tisma.toml wakeup --corner tt,ss_cold,ff_hot --samples 0` on the circuit of aa098e0, 2026-12-25, schematic). The ss_cold run stopped in the clock after READY (note "Operating point of the whole macro at ss_cold"), and its figures were read by running benches/wakeup_post.tcl on its record, which reaches READY. Over the last eight clocks before READY at ss_cold, the common modes of OTA1 and OTA2 stayed within 0.2 mV and 0.3 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - wakeup_ready (clocks)
+     - 56
+     - 56
+     - 56
+   * - wakeup_ota1 (mV)
+     - 0.401
+     - 0.261
+     - 1.025
+   * - startup_ota2 (mV)
+     - 0.408
+     - 0.290
+     - 1.007
+
+The modulator bench with the same circuit (`signoff sim signoff/tisma.toml modulator --corner tt,ss_cold --samples 0`, 2026-12-25) gave a ones density of 0.620 and 0.625, loop_error 0.332 % and 0.42 %, no wrong decisions, and 0.819 mW at tt, with 0 and 8 restarts.

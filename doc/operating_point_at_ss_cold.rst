@@ -16,4 +16,6 @@ The sampler bench had the same failure at ss_cold on commits cbeeeb7 and a955e05
 Whole-macro decks on the reworked clock generator
 -------------------------------------------------
 
-In the CI run on b6e7b4c (2026-12-25, schematic) the wakeup, powerdown and powerdown_stopped decks found no operating point at ss_cold, each with a time step too small on VREF at the initial time point, and the wakeup deck at tt stopped with a time step too small on VREF at 5.30 us. The modulator bench, whose segments start from its own saved states, converged at every corner in the same run. The three decks still start from a DC operating point with every supply at its full value. Ramping their supplies from 0 V, as the sampler bench does, and restarting the wakeup deck from simulated points as the modulator bench does, have not been tried. The five rows are on the pending list.
+In the CI run on b6e7b4c (2026-12-25, schematic) the wakeup, powerdown and powerdown_stopped decks found no operating point at ss_cold, each with a time step too small on VREF at the initial time point, and the wakeup deck at tt stopped with a time step too small on VREF at 5.30 us. The modulator bench, whose segments start from its own saved states, converged at every corner in the same run. The three decks now start with every source at 0 V, ramped to its level over 20 ns with PD high (benches/macro_sources.spice, ramp_from=0), so the first operating point is the one with everything off. The modulator bench keeps its sources constant, because its later segments start from saved states. With the ramp the three decks ran to the end at tt and ss_cold (`signoff sim signoff/tisma.toml wakeup powerdown powerdown_stopped --corner tt,ss_cold --samples 0` on 9585f51, 2026-12-25, schematic). powerdown_current was 0.405 uA at tt and 0.283 uA at ss_cold, and powerdown_clock_stopped 0.092 uA and 0.007 uA.
+
+The wake-up deck then ran through but showed a fault of the circuit, OTA common modes still moving at READY, described in "Common-mode start-up of the OTAs". With that mended, a 62-clock run at ss_cold stopped with a time step too small on IBIAS at 11.17 us, in the first clock after READY once the loop ran, so the deck now ends half a clock after READY, since nothing later is read. The wake-up deck has no restart from simulated points.
