@@ -65,6 +65,17 @@ cwl_botn botn 0 20f
 cwl_d d 0 20f
 cwl_db db 0 20f
 
+* BOTTOM-PLATE PARASITIC PROBE
+* A copy of one bottom node's parasitic (the stage-1 switches held off and the
+* wire) and a copy of Cs1 are ramped slowly before clock 8. Their charge
+* against voltage turns each held sample into the charge of the floating
+* bottom node, which is what phase 2 transfers.
+xprobe probe vcmi vgnd vgnd vcmi 0 vdda 0 vdda vdda 0 stage1_switches
+cwl_probe probe 0 20f
+vprobe probe 0 PWL(0 0 20n 0.15 600n 0.15 1500n 0.75)
+xprobecs probecs 0 cs1_array
+vprobecs probecs 0 PWL(0 0 600n 0 1500n 0.6)
+
 .control
 set num_threads=1
 save v(phi1e) v(phi2) v(srcp) v(botp) v(botn)
@@ -80,6 +91,7 @@ save v(phi1e) v(phi2) v(srcp) v(botp) v(botn)
 + v(xdut.xboost.p1d) v(xdut.xboost.sb_x) v(xdut.xboost.t1_in) v(xdut.xboost.t1_x) v(xdut.xboost.t1_rc)
 + v(xdut.xboost.p1db) v(xdut.xboost.t2_in) v(xdut.xboost.t2_x) v(xdut.xboost.t2_rc)
 + v(xdut.xboost.p2db) v(xdut.xboost.p2d) v(xdut.xboost.sb2) v(xdut.xboost.sb2_x)
++ v(phi2e) i(vprobe) i(vprobecs)
 tran 0.2n 26562.5n 0 1n
 let tclk = 195.3125e-9
 let clocks = 136
@@ -97,35 +109,84 @@ let start = 8 * tclk
 let bp_open = 0
 let m1_close = 0
 let phi2_on = 0
+let phi2e_on = 0
 let phi1_on = 0
 meas tran bp_open when v(phi1e)=$&vh fall=1 td=$&start
 meas tran m1_close when v(phi1)=$&vh fall=1 td=$&start
 meas tran phi2_on when v(phi2)=$&vl rise=1 td=$&start
+meas tran phi2e_on when v(phi2e)=$&vl rise=1 td=$&start
 meas tran phi1_on when v(phi1)=$&vh rise=1 td=$&bp_open
-if bp_open < start | m1_close < bp_open | phi2_on < m1_close | phi1_on < phi2_on
+if bp_open < start | m1_close < bp_open | phi2_on < m1_close | phi2e_on < m1_close | phi1_on < phi2_on
   echo "phase edges of clock 8 did not measure or are out of order"
   quit 1
 end
+let phase2 = phi2_on
+if phi2e_on < phi2_on
+  let phase2 = phi2e_on
+end
+
+* BOTTOM-NODE CHARGE
+* Cs1's capacitance, and the probe's parasitic charge from 0.15 V up to v,
+* which is the integral of i(vprobe) over the ramp up to the time it reads v.
+let ramp_from = 600e-9
+let ramp_to = 1500e-9
+let probe_low = 0.15
+let probe_slope = 0.6 / (ramp_to - ramp_from)
+let qcs = 0
+meas tran qcs integ i(vprobecs) from=$&ramp_from to=$&ramp_to
+let cs1 = -qcs / 0.6
+if cs1 < 1e-12
+  echo "Cs1 capacitance did not measure"
+  quit 1
+end
+echo "cs1_pf = $&cs1"
 
 * HELD SAMPLES
-* Cs1 is read 0.2 ns before phi2 starts: its bottom plate and M1 are both
-* open by then and the DAC has not yet moved the top plates.
+* Each sample is read 0.2 ns before phi2e or phi2 starts, whichever is first:
+* the bottom plate and M1 are both open by then and phase 2 has not begun.
+* The sample is the charge of each floating bottom node over Cs1, not the
+* voltage across Cs1. Once the bottom plate is open, M1's turn-off and W's
+* return lift the top plate by 0 to 0.16 V with the input; the bottom plate
+* follows, and the 70 fF of switch junctions and wire on it take about 1.8 %
+* of that step from Cs1. The bottom node's charge does not change, and it is
+* what phase 2 transfers, so reading the voltage alone shows a distortion
+* that the modulator never sees.
 let dv = v(outp) - v(botp) - v(outn) + v(botn)
 let samples = vector(128)
+let voltages = vector(128)
 let inputs = vector(128)
 let n = 0
 while n < 128
-  let t = phi2_on - 0.2e-9 + n * tclk
+  let t = phase2 - 0.2e-9 + n * tclk
   let held = 1e9
+  let vbp = 1e9
+  let vbn = 1e9
   meas tran held find dv at=$&t
+  meas tran vbp find v(botp) at=$&t
+  meas tran vbn find v(botn) at=$&t
   let tb = bp_open + n * tclk
   let vin = 1e9
   meas tran vin find v(inp) at=$&tb
-  if held > 1e8 | vin > 1e8
+  if held > 1e8 | vin > 1e8 | vbp > 1e8 | vbn > 1e8
     echo "held sample $&n did not measure"
     quit 1
   end
-  let samples[n] = held
+  if vbp < 0.16 | vbp > 0.74 | vbn < 0.16 | vbn > 0.74
+    echo "bottom plate of sample $&n is outside the probe's ramp"
+    quit 1
+  end
+  let tp = ramp_from + (vbp - probe_low) / probe_slope
+  let tn = ramp_from + (vbn - probe_low) / probe_slope
+  let qp = 1e9
+  let qn = 1e9
+  meas tran qp integ i(vprobe) from=$&ramp_from to=$&tp
+  meas tran qn integ i(vprobe) from=$&ramp_from to=$&tn
+  if qp > 1e8 | qn > 1e8
+    echo "parasitic charge of sample $&n did not measure"
+    quit 1
+  end
+  let samples[n] = held + (qp - qn) / cs1
+  let voltages[n] = held
   let inputs[n] = vin
   let n = n + 1
 end
@@ -271,7 +332,9 @@ set wr_vecnames
 wrdata waves.txt v(outp) v(xdut.gp) v(inp) v(xdut.wp) v(xdut.xcore.yp) v(xdut.xcore.hgp) v(xdut.ap) v(xdut.xcore.hp) v(xdut.d) v(vdda) v(xdut.bp) v(xdut.xcore.hbp) v(xdut.hr) v(xdut.kb) v(xdut.xcore.hcp) v(phi1) v(xdut.xcore.hmp) v(xdut.xboost.sb) v(outn) v(xdut.gn) v(inn) v(xdut.wn) v(xdut.xcore.yn) v(xdut.xcore.hgn) v(xdut.an) v(xdut.xcore.hn) v(xdut.bn) v(xdut.xcore.hbn) v(xdut.xcore.hcn) v(xdut.xcore.hmn) v(xdut.xboost.s) v(xdut.xboost.d1) v(xdut.xboost.d2) v(xdut.xboost.o1) v(xdut.xboost.db) v(xdut.xboost.m4g) v(xdut.pb) v(xdut.xboost.r1) v(xdut.xboost.kda) v(xdut.xboost.ke) v(xdut.xboost.kdm) v(xdut.xboost.kea) v(xdut.xboost.kd) v(xdut.xboost.kem) v(xdut.xboost.kdb) v(xdut.xboost.keb) v(xdut.xboost.k) v(xdut.xboost.xp) v(vwb) v(xdut.xboost.s2) v(xdut.xboost.qp) v(xdut.xboost.qip) v(xdut.xboost.qbp) v(xdut.xboost.xn) v(xdut.xboost.qn) v(xdut.xboost.qin) v(xdut.xboost.qbn) v(xdut.xboost.p1d) v(xdut.xboost.sb_x) v(xdut.xboost.t1_in) v(xdut.xboost.t1_x) v(xdut.xboost.t1_rc) v(xdut.xboost.p1db) v(xdut.xboost.t2_in) v(xdut.xboost.t2_x) v(xdut.xboost.t2_rc) v(xdut.xboost.p2db) v(xdut.xboost.p2d) v(xdut.xboost.sb2) v(xdut.xboost.sb2_x)
 setplot new
 let held = tran1.samples
+let voltage = tran1.voltages
 unset wr_vecnames
 wrdata held.txt held
+wrdata cs1_voltage.txt voltage
 .endc
 .end
