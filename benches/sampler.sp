@@ -139,7 +139,8 @@ if cs1 < 1e-12
   echo "Cs1 capacitance did not measure"
   quit 1
 end
-echo "cs1_pf = $&cs1"
+let cs1_pf = cs1 * 1e12
+echo "cs1_pf = $&cs1_pf"
 
 * HELD SAMPLES
 * Each sample is read 0.2 ns before phi2e or phi2 starts, whichever is first:
