@@ -323,4 +323,22 @@ The sampler and powerdown benches ran at the six crossings with `nice -n 19 sign
 
 The sampler's distortion is worst with fast devices, 6 to 10 dB under the limit at ff_hot_low and ff_cold_high against 77.18 dB at ff_hot, which points at the order of the switch edges at the start and end of track (note "Terminal stress in the sampler and booster") rather than at on-resistance. At ss_cold_passives_bcs the bench's measure of HG's fall found no crossing, so that run gave no figure. These misses are on the pending list under corner_crossings with the sampler rows.
 
+These sampler figures are from the bench that read the voltage across Cs1 before phase 2. The bench now reads the bottom node's charge (note "Order of the sampler's switches at the end of track"), and `signoff sim benches/crossings.toml sampler --corner CORNER --samples 0 -j 1` on the schematic, 2026-12-25, with the bench of commit 269fdbd, gave the figures below. The other four crossings were not rerun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sampler_sfdr (at least 76 dB)
+     - Cs1 voltage (dB)
+     - sampler_stress (at most 1.0)
+   * - ff_hot_low
+     - 113.72
+     - 66.03
+     - 1.208, missed
+   * - ff_cold_high
+     - 130.16
+     - 70.12
+     - 1.163, missed
+
 The powerdown deck gave no figure at any crossing. At ss_cold_high ngspice found no operating point, as at ss_cold in CI. The other five runs had not ended when signoff's 30-minute time-out stopped them, because at low priority they got almost no processor time while CI ran. They are still to be run.

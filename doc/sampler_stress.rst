@@ -11,6 +11,8 @@ The stress figure of the sampler bench is the largest voltage between any two te
 
 At tt HG came within 0.25 V of INP, which opens the A switch, at least 0.41 ns before G returned.
 
+The sfdr_db figures in this note are from the bench that read the voltage across Cs1 before phase 2. That reading counts the bottom-plate parasitic's share of the top-plate step after M1 turns off, and the bench now reads the bottom node's charge instead (note "Order of the sampler's switches at the end of track").
+
 What sets the figure
 --------------------
 

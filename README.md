@@ -47,7 +47,7 @@ Every figure below is from the schematic (leaf cells as xschem netlists with est
 
 The stage2_sign and comparator_sign rows gave 0 at every corner, and the planted fault that shorts Cd2 only while its bottom plates float was caught by stage2_memory. The modulator runs restarted 0, 7 and 5 times at tt, ss_cold and ff_hot (bound 20).
 
-sampler_advantage is a stretch row. In the comparison bench the two samplers read 117.3 dB (gate and well bootstrapped) and 103.0 dB (gate only), 26 to 40 dB above the sampler bench's 75.9 to 77.2 dB for the same sampler. That difference between the two benches was not traced, so the 14.3 dB is not taken to show that the well bootstrap earns its place in the macro. The review of the first circuit found the two samplers equal at this switch size once the sequencing was right (84.97 and 84.80 dB), and the well bootstrap is kept for the terminal bound.
+sampler_advantage is a stretch row. In the comparison bench the two samplers read 117.3 dB (gate and well bootstrapped) and 103.0 dB (gate only), 26 to 40 dB above the sampler bench's 75.9 to 77.2 dB for the same sampler in this CI run. The sampler bench read the voltage across Cs1 after M1's turn-off had lifted the top plate, and the bottom node's parasitic takes a share of that step from Cs1 that the modulator never sees. The bench now reads the bottom node's charge and gives 127.59, 122.32 and 114.64 dB at tt, ss_cold and ff_hot (note "Order of the sampler's switches at the end of track"). The comparison bench reads before G returns, so its figures stand, but the 14.3 dB is still not taken to show that the well bootstrap earns its place in the macro. The review of the first circuit found the two samplers equal at this switch size once the sequencing was right (84.97 and 84.80 dB), and the well bootstrap is kept for the terminal bound.
 
 The wake-up deck stopped with a time step too small on VREF at 5.30 us at tt, and at ss_cold neither it nor the power-down decks found an operating point. The sampler bench met the same operating point at ss_cold with the reworked clock generator and now ramps its supplies from 0 V; the whole-macro decks do not ramp yet, and the wake-up deck has no restart from simulated points. Rows that are not met, and every part not built yet, are listed in signoff/pending with their best figure and reason.
 
