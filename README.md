@@ -14,42 +14,44 @@ Both integrators sample in phase 1 and integrate in phase 2, and the comparator 
 
 ## Results
 
-Every figure below is from the schematic (leaf cells as xschem netlists with estimated wire loads, the sequencer as synthesised kit cells, run in Icarus in the modulator bench and on transistors elsewhere). No figure comes from an extracted layout or from the model yet. Every figure is from the CI run of `.ci/run` on a clean clone of b6e7b4c with an empty HOME on 2026-12-25, which took 62.9 minutes on 8 cores and ended SIGNOFF FAIL, because the wake-up and power-down rows gave no figure at some corners (below). Those rows are now on the pending list; CI has not been run again since.
+Every figure below is from the schematic (leaf cells as xschem netlists with estimated wire loads, the sequencer as synthesised kit cells, run in Icarus in the modulator bench and on transistors elsewhere). No figure comes from an extracted layout or from the model yet. Every figure is from the CI run of `.ci/run` on a clean clone of ac76fe3 with an empty HOME on 2026-12-25, which took 74.0 minutes on 8 cores and ended SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| function_typical, function_corners (ones density at +0.25 FS) | 0.61 to 0.64 | 0.625 | 0.620 | 0.625 | schematic |
-| power | at most 1.0 mW | 0.820 mW | 0.654 mW (no row) | 1.004 mW (no row) | schematic |
-| loop_error (own row) | at most 2 % | 0.311 % | 0.405 % | 0.275 % | schematic |
+| function_typical, function_corners (ones density at +0.25 FS) | 0.61 to 0.64 | 0.620 | 0.625 | 0.625 | schematic |
+| power | at most 1.0 mW | 0.819 mW | 0.654 mW (no row) | 1.003 mW (no row) | schematic |
+| loop_error (own row) | at most 2 % | 0.332 % | 0.420 % | 0.302 % | schematic |
 | wrong_decisions (own row) | 0 | 0 | 0 | 0 | schematic |
-| powerdown_current | at most 5 uA | 0.406 uA | no operating point | 2.460 uA | schematic |
-| powerdown_clock_stopped (own row) | at most 5 uA | 0.092 uA | no operating point | 2.039 uA | schematic |
-| wakeup_ready | at most 64 clocks | stopped at 5.30 us | no operating point | 36 | schematic |
-| wakeup_ota1 | at most 10 mV | stopped | no operating point | 1.336 mV | schematic |
-| startup_ota2 | at most 10 mV | stopped | no operating point | 1.258 mV | schematic |
-| ota1_settling | at most 0.05 % | 1.9e-4 % | 5.2e-4 % | 8.3e-4 % | schematic |
-| ota1_settling_mismatch (8 samples) | at most 0.05 % | 2.9e-4 % worst | | | schematic |
-| ota1_gain, ota1_gain_corners (own row) | at least 60 dB at ss_cold, 66 dB everywhere | 76.1 dB | 75.1 dB | 76.4 dB | schematic |
+| powerdown_current | at most 5 uA | 0.405 uA | 0.282 uA | 2.462 uA | schematic |
+| powerdown_clock_stopped (own row) | at most 5 uA | 0.092 uA | 0.007 uA | 2.042 uA | schematic |
+| wakeup_ready | at most 64 clocks | 56 | 56 | 56 | schematic |
+| wakeup_ota1 | at most 10 mV | 0.401 mV | 0.261 mV | 1.025 mV | schematic |
+| startup_ota2 | at most 10 mV | 0.408 mV | 0.290 mV | 1.007 mV | schematic |
+| ota1_settling | at most 0.05 % | 2.1e-4 % | 6.7e-4 % | 6.7e-5 % | schematic |
+| ota1_settling_mismatch (8 samples) | at most 0.05 % | 3.6e-4 % worst | | | schematic |
+| ota1_gain, ota1_gain_corners (own row) | at least 60 dB at ss_cold, 66 dB everywhere | 76.2 dB | 75.2 dB | 76.5 dB | schematic |
 | ota1_saturation (own row) | at least 50 mV | 104 mV | 67 mV | 63 mV | schematic |
-| ota1_noise (own row) | at most 7 uV | 6.04 uV | 5.34 uV | 6.52 uV | schematic |
+| ota1_noise (own row) | at most 7 uV | 6.03 uV | 5.33 uV | 6.51 uV | schematic |
 | ota1_unity (own row) | at least 30 MHz at ff_hot | | | 31.1 MHz | schematic |
 | ota1_step_ratio (own row) | 0.99 to 1.01 | 1.002 | 1.000 | 1.003 | schematic |
-| ota1_stability, ota1_cm_stability | 60 deg, 45 deg | 82.2, 95.7 deg | 77.9, 95.1 deg | 82.8, 96.9 deg | schematic |
-| ota2_stability, ota2_cm_stability | 60 deg, 45 deg | 64.4, 70.5 deg | 65.2, 68.6 deg | 63.0, 72.5 deg | schematic |
-| stage2_memory (own row) | at most 0.5 % | 0.099 % | 0.087 % | 0.112 % | schematic |
-| stage2_step (own row) | 0.99 to 1.01 | 0.9970 | 0.9971 | 0.9969 | schematic |
+| ota1_stability, ota1_cm_stability | 60 deg, 45 deg | 82.3, 97.3 deg | 78.0, 97.3 deg | 82.9, 98.2 deg | schematic |
+| ota2_stability, ota2_cm_stability | 60 deg, 45 deg | 64.4, 69.3 deg | 65.2, 66.9 deg | 63.0, 71.8 deg | schematic |
+| stage2_memory (own row) | at most 0.5 % | 0.089 % | 0.085 % | 0.091 % | schematic |
+| stage2_step (own row) | 0.99 to 1.01 | 0.9969 | 0.9971 | 0.9968 | schematic |
 | comparator_decision (own row) | at most 10 ns | 0.54 ns | 1.28 ns | 0.35 ns | schematic |
-| sampler_sfdr | at least 76 dB | 75.88 dB | 76.07 dB | 77.18 dB | schematic |
-| sampler_sfdr_mismatch (8 samples) | at least 76 dB | 75.45 dB worst, 5 of 8 below | | | schematic |
-| sampler_stress | at most 1.0 | 1.153 | 1.286 | 1.253 | schematic |
+| sampler_sfdr | at least 76 dB | 127.59 dB | 122.32 dB | 114.64 dB | schematic |
+| sampler_sfdr_mismatch (8 samples) | at least 76 dB | 122.30 dB worst | | | schematic |
+| sampler_stress | at most 1.0 | 1.149, missed | 1.286, missed | 1.253, missed | schematic |
 | sampler_advantage (stretch) | at least 6 dB | 14.3 dB | | | schematic |
 | sndr, model_agreement, model_sfdr | | not built | | | model |
 
-The stage2_sign and comparator_sign rows gave 0 at every corner, and the planted fault that shorts Cd2 only while its bottom plates float was caught by stage2_memory. The modulator runs restarted 0, 7 and 5 times at tt, ss_cold and ff_hot (bound 20).
+The stage2_sign and comparator_sign rows gave 0 at every corner, and the planted fault that shorts Cd2 only while its bottom plates float was caught by stage2_memory. The modulator runs restarted 0, 8 and 8 times at tt, ss_cold and ff_hot (bound 20).
 
-sampler_advantage is a stretch row. In the comparison bench the two samplers read 117.3 dB (gate and well bootstrapped) and 103.0 dB (gate only), 26 to 40 dB above the sampler bench's 75.9 to 77.2 dB for the same sampler in this CI run. The sampler bench read the voltage across Cs1 after M1's turn-off had lifted the top plate, and the bottom node's parasitic takes a share of that step from Cs1 that the modulator never sees. The bench now reads the bottom node's charge and gives 127.59, 122.32 and 114.64 dB at tt, ss_cold and ff_hot (note "Order of the sampler's switches at the end of track"). The comparison bench reads before G returns, so its figures stand, but the 14.3 dB is still not taken to show that the well bootstrap earns its place in the macro. The review of the first circuit found the two samplers equal at this switch size once the sequencing was right (84.97 and 84.80 dB), and the well bootstrap is kept for the terminal bound.
+The sampler bench reads each held sample as the charge of the floating bottom node of Cs1, which is what phase 2 transfers (note "Order of the sampler's switches at the end of track"). The voltage across Cs1 at the same instant, which the bench read before, gives about 76 to 77 dB, because M1's turn-off lifts the top plate after the bottom plate has opened and the bottom node's parasitic takes a share of that step from Cs1 that the modulator never sees.
 
-The wake-up deck stopped with a time step too small on VREF at 5.30 us at tt, and at ss_cold neither it nor the power-down decks found an operating point. The sampler bench met the same operating point at ss_cold with the reworked clock generator and now ramps its supplies from 0 V; the whole-macro decks do not ramp yet, and the wake-up deck has no restart from simulated points. Rows that are not met, and every part not built yet, are listed in signoff/pending with their best figure and reason.
+sampler_advantage is a stretch row. In the comparison bench the two samplers read 117.26 dB (gate and well bootstrapped) and 102.96 dB (gate only). That bench reads before G returns, so the top-plate step does not reach it. The 14.3 dB is still not taken to show that the well bootstrap earns its place in the macro: the review of the first circuit found the two samplers equal at this switch size once the sequencing was right (84.97 and 84.80 dB), and the well bootstrap is kept for the terminal bound.
+
+sampler_stress is missed at every corner, for the causes in the note "Terminal stress in the sampler and booster". Rows that are not met, and every part not built yet, are listed in signoff/pending with their best figure and reason.
 
 ## Pins
 
@@ -98,15 +100,15 @@ make check    # the tcltest suites, then signoff run on every configuration in s
 
 ## CPU time
 
-Read from the CI run on b6e7b4c (2026-12-25, 8 cores, one thread a run, method=gear): the time a run's folder was written over, and points a clock from the bench's own print. Every deck runs at reltol=1e-4 except the modulator bench, which runs at reltol=1e-3 with its sequencer in Icarus and restarts from simulated points where ngspice stalls (note "Simulation time of the whole macro" in doc/).
+Read from the CI run on ac76fe3 (2026-12-25, 8 cores, one thread a run, method=gear): the time a run's folder was written over, and points a clock from the bench's own print. Every deck runs at reltol=1e-4 except the modulator bench, which runs at reltol=1e-3 with its sequencer in Icarus and restarts from simulated points where ngspice stalls (note "Simulation time of the whole macro" in doc/).
 
 | Bench | Clocks | Points a clock | Minutes a run | Runs in CI |
 |---|---|---|---|---|
-| modulator | 240 | 428 to 440 | 31 to 32 | 3 |
-| wakeup | 42 | | 20 (ff_hot; the other two stopped early) | 3 |
-| powerdown, powerdown_stopped | 20, two cases each | | 5 to 8 | 6 |
-| sampler | 136 | 1115 to 1129 | 18 to 20 | 3 + 8 mismatch at tt |
-| sampler_compare | 136 | 1126 | 29 | 1 |
+| modulator | 260 | 431 to 434 | 31 to 34 | 3 |
+| wakeup | 56.5 | | 27 to 30 | 3 |
+| powerdown, powerdown_stopped | 28 and 20.5, two cases each | | 7 to 8 and 4 | 6 |
+| sampler | 136 | 1114 to 1130 | 18 to 19 | 3 + 8 mismatch at tt |
+| sampler_compare | 136 | 1126 | 27 | 1 |
 | ota1_step, loops, dac, comparator | | | under 1 | 3 each, 8 mismatch for ota1_step |
 
-CI took 62.9 minutes from clone to verdict, against the bound of 75 and the aim of 30. The three modulator runs start first and end about 37 minutes in; the sampler's mismatch samples and sampler_compare, which start later, set the end. The clockgen bench carries no row, so `signoff run` does not run it; it is run with `signoff sim` while designing.
+CI took 74.0 minutes from clone to verdict, against the bound of 75 and the aim of 30. It took 62.9 minutes on b6e7b4c; READY now rises at clock 56 instead of 36, which lengthens the wake-up and modulator runs. The whole-macro runs start first and end about 33 minutes in. The sampler's mismatch samples and sampler_compare start after them, sampler_compare about 46 minutes in, and they set the end. The clockgen bench carries no row, so `signoff run` does not run it; it is run with `signoff sim` while designing.
