@@ -3,10 +3,10 @@ source [file join [file dirname [info script]] .. tcl measure.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set period 195.3125e-9
 set clocks_after_ready 200
-set clocks_to_ready 60                   ;# READY rises about clock 58 after the start
+set clocks_to_ready 60                   ;# READY rises at clock 57 of the run (READY_CLOCK in rtl/sequencer.sv)
 set clocks_simulated [expr {$clocks_after_ready + $clocks_to_ready}]
 set segment_clocks 8
-set restarts_allowed 20                 ;# about three times the most stalls seen in a run (7, at ss_cold in CI)
+set restarts_allowed 20                 ;# two and a half times the most stalls seen in a run (8, at ss_cold and ff_hot in CI)
 set tolerances {{reltol=1e-3} {reltol=7e-4} {reltol=1.4e-3} {reltol=5e-4}}
 set input 0.2                          ;# differential, +0.25 FS
 set capacitors {cs1 12 ci1 72 cs2 3 cd2 1 ci2 6}
