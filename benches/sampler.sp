@@ -81,7 +81,7 @@ set num_threads=1
 save v(phi1e) v(phi2) v(srcp) v(botp) v(botn)
 + v(outp) v(xdut.gp) v(inp) v(xdut.wp) v(xdut.xcore.yp) v(xdut.xcore.hgp) v(xdut.ap) v(xdut.xcore.hp)
 + v(xdut.d) v(vdda) v(xdut.bp) v(xdut.xcore.hbp) v(xdut.hr) v(xdut.kb) v(xdut.xcore.hcp) v(phi1)
-+ v(xdut.xcore.hmp) v(xdut.xboost.sb) v(outn) v(xdut.gn) v(inn) v(xdut.wn) v(xdut.xcore.yn) v(xdut.xcore.hgn)
++ v(xdut.xcore.hmp) v(xdut.sb) v(outn) v(xdut.gn) v(inn) v(xdut.wn) v(xdut.xcore.yn) v(xdut.xcore.hgn)
 + v(xdut.an) v(xdut.xcore.hn) v(xdut.bn) v(xdut.xcore.hbn) v(xdut.xcore.hcn) v(xdut.xcore.hmn)
 + v(xdut.xboost.s) v(xdut.xboost.d1) v(xdut.xboost.d2) v(xdut.xboost.o1) v(xdut.xboost.db) v(xdut.xboost.m4g)
 + v(xdut.pb) v(xdut.xboost.r1) v(xdut.xboost.kda) v(xdut.xboost.ke) v(xdut.xboost.kdm)
@@ -90,7 +90,7 @@ save v(phi1e) v(phi2) v(srcp) v(botp) v(botn)
 + v(xdut.xboost.qbp) v(xdut.xboost.xn) v(xdut.xboost.qn) v(xdut.xboost.qin) v(xdut.xboost.qbn)
 + v(xdut.xboost.p1d) v(xdut.xboost.sb_x) v(xdut.xboost.t1_in) v(xdut.xboost.t1_x) v(xdut.xboost.t1_rc)
 + v(xdut.xboost.p1db) v(xdut.xboost.t2_in) v(xdut.xboost.t2_x) v(xdut.xboost.t2_rc)
-+ v(xdut.xboost.p2db) v(xdut.xboost.p2d) v(xdut.xboost.sb2) v(xdut.xboost.sb2_x)
++ v(xdut.xboost.p2db) v(xdut.xboost.p2d) v(xdut.xboost.sb2) v(xdut.xboost.sb2_x) v(xdut.xboost.qd) v(xdut.xboost.qd_x) v(xdut.xboost.qd_y) v(xdut.xboost.m4gb) v(xdut.xboost.qsp) v(xdut.xboost.qsn)
 + v(phi2e) i(vprobe) i(vprobecs)
 tran 0.2n 26562.5n 0 1n
 let tclk = 195.3125e-9
@@ -330,7 +330,7 @@ echo "cgate_v = $&cgate_mean"
 * STRESS WAVEFORMS
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(outp) v(xdut.gp) v(inp) v(xdut.wp) v(xdut.xcore.yp) v(xdut.xcore.hgp) v(xdut.ap) v(xdut.xcore.hp) v(xdut.d) v(vdda) v(xdut.bp) v(xdut.xcore.hbp) v(xdut.hr) v(xdut.kb) v(xdut.xcore.hcp) v(phi1) v(xdut.xcore.hmp) v(xdut.xboost.sb) v(outn) v(xdut.gn) v(inn) v(xdut.wn) v(xdut.xcore.yn) v(xdut.xcore.hgn) v(xdut.an) v(xdut.xcore.hn) v(xdut.bn) v(xdut.xcore.hbn) v(xdut.xcore.hcn) v(xdut.xcore.hmn) v(xdut.xboost.s) v(xdut.xboost.d1) v(xdut.xboost.d2) v(xdut.xboost.o1) v(xdut.xboost.db) v(xdut.xboost.m4g) v(xdut.pb) v(xdut.xboost.r1) v(xdut.xboost.kda) v(xdut.xboost.ke) v(xdut.xboost.kdm) v(xdut.xboost.kea) v(xdut.xboost.kd) v(xdut.xboost.kem) v(xdut.xboost.kdb) v(xdut.xboost.keb) v(xdut.xboost.k) v(xdut.xboost.xp) v(vwb) v(xdut.xboost.s2) v(xdut.xboost.qp) v(xdut.xboost.qip) v(xdut.xboost.qbp) v(xdut.xboost.xn) v(xdut.xboost.qn) v(xdut.xboost.qin) v(xdut.xboost.qbn) v(xdut.xboost.p1d) v(xdut.xboost.sb_x) v(xdut.xboost.t1_in) v(xdut.xboost.t1_x) v(xdut.xboost.t1_rc) v(xdut.xboost.p1db) v(xdut.xboost.t2_in) v(xdut.xboost.t2_x) v(xdut.xboost.t2_rc) v(xdut.xboost.p2db) v(xdut.xboost.p2d) v(xdut.xboost.sb2) v(xdut.xboost.sb2_x)
+wrdata waves.txt v(outp) v(xdut.gp) v(inp) v(xdut.wp) v(xdut.xcore.yp) v(xdut.xcore.hgp) v(xdut.ap) v(xdut.xcore.hp) v(xdut.d) v(vdda) v(xdut.bp) v(xdut.xcore.hbp) v(xdut.hr) v(xdut.kb) v(xdut.xcore.hcp) v(phi1) v(xdut.xcore.hmp) v(xdut.sb) v(outn) v(xdut.gn) v(inn) v(xdut.wn) v(xdut.xcore.yn) v(xdut.xcore.hgn) v(xdut.an) v(xdut.xcore.hn) v(xdut.bn) v(xdut.xcore.hbn) v(xdut.xcore.hcn) v(xdut.xcore.hmn) v(xdut.xboost.s) v(xdut.xboost.d1) v(xdut.xboost.d2) v(xdut.xboost.o1) v(xdut.xboost.db) v(xdut.xboost.m4g) v(xdut.pb) v(xdut.xboost.r1) v(xdut.xboost.kda) v(xdut.xboost.ke) v(xdut.xboost.kdm) v(xdut.xboost.kea) v(xdut.xboost.kd) v(xdut.xboost.kem) v(xdut.xboost.kdb) v(xdut.xboost.keb) v(xdut.xboost.k) v(xdut.xboost.xp) v(vwb) v(xdut.xboost.s2) v(xdut.xboost.qp) v(xdut.xboost.qip) v(xdut.xboost.qbp) v(xdut.xboost.xn) v(xdut.xboost.qn) v(xdut.xboost.qin) v(xdut.xboost.qbn) v(xdut.xboost.p1d) v(xdut.xboost.sb_x) v(xdut.xboost.t1_in) v(xdut.xboost.t1_x) v(xdut.xboost.t1_rc) v(xdut.xboost.p1db) v(xdut.xboost.t2_in) v(xdut.xboost.t2_x) v(xdut.xboost.t2_rc) v(xdut.xboost.p2db) v(xdut.xboost.p2d) v(xdut.xboost.sb2) v(xdut.xboost.sb2_x) v(xdut.xboost.qd) v(xdut.xboost.qd_x) v(xdut.xboost.qd_y) v(xdut.xboost.m4gb) v(xdut.xboost.qsp) v(xdut.xboost.qsn)
 setplot new
 let held = tran1.samples
 let voltage = tran1.voltages

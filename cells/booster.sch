@@ -18,6 +18,7 @@ C {iopin.sym} -400 -200 0 0 {name=p11 lab=PHI1}
 C {iopin.sym} -400 -180 0 0 {name=p12 lab=HR}
 C {iopin.sym} -400 -160 0 0 {name=p13 lab=PB}
 C {iopin.sym} -400 -140 0 0 {name=p14 lab=D}
+C {iopin.sym} -400 -130 0 0 {name=p17 lab=SB}
 C {iopin.sym} -400 -120 0 0 {name=p15 lab=VDDA}
 C {iopin.sym} -400 -100 0 0 {name=p16 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MD1P l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -84,21 +85,21 @@ C {lab_pin.sym} 1220 330 0 1 {name=l45 lab=M4G}
 C {lab_pin.sym} 1180 300 0 0 {name=l46 lab=SB}
 C {lab_pin.sym} 1220 270 0 1 {name=l47 lab=VDDA}
 C {lab_pin.sym} 1220 300 0 1 {name=l48 lab=VDDA}
-T {NAND} 1140 190 0 0 0.2 0.2 {}
+T {NAND, with the SB device at the rail so that M4G's rise cannot couple into SB through its channel} 1140 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=MR2P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 330 0 1 {name=l49 lab=M4G}
 C {lab_pin.sym} 1480 300 0 0 {name=l50 lab=D}
 C {lab_pin.sym} 1520 270 0 1 {name=l51 lab=VDDA}
 C {lab_pin.sym} 1520 300 0 1 {name=l52 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MR1N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 1 {name=l53 lab=M4G}
+C {lab_pin.sym} 1820 270 0 1 {name=l53 lab=R1}
 C {lab_pin.sym} 1780 300 0 0 {name=l54 lab=SB}
-C {lab_pin.sym} 1820 330 0 1 {name=l55 lab=R1}
+C {lab_pin.sym} 1820 330 0 1 {name=l55 lab=VSSA}
 C {lab_pin.sym} 1820 300 0 1 {name=l56 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=MR2N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 270 0 1 {name=l57 lab=R1}
+C {lab_pin.sym} 2120 270 0 1 {name=l57 lab=M4G}
 C {lab_pin.sym} 2080 300 0 0 {name=l58 lab=D}
-C {lab_pin.sym} 2120 330 0 1 {name=l59 lab=VSSA}
+C {lab_pin.sym} 2120 330 0 1 {name=l59 lab=R1}
 C {lab_pin.sym} 2120 300 0 1 {name=l60 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MKA1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l61 lab=KDA}
@@ -256,12 +257,12 @@ C {lab_pin.sym} 1500 1470 0 0 {name=l171 lab=QP}
 C {lab_pin.sym} 1500 1530 0 0 {name=l172 lab=QBP}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1500 0 0 {name=MQIPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 1530 0 1 {name=l173 lab=QIP}
-C {lab_pin.sym} 1780 1500 0 0 {name=l174 lab=DB}
+C {lab_pin.sym} 1780 1500 0 0 {name=l174 lab=QD}
 C {lab_pin.sym} 1820 1470 0 1 {name=l175 lab=VDDA}
 C {lab_pin.sym} 1820 1500 0 1 {name=l176 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1500 0 0 {name=MQIPN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1470 0 1 {name=l177 lab=QIP}
-C {lab_pin.sym} 2080 1500 0 0 {name=l178 lab=DB}
+C {lab_pin.sym} 2080 1500 0 0 {name=l178 lab=QD}
 C {lab_pin.sym} 2120 1530 0 1 {name=l179 lab=VSSA}
 C {lab_pin.sym} 2120 1500 0 1 {name=l180 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MQBPP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -270,7 +271,7 @@ C {lab_pin.sym} -20 1800 0 0 {name=l182 lab=QIP}
 C {lab_pin.sym} 20 1770 0 1 {name=l183 lab=VDDA}
 C {lab_pin.sym} 20 1800 0 1 {name=l184 lab=VDDA}
 T {weak: a slow boost keeps G near VWB} -60 1690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MQBPN l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1800 0 0 {name=MQBPN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1770 0 1 {name=l185 lab=QBP}
 C {lab_pin.sym} 280 1800 0 0 {name=l186 lab=QIP}
 C {lab_pin.sym} 320 1830 0 1 {name=l187 lab=VSSA}
@@ -339,12 +340,12 @@ C {lab_pin.sym} 1800 2070 0 0 {name=l229 lab=QN}
 C {lab_pin.sym} 1800 2130 0 0 {name=l230 lab=QBN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2100 0 0 {name=MQINP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 2130 0 1 {name=l231 lab=QIN}
-C {lab_pin.sym} 2080 2100 0 0 {name=l232 lab=DB}
+C {lab_pin.sym} 2080 2100 0 0 {name=l232 lab=QD}
 C {lab_pin.sym} 2120 2070 0 1 {name=l233 lab=VDDA}
 C {lab_pin.sym} 2120 2100 0 1 {name=l234 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MQINN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l235 lab=QIN}
-C {lab_pin.sym} -20 2400 0 0 {name=l236 lab=DB}
+C {lab_pin.sym} -20 2400 0 0 {name=l236 lab=QD}
 C {lab_pin.sym} 20 2430 0 1 {name=l237 lab=VSSA}
 C {lab_pin.sym} 20 2400 0 1 {name=l238 lab=VSSA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2400 0 0 {name=MQBNP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -353,7 +354,7 @@ C {lab_pin.sym} 280 2400 0 0 {name=l240 lab=QIN}
 C {lab_pin.sym} 320 2370 0 1 {name=l241 lab=VDDA}
 C {lab_pin.sym} 320 2400 0 1 {name=l242 lab=VDDA}
 T {weak: a slow boost keeps G near VWB} 240 2290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2400 0 0 {name=MQBNN l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2400 0 0 {name=MQBNN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2370 0 1 {name=l243 lab=QBN}
 C {lab_pin.sym} 580 2400 0 0 {name=l244 lab=QIN}
 C {lab_pin.sym} 620 2430 0 1 {name=l245 lab=VSSA}
@@ -586,3 +587,131 @@ C {lab_pin.sym} 1340 5490 0 1 {name=lk28 lab=VDDA}
 C {capa.sym} 1540 5490 0 0 {name=Cwl_hr m=1 value=10f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 1540 5460 0 1 {name=lk29 lab=HR}
 C {lab_pin.sym} 1540 5520 0 1 {name=lk30 lab=VSSA}
+T {QD = not (P1D or D2 or M4GB): the plate boost waits for M4G to turn M4 off in hold, and QB falls only on P1D, after the A switch holds A at the input} -60 5830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5910 0 0 {name=MQD1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5880 0 1 {name=lq1 lab=QD}
+C {lab_pin.sym} -20 5910 0 0 {name=lq2 lab=D2}
+C {lab_pin.sym} 20 5940 0 1 {name=lq3 lab=VSSA}
+C {lab_pin.sym} 20 5910 0 1 {name=lq4 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 5910 0 0 {name=MQD2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 5880 0 1 {name=lq5 lab=QD}
+C {lab_pin.sym} 200 5910 0 0 {name=lq6 lab=P1D}
+C {lab_pin.sym} 240 5940 0 1 {name=lq7 lab=VSSA}
+C {lab_pin.sym} 240 5910 0 1 {name=lq8 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 5910 0 0 {name=MQD1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 5880 0 1 {name=lq9 lab=VDDA}
+C {lab_pin.sym} 420 5910 0 0 {name=lq10 lab=D2}
+C {lab_pin.sym} 460 5940 0 1 {name=lq11 lab=QD_X}
+C {lab_pin.sym} 460 5910 0 1 {name=lq12 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 5910 0 0 {name=MQD2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 5880 0 1 {name=lq13 lab=QD_X}
+C {lab_pin.sym} 640 5910 0 0 {name=lq14 lab=P1D}
+C {lab_pin.sym} 680 5940 0 1 {name=lq15 lab=QD_Y}
+C {lab_pin.sym} 680 5910 0 1 {name=lq16 lab=VDDA}
+T {stack keeper} 820 5830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 5910 0 0 {name=MQDKN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 5880 0 1 {name=lq17 lab=QD_X}
+C {lab_pin.sym} 860 5910 0 0 {name=lq18 lab=D2}
+C {lab_pin.sym} 900 5940 0 1 {name=lq19 lab=QD}
+C {lab_pin.sym} 900 5910 0 1 {name=lq20 lab=VSSA}
+C {capa.sym} 1100 5910 0 0 {name=Cwl_qd m=1 value=10f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 1100 5880 0 1 {name=lq21 lab=QD}
+C {lab_pin.sym} 1100 5940 0 1 {name=lq22 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6110 0 0 {name=MQD3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 6080 0 1 {name=lq23 lab=QD}
+C {lab_pin.sym} -20 6110 0 0 {name=lq24 lab=M4GB}
+C {lab_pin.sym} 20 6140 0 1 {name=lq25 lab=VSSA}
+C {lab_pin.sym} 20 6110 0 1 {name=lq26 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 6110 0 0 {name=MQD3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 6080 0 1 {name=lq27 lab=QD_Y}
+C {lab_pin.sym} 200 6110 0 0 {name=lq28 lab=M4GB}
+C {lab_pin.sym} 240 6140 0 1 {name=lq29 lab=QD}
+C {lab_pin.sym} 240 6110 0 1 {name=lq30 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 6110 0 0 {name=MQDK2N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 6080 0 1 {name=lq31 lab=QD_Y}
+C {lab_pin.sym} 420 6110 0 0 {name=lq32 lab=M4GB}
+C {lab_pin.sym} 460 6140 0 1 {name=lq33 lab=QD}
+C {lab_pin.sym} 460 6110 0 1 {name=lq34 lab=VSSA}
+T {the MIM cap slows M4GB, so the boost also waits for K to recover from its first step off uncharged caps} 640 6030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 6110 0 0 {name=MM4BP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 6080 0 1 {name=lq35 lab=VDDA}
+C {lab_pin.sym} 680 6110 0 0 {name=lq36 lab=M4G}
+C {lab_pin.sym} 720 6140 0 1 {name=lq37 lab=M4GB}
+C {lab_pin.sym} 720 6110 0 1 {name=lq38 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 6110 0 0 {name=MM4BN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 6080 0 1 {name=lq39 lab=M4GB}
+C {lab_pin.sym} 900 6110 0 0 {name=lq40 lab=M4G}
+C {lab_pin.sym} 940 6140 0 1 {name=lq41 lab=VSSA}
+C {lab_pin.sym} 940 6110 0 1 {name=lq42 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 1000 6210 0 0 {name=CM4B model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 6180 0 0 {name=lq45 lab=M4GB}
+C {lab_pin.sym} 1000 6240 0 0 {name=lq46 lab=VSSA}
+T {slows the KEA edge into KEB, which kicked KEB over the rail} 1140 6030 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 6110 0 0 {name=CKEB model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 6080 0 0 {name=lq43 lab=KEB}
+C {lab_pin.sym} 1200 6140 0 0 {name=lq44 lab=VSSA}
+T {strong hold on QB while M4 returns A; open at the start of track, so the weak device lowers QB slowly and MQP keeps QP near VDDA while K is high. The QI device sits at the rail so that its edge cannot kick QB} -60 6320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6400 0 0 {name=MQBPS l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 6370 0 1 {name=lqsPS0 lab=QBP}
+C {lab_pin.sym} -20 6400 0 0 {name=lqsPS1 lab=D2}
+C {lab_pin.sym} 20 6430 0 1 {name=lqsPS2 lab=QSP}
+C {lab_pin.sym} 20 6400 0 1 {name=lqsPS3 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 6400 0 0 {name=MQBPT l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 6370 0 1 {name=lqsPT0 lab=QSP}
+C {lab_pin.sym} 200 6400 0 0 {name=lqsPT1 lab=QIP}
+C {lab_pin.sym} 240 6430 0 1 {name=lqsPT2 lab=VSSA}
+C {lab_pin.sym} 240 6400 0 1 {name=lqsPT3 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 6400 0 0 {name=MQBPK l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 6370 0 1 {name=lqsPK0 lab=QSP}
+C {lab_pin.sym} 420 6400 0 0 {name=lqsPK1 lab=QD}
+C {lab_pin.sym} 460 6430 0 1 {name=lqsPK2 lab=VSSA}
+C {lab_pin.sym} 460 6400 0 1 {name=lqsPK3 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 6400 0 0 {name=MQBNS l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 6370 0 1 {name=lqsNS0 lab=QBN}
+C {lab_pin.sym} 640 6400 0 0 {name=lqsNS1 lab=D2}
+C {lab_pin.sym} 680 6430 0 1 {name=lqsNS2 lab=QSN}
+C {lab_pin.sym} 680 6400 0 1 {name=lqsNS3 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 6400 0 0 {name=MQBNT l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 6370 0 1 {name=lqsNT0 lab=QSN}
+C {lab_pin.sym} 860 6400 0 0 {name=lqsNT1 lab=QIN}
+C {lab_pin.sym} 900 6430 0 1 {name=lqsNT2 lab=VSSA}
+C {lab_pin.sym} 900 6400 0 1 {name=lqsNT3 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 6400 0 0 {name=MQBNK l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 6370 0 1 {name=lqsNK0 lab=QSN}
+C {lab_pin.sym} 1080 6400 0 0 {name=lqsNK1 lab=QD}
+C {lab_pin.sym} 1120 6430 0 1 {name=lqsNK2 lab=VSSA}
+C {lab_pin.sym} 1120 6400 0 1 {name=lqsNK3 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 0 6700 0 0 {name=CSB2 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 6670 0 0 {name=lc6700_0a lab=SB2}
+C {lab_pin.sym} 0 6730 0 0 {name=lc6700_0b lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 200 6700 0 0 {name=CQD model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 6670 0 0 {name=lc6700_1a lab=QD}
+C {lab_pin.sym} 200 6730 0 0 {name=lc6700_1b lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 400 6700 0 0 {name=CKDB model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 6670 0 0 {name=lc6700_2a lab=KDB}
+C {lab_pin.sym} 400 6730 0 0 {name=lc6700_2b lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 600 6700 0 0 {name=CKEA model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 6670 0 0 {name=lc6700_3a lab=KEA}
+C {lab_pin.sym} 600 6730 0 0 {name=lc6700_3b lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 800 6700 0 0 {name=CKD model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 6670 0 0 {name=lc6700_4a lab=KD}
+C {lab_pin.sym} 800 6730 0 0 {name=lc6700_4b lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 1000 6700 0 0 {name=CKDA model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 6670 0 0 {name=lc6700_5a lab=KDA}
+C {lab_pin.sym} 1000 6730 0 0 {name=lc6700_5b lab=VSSA}
+T {small caps against the Miller kick of fast inputs, which lifted these nodes over the rails} -60 6620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 6900 0 0 {name=CT1X model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 6870 0 0 {name=lc6900_0a lab=T1_X}
+C {lab_pin.sym} 0 6930 0 0 {name=lc6900_0b lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 200 6900 0 0 {name=CT2X model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 6870 0 0 {name=lc6900_1a lab=T2_X}
+C {lab_pin.sym} 200 6930 0 0 {name=lc6900_1b lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 0 7100 0 0 {name=CQDX model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 7070 0 0 {name=lc7100_0a lab=QD_X}
+C {lab_pin.sym} 0 7130 0 0 {name=lc7100_0b lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 200 7100 0 0 {name=CQDY model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 7070 0 0 {name=lc7100_1a lab=QD_Y}
+C {lab_pin.sym} 200 7130 0 0 {name=lc7100_1b lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 400 7100 0 0 {name=CP2D model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 7070 0 0 {name=lc7100_2a lab=P2D}
+C {lab_pin.sym} 400 7130 0 0 {name=lc7100_2b lab=VSSA}

@@ -17,6 +17,7 @@ C {iopin.sym} -400 -220 0 0 {name=p10 lab=WN}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=BP}
 C {iopin.sym} -400 -180 0 0 {name=p12 lab=BN}
 C {iopin.sym} -400 -160 0 0 {name=p13 lab=KB}
+C {iopin.sym} -400 -140 0 0 {name=p14 lab=SB}
 C {iopin.sym} -400 -120 0 0 {name=p15 lab=HR}
 C {iopin.sym} -400 -100 0 0 {name=p16 lab=PB}
 C {iopin.sym} -400 -80 0 0 {name=p17 lab=D}
@@ -114,10 +115,10 @@ C {lab_pin.sym} 320 600 0 1 {name=l62 lab=HMP}
 T {cascode, isolated p-well at HM} 240 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MGN1P l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l63 lab=HMP}
-C {lab_pin.sym} 580 600 0 0 {name=l64 lab=PB}
+C {lab_pin.sym} 580 600 0 0 {name=l64 lab=SB}
 C {lab_pin.sym} 620 630 0 1 {name=l65 lab=VSSA}
 C {lab_pin.sym} 620 600 0 1 {name=l66 lab=VSSA}
-T {weak keeper: holds HG at ground in hold and in power-down} 540 490 0 0 0.2 0.2 {}
+T {weak keeper: holds HG at ground in hold and in power-down. SB rises after HG has reached HB} 540 490 0 0 0.2 0.2 {}
 C {capa.sym} 900 600 0 0 {name=Cwl_ap m=1 value=20f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 900 570 0 0 {name=l67 lab=AP}
 C {lab_pin.sym} 900 630 0 0 {name=l68 lab=VSSA}
@@ -234,7 +235,7 @@ C {lab_pin.sym} 1220 1500 0 1 {name=l144 lab=HMN}
 T {cascode, isolated p-well at HM} 1140 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1500 0 0 {name=MGN1N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1470 0 1 {name=l145 lab=HMN}
-C {lab_pin.sym} 1480 1500 0 0 {name=l146 lab=PB}
+C {lab_pin.sym} 1480 1500 0 0 {name=l146 lab=SB}
 C {lab_pin.sym} 1520 1530 0 1 {name=l147 lab=VSSA}
 C {lab_pin.sym} 1520 1500 0 1 {name=l148 lab=VSSA}
 T {weak keeper: holds HG at ground in hold and in power-down} 1440 1390 0 0 0.2 0.2 {}
@@ -289,3 +290,10 @@ C {lab_pin.sym} 320 3000 0 1 {name=lk9 lab=HGN}
 C {lab_pin.sym} 280 3030 0 0 {name=lk10 lab=HCN}
 C {lab_pin.sym} 320 3060 0 1 {name=lk11 lab=HBN}
 C {lab_pin.sym} 320 3030 0 1 {name=lk12 lab=HBN}
+T {HM held by its own capacitance so that SB cannot kick it} -60 3250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 3330 0 0 {name=CHMP model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 3300 0 0 {name=lm1 lab=HMP}
+C {lab_pin.sym} 0 3360 0 0 {name=lm2 lab=VSSA}
+C {sg13g2_pr/cap_cmim.sym} 300 3330 0 0 {name=CHMN model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 3300 0 0 {name=lm3 lab=HMN}
+C {lab_pin.sym} 300 3360 0 0 {name=lm4 lab=VSSA}
