@@ -715,3 +715,9 @@ C {lab_pin.sym} 200 7130 0 0 {name=lc7100_1b lab=VSSA}
 C {sg13g2_pr/cap_cmim.sym} 400 7100 0 0 {name=CP2D model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 7070 0 0 {name=lc7100_2a lab=P2D}
 C {lab_pin.sym} 400 7130 0 0 {name=lc7100_2b lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 7300 0 0 {name=MQDK3N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 7270 0 1 {name=lq47 lab=QD_Y}
+C {lab_pin.sym} -20 7300 0 0 {name=lq48 lab=P1D}
+C {lab_pin.sym} 20 7330 0 1 {name=lq49 lab=QD}
+C {lab_pin.sym} 20 7300 0 1 {name=lq50 lab=VSSA}
+T {QD_Y keeper for track, where P1D opens the stack above it and M4G leaves M4GB low} -60 7220 0 0 0.2 0.2 {}
