@@ -40,4 +40,64 @@ The attempts below start from commit e60d793, whose DAC also connects PHI1 and s
 1. MGN1 takes its gate from SB instead of PB, so the keeper turns on 0.5 ns after phi1 falls, and each HM node gets a 20 fF MIM capacitor to VSSA (CHMP, CHMN). sfdr_db was 75.58 at tt and 77.49 at ff_hot. The stress figure was not measured at either corner, because the bench still saved SB under the booster and wrote no waveforms. At ss_cold the run stopped at 12.34 us with 'timestep too small'. Not kept, since tt fell from 76.05 dB.
 2. Attempt 1, with the bench saving SB at its new place, plus a NOR of P1D and D2 (QD) that drives both plate boost buffers in place of DB, so QB falls only when P1D rises. sfdr_db was 76.25 at tt and 77.15 at ff_hot, and stress_ratio 1.158 at tt and 1.140 at ff_hot. At ss_cold sfdr_db was 75.66 and stress_ratio 1.154, but G moved 3.89 ns before W at the start of track, fell in 5.28 ns, and at the end of track began its return 0.21 ns before HG had opened the A switch. HM's steady-state stress is gone. From 1 us on, the worst device at tt is MHRN at 1.059 VDD (HR overshooting the rail) and at ff_hot MGN1 at 1.063 VDD (SB overshooting the rail). The worst of the whole record is now the start-up: MQPP's gate to source at 128 ns at tt (1.389 V, 1.158) and M4P's at 122 ns at ff_hot (1.505 V, 1.140). At the start of track G still moves 0.69 ns (tt) and 0.36 ns (ff_hot) before W, and G falls in 2.06 ns at tt and 1.84 ns at ff_hot. Not kept, because the start-up peak at tt is 0.007 above the 1.151 of commit 7538e73 and sfdr_db at ss_cold is 0.29 dB below 75.95. The change is kept out of the circuit until the start-up stress of the K pump and M4 is fixed with it.
 
-What is left is the overshoot of the booster's plain logic (SB, HR, the RC delay inverters), the start-up of the K pump and M4 while the supplies ramp, the start-of-track order of G and W, and the capacitor-ratio setting of C_gate. None of these was tried.
+3. Attempt 2 rebuilt on commit c9db59c (MGN1 on SB, CHMP and CHMN, QD driving the plate boost buffers), with the changes below. The sampler has 135 MOS devices instead of 118.
+
+   The traces of the start-up and of the start of track in this entry are from 24-clock copies of the sampler bench, run in plain ngspice with the bench's circuit, options and saved nodes at tt and ff_hot on the schematic, 2026-12-26.
+
+   - The boost waits for M4G. QD is now a three-input NOR of P1D, D2 and M4GB, the inverse of M4G taken through a small inverter (MM4BP, MM4BN) slowed by a 37 fF MIM (CM4B). In attempt 2 QD and D both followed D2, and at ff_hot QD won the race, so QP was boosted while M4G still held M4 on from A (M4P 1.505 V at 122 ns). The CM4B delay also keeps the first boost behind the first fall of D at start-up. KE rises with the supply ramp, so CK starts uncharged and K sits at VDDA instead of 2 VDDA. When D first falls, K drops to 0.3 V for about 1 ns while MK1's gate KB is itself only being pumped, and in attempt 2 QP was boosted to 1.78 V at the same moment (MQPP 1.39 V source above gate at 128 ns at tt).
+   - QB is lowered slowly at the start of track. The QB pull-downs MQBPN and MQBNN are 2 um wide instead of 20 um, so QP falls over several nanoseconds and MQP, whose gate K is already at 2 VDDA, holds it near VDDA. Before, QP fell from its boosted level to about 0.76 V in 0.2 ns and K rose to 2.25 V over it (MQPP 1.357 V gate to source at 211 ns at tt). A stack of two 20 um devices on D2 and on QI (MQBPS, MQBPT, MQBNS, MQBNT, with a keeper on QD) still holds QB hard while M4 returns A at the start of hold, where the step of QP through Cb took QB 0.2 V below VSSA with the weak device alone. The stack is open until D2 rises, about 27 ns into track.
+   - The M4G NAND has its SB device (MR1N) at the rail. With MR1N on top, its channel followed M4G up when D fell and lifted SB to 1.06 VDD.
+   - A MIM capacitor of about 10 fF (2.6 um square) to VSSA is added on KEB, KEA, KDA, KDB, KD, SB2, QD, QD_X, QD_Y, T1_X, T2_X and P2D. Each of these nodes is small and is kicked over or under the rail by the Miller charge of a fast input edge, by 40 to 60 mV before.
+   - A keeper on P1D ties QD_Y to QD in track (MQDK3N). The ss_cold run of the circuit without it (commit d2687d2) stopped at 25.23 us with 'timestep too small'.
+   - The bench saves QD, QD_X, QD_Y, M4GB, QSP and QSN, and SB at its new place, for the stress figure.
+
+   Every figure is from `signoff sim signoff/tisma.toml sampler --corner CORNER --samples 0 -j 1` on the schematic of commit 1b7ef62, 2026-12-26.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - stress_ratio
+        - Worst device
+        - sfdr_db
+        - cgate_v (V)
+        - hg_low_to_g_ns
+        - w_to_phi2_ns
+      * - tt
+        - 1.0657
+        - MQD2P, 1.279 V drain to bulk at 23.73 us
+        - 121.71
+        - 0.940
+        - 0.109
+        - 0.719
+      * - ss_cold
+        - 1.0718
+        - MGPP, 1.158 V gate to source at 3.929 us
+        - 120.32
+        - 0.925
+        - -0.172
+        - 0.589
+      * - ff_hot
+        - 1.0679
+        - MQD2P, 1.410 V drain to bulk at 100 ns
+        - 113.02
+        - 1.004
+        - 0.110
+        - 0.713
+
+   The power-down current stays at 2.48 uA against 5 uA (`signoff sim signoff/tisma.toml powerdown --corner ff_hot --samples 0 -j 1`, schematic of commit 1b7ef62, 2026-12-26).
+
+   The same command on commit d2687d2, which lacks only the QD_Y keeper, gave 1.0578 at tt (MGPP, 1.269 V gate to source at 11.34 us, sfdr_db 123.29) and 1.0560 at ff_hot (MD2P, 1.394 V drain to source at 26.38 us, sfdr_db 113.16). The QD_Y keeper therefore costs 0.008 at tt and 0.012 at ff_hot. QD_Y now starts from QD's 0 V instead of about |Vtp| when P1D falls at the start of hold, and the fall of P1D kicks it 79 mV below VSSA at tt and 90 mV at the first hold at ff_hot. It stays, because without it no figure was had at ss_cold. Attempt 3 is kept, since stress_ratio is lower at every corner than the 1.149, 1.286 and 1.253 of the circuit before and sfdr_db stays far above 76 dB. The change has a cost in timing. HG opens the A switch only 0.11 ns before G starts its return at tt and ff_hot (0.41 ns at tt before), and at ss_cold G starts 0.17 ns before, as in attempt 2. W is back 0.6 to 0.7 ns before phi2 (about 1 ns before). At the start of track G still leaves its hold level before W, by 0.64 ns at tt, 0.32 ns at ff_hot and 2.99 ns at ss_cold.
+
+What is left
+------------
+
+The figure cannot fall below 1.0. In hold W sits at VDDA, so at an input of 0 V (the input range per side is 0 to 0.8 V) M1's source-to-well voltage is exactly VDD, and every off device of every plain CMOS gate of the booster sees exactly VDD. Any node that leaves a rail by a few millivolts lifts the figure above 1.0. What is left after attempt 3, from a listing of each device's worst terminal pair over the whole record of the runs above:
+
+- The HG latch sets the figure at ss_cold and comes next after QD_Y at tt. At the start of track PB's kick through CKP takes HC 70 to 80 mV below HB, so MGP and MGQ see H minus HC, 1.269 V at tt and 1.158 V at ss_cold. A smaller CKP would cure it, but the same kick sets how fast HG opens at the end of track, where the margin is now 0.11 ns or less. It was not tried.
+- C_gate is still set by a capacitor ratio. At ss_cold M1's gate-well voltage reaches 1.155 V (1.070 VDD) with cgate_v at 0.925 V. A level-set C_gate was not built.
+- D2 falls 60 to 74 mV below VSSA at the start of track (MD2P and the gates on D2, 1.056 VDD at ff_hot on commit d2687d2). The gates of the 20 um QB hold devices on D2 couple the fall of QB into D2, which only the long-channel MD2N holds. Smaller hold devices, or a buffer on D2 for them, would cure it.
+- HB dips 50 to 60 mV below VSSA at the start of track (MHR, 1.05 VDD), from the PB kick into HC and KB's fall through MHP, since only the slow MHR holds HB.
+- W and Y rise 50 to 80 mV over VDDA at the start of track (M1's source to well, 1.044 VDD at tt and ff_hot).
+- QD_Y falls 70 to 80 mV below VSSA when P1D falls at the start of hold (1.066 VDD at tt, 1.068 VDD at ff_hot, 1.064 VDD at ss_cold). A keeper that gives QD_Y its DC path without starting it at 0 V, or a larger capacitor on it, is the next step, and the RC delay inverters T1 and T2 still overshoot by about 45 mV.
+- At start-up QB goes about 65 mV below VSSA at the first return of A at ff_hot (1.050 VDD), and at ss_cold SB2_X about 60 mV over VDDA at the end of the supply ramp (1.058 VDD).
