@@ -87,7 +87,7 @@ The attempts below start from commit e60d793, whose DAC also connects PHI1 and s
 
    The power-down current stays at 2.48 uA against 5 uA (`signoff sim signoff/tisma.toml powerdown --corner ff_hot --samples 0 -j 1`, schematic of commit 1b7ef62, 2026-12-26).
 
-   The same command on commit d2687d2, which lacks only the QD_Y keeper, gave 1.0578 at tt (MGPP, 1.269 V gate to source at 11.34 us, sfdr_db 123.29) and 1.0560 at ff_hot (MD2P, 1.394 V drain to source at 26.38 us, sfdr_db 113.16). The QD_Y keeper therefore costs 0.008 at tt and 0.012 at ff_hot. QD_Y now starts from QD's 0 V instead of about |Vtp| when P1D falls at the start of hold, and the fall of P1D kicks it 79 mV below VSSA at tt and 90 mV at the first hold at ff_hot. It stays, because without it no figure was had at ss_cold. Attempt 3 is kept, since stress_ratio is lower at every corner than the 1.149, 1.286 and 1.253 of the circuit before and sfdr_db stays far above 76 dB. The change has a cost in timing. HG opens the A switch only 0.11 ns before G starts its return at tt and ff_hot (0.41 ns at tt before), and at ss_cold G starts 0.17 ns before, as in attempt 2. W is back 0.6 to 0.7 ns before phi2 (about 1 ns before). At the start of track G still leaves its hold level before W, by 0.64 ns at tt, 0.32 ns at ff_hot and 2.99 ns at ss_cold.
+   The same command on commit d2687d2, which lacks only the QD_Y keeper, gave 1.0578 at tt (MGPP, 1.269 V gate to source at 11.34 us, sfdr_db 123.29) and 1.0560 at ff_hot (MD2P, 1.394 V drain to source at 26.38 us, sfdr_db 113.16). The QD_Y keeper therefore costs 0.008 at tt and 0.012 at ff_hot. QD_Y now starts from QD's 0 V instead of about |Vtp| when P1D falls at the start of hold, and the fall of P1D kicks it 79 mV below VSSA at tt and 90 mV at the first hold at ff_hot. It stays, because without it no figure was had at ss_cold. Attempt 3 is kept, since stress_ratio is lower at every corner than the 1.149, 1.286 and 1.253 of the circuit before and sfdr_db stays far above 76 dB. The change has a cost in timing. HG opens the A switch only 0.11 ns before G starts its return at tt and ff_hot (it was 0.41 ns at tt), and at ss_cold G starts 0.17 ns before, as in attempt 2. W is back 0.6 to 0.7 ns before phi2 (it was about 1 ns). At the start of track G still leaves its hold level before W, by 0.64 ns at tt, 0.32 ns at ff_hot and 2.99 ns at ss_cold.
 
 What is left
 ------------
@@ -99,5 +99,6 @@ The figure cannot fall below 1.0. In hold W sits at VDDA, so at an input of 0 V 
 - D2 falls 60 to 74 mV below VSSA at the start of track (MD2P and the gates on D2, 1.056 VDD at ff_hot on commit d2687d2). The gates of the 20 um QB hold devices on D2 couple the fall of QB into D2, which only the long-channel MD2N holds. Smaller hold devices, or a buffer on D2 for them, would cure it.
 - HB dips 50 to 60 mV below VSSA at the start of track (MHR, 1.05 VDD), from the PB kick into HC and KB's fall through MHP, since only the slow MHR holds HB.
 - W and Y rise 50 to 80 mV over VDDA at the start of track (M1's source to well, 1.044 VDD at tt and ff_hot).
-- QD_Y falls 70 to 80 mV below VSSA when P1D falls at the start of hold (1.066 VDD at tt, 1.068 VDD at ff_hot, 1.064 VDD at ss_cold). A keeper that gives QD_Y its DC path without starting it at 0 V, or a larger capacitor on it, is the next step, and the RC delay inverters T1 and T2 still overshoot by about 45 mV.
+- QD_Y falls 70 to 90 mV below VSSA when P1D falls at the start of hold (1.066 VDD at tt, 1.068 VDD at ff_hot, 1.064 VDD at ss_cold). A keeper that gives QD_Y its DC path without starting it at 0 V, or a larger capacitor on it, is the next step.
+- The RC delay inverters T1 and T2 still overshoot by about 45 mV.
 - At start-up QB goes about 65 mV below VSSA at the first return of A at ff_hot (1.050 VDD), and at ss_cold SB2_X about 60 mV over VDDA at the end of the supply ramp (1.058 VDD).
