@@ -47,7 +47,7 @@ Every row of the configuration is judged at these corners with its own limit. Fi
 Loop blocks
 -----------
 
-OTA1, OTA2, the DAC with the stage-2 switches, and the comparator, each run with `signoff sim benches/crossings.toml BENCH --corner CORNER -j 1` (ota1_step with `--samples 0`) on 2026-12-25, on the circuits described in OTA1 headroom, gain and noise, OTA2 headroom and settling, and Stage-2 feedback DAC. The three specification corners are given for comparison, from `signoff sim signoff/tisma.toml BENCH --corner CORNER -j 1` on the same circuits.
+OTA1, OTA2, the DAC with the stage-2 switches, and the comparator, each run with `signoff sim benches/crossings.toml BENCH --corner CORNER -j 1` (ota1_step with `--samples 0`) on 2026-12-25, on the circuits described in OTA1 headroom, gain and noise, OTA2 headroom and settling, and Stage-2 feedback DAC. The three specification corners are given for comparison, from `signoff sim signoff/tisma.toml BENCH --corner CORNER -j 1` on the same circuits. OTA1's rows are from the same commands (with `--samples 0` for both OTA1 benches) on 2026-12-26, on the schematic of commit c6520cd, whose input pair is 800 um x 0.5 um.
 
 .. list-table::
    :header-rows: 1
@@ -63,85 +63,85 @@ OTA1, OTA2, the DAC with the stage-2 switches, and the comparator, each run with
      - ss_cold_passives_bcs
      - ff_hot_passives_wcs
    * - ota1_gain_corners (at least 66 dB)
-     - 76.1
-     - 75.1
-     - 76.4
-     - 73.0
+     - 78.7
      - 78.1
-     - 73.4
-     - 78.4
-     - 75.4
-     - 76.4
+     - 78.7
+     - 75.3
+     - 81.1
+     - 75.6
+     - 81.3
+     - 78.3
+     - 78.5
    * - ota1_stability (at least 60 deg)
-     - 82.2
-     - 77.9
-     - 82.8
-     - 79.9
-     - 81.9
-     - 82.4
-     - 81.9
-     - 77.8
-     - 84.0
+     - 78.3
+     - 73.3
+     - 80.4
+     - 75.8
+     - 77.1
+     - 79.1
+     - 79.5
+     - 73.3
+     - 80.9
    * - ota1_cm_stability (at least 45 deg)
-     - 95.7
-     - 95.1
      - 96.9
-     - 95.6
-     - 94.2
-     - 97.9
+     - 96.8
+     - 97.8
+     - 96.9
+     - 95.5
+     - 98.8
+     - 97.1
+     - 98.3
      - 96.1
-     - 97.3
-     - 94.8
    * - ota1_saturation (at least 50 mV)
      - 104
      - 67
      - 63
-     - 69
-     - 103
+     - 70
+     - 102
      - 61
      - 116
-     - 81
+     - 82
      - 93
    * - ota1_noise (at most 7 uV)
-     - 6.04
-     - 5.34
-     - 6.52
-     - 6.91
-     - 5.32
-     - 6.56
-     - 5.04
-     - 5.38
-     - 6.44
+     - 5.10
+     - 4.40
+     - 5.61
+     - 5.92
+     - 4.37
+     - 5.66
+     - 4.15
+     - 4.40
+     - 5.58
    * - ota1_unity (at least 30 MHz)
-     - 33.1
-     - 37.3
-     - 31.1
-     - 27.6, missed
-     - 37.5
-     - 30.7
-     - 41.2
-     - 41.3
-     - 27.9, missed
+     - 46.6
+     - 55.4
+     - 42.3
+     - 38.4
+     - 55.7
+     - 41.6
+     - 59.6
+     - 61.3
+     - 37.9
    * - ota1_settling (at most 0.05 %)
-     - 0.00019
-     - 0.00053
+     - 0.00027
+     - 0.00059
      - 0.00006
-     - 0.00037
-     - 0.00090
-     - 0.00041
+     - 0.00021
+     - 0.00098
+     - 0.00017
      - 0.00018
-     - 0.00030
-     - 0.00026
+     - 0.00036
+     - 0.00001
    * - ota1_step_ratio (0.99 to 1.01)
-     - 1.001
-     - 1.000
-     - 1.002
-     - 1.003
-     - 1.000
-     - 1.003
-     - 1.000
-     - 1.000
-     - 1.003
+     - 0.999
+     - 0.999
+     - 0.999
+     - 0.999
+     - 0.999
+     - 0.999
+     - 0.999
+     - 1.086, missed
+     - 0.999
    * - ota2_stability (at least 60 deg)
      - 64.4
      - 65.2
@@ -215,7 +215,7 @@ OTA1, OTA2, the DAC with the stage-2 switches, and the comparator, each run with
 
 The first pass at the crossings found three faults, each mended and described in its block's note: OTA1's booster input device had 36 mV of saturation margin at ss_hot_low, OTA2's cascode had 19 to 20 mV at 1.08 V and 85 C (stage2_step 0.9825 at ss_hot_low, stage2_memory 0.555 % at ff_hot_low), and the stage-2 top-plate short settled with a 17 ns time constant at ss_hot_low.
 
-OTA1's unity gain is still under 30 MHz at ss_hot_low (27.6 MHz) and ff_hot_passives_wcs (27.9 MHz). The plan asks for 30 MHz at ff_hot, where the row is judged in CI and passes with 31.1 MHz. Both misses pair slow or hot devices with the largest capacitors, which lowers the loop's unity gain. The settling that the unity gain stands for is met there with a wide margin (0.00037 % and 0.00026 % against 0.05 %), so OTA1's current was not raised. The miss stays on the pending list under corner_crossings.
+OTA1's unity gain was under 30 MHz at ss_hot_low (27.6 MHz) and ff_hot_passives_wcs (28.0 MHz), where hot or slow devices meet the largest capacitors. The input pair now has the same gate area in a shorter, wider channel, which raises its gm and lowers its gate capacitance on the virtual grounds, and the loop's unity gain is at least 37.9 MHz at every corner (OTA1 headroom, gain and noise). ota1_step_ratio is now missed at ss_cold_passives_bcs (1.086). With the input at mid-scale each clock adds about -11 mV to the output whatever the DAC bit (steps of +0.123 and -0.145 V in place of 0.133 V), and with the input at -FS the output moves by 0.127 V instead of 0.267 V. The same deck with the earlier input pair gives 1.086 as well, and the step ratio was 1.000 there on the circuits of 2026-12-25, so the fault came with a change merged since, not with OTA1. The sampled input is the likely place, but it was not traced. It stays on the pending list under corner_crossings.
 
 Clock generator
 ---------------

@@ -1,7 +1,7 @@
 OTA1 headroom, gain and noise
 =============================
 
-OTA1 is a folded cascode with PMOS inputs (400 um x 1 um each), NMOS folding sinks and a PMOS cascode load. Only the NMOS cascode (MNCP, MNCN) is gain-boosted. Each booster is a PMOS pair (MGR on the reference VFP, MGF on the folding node) with an NMOS mirror load (MGD, MGO), and its output drives the cascode gate. VFP is 5 uA through an rppd resistor.
+OTA1 is a folded cascode with PMOS inputs (800 um x 0.5 um each), NMOS folding sinks and a PMOS cascode load. Only the NMOS cascode (MNCP, MNCN) is gain-boosted. Each booster is a PMOS pair (MGR on the reference VFP, MGF on the folding node) with an NMOS mirror load (MGD, MGO), and its output drives the cascode gate. VFP is 5 uA through an rppd resistor.
 
 Every device of the signal path and the gain boost must keep 50 mV between Vds and Vdsat at every corner, and the loop testbench prints the smallest of these margins (sat_margin_mv, from PSP's vsat in both phases), which a wrong bias fails.
 
@@ -43,8 +43,8 @@ Testbench figures
 
 Gain and phase margin alone can miss a wrong bias: the first circuit met the locked gain row at ss_cold with two devices out of saturation there. sat_margin_mv names the device with the smallest margin in the run log, and an own row holds it at 50 mV or more at every corner. ota1_step could miss a wrong capacitor ratio, DAC level or polarity, because error_pct is relative to the step the circuit actually made. It now prints step_ratio, the step over VREF Cs1 / Ci1, held by an own row between 0.99 and 1.01.
 
-Results
--------
+Results with the 400 um x 1 um input pair
+-----------------------------------------
 
 Figures from ota1_loop and ota1_step, schematic, run on 2026-12-25 with `signoff sim signoff/tisma.toml BENCH --corner CORNER -j 1` at tt, ss_cold and ff_hot and `signoff sim benches/crossings.toml BENCH --corner CORNER -j 1` at the crossings of the ranges (ota1_step with `--samples 0` there). The schematic is the one of this note, with OTA2 and the stage-2 top-plate short of OTA2 headroom and settling.
 
@@ -178,3 +178,146 @@ The fixed-seed mismatch run at tt (8 samples, `signoff sim signoff/tisma.toml ot
 ota1_unity is held at ff_hot only, where Tisma architecture (Blocks) sets the bound. At ss_hot_low and ff_hot_passives_wcs the loop unity gain is 27.6 and 27.9 MHz, because the integrating capacitors are at their largest there and the input pair's gm per current at its lowest. The settling those corners need is met by far (error_pct 0.0004 % and 0.0003 %). Noise is closest to its limit at ss_hot_low (6.91 uV).
 
 OTA1 draws 433 uA at tt in the loop testbench against the 400 uA of Tisma architecture (Blocks). The tail and the two PMOS sources take 400 uA, and the bias branches (IBIAS diode, VBN, VFP and the two booster tails) the other 33 uA.
+
+Design failure: loop unity gain at 85 C with the largest capacitors
+-------------------------------------------------------------------
+
+The loop's unity gain was 27.6 MHz at ss_hot_low and 28.0 MHz at ff_hot_passives_wcs, against 30 MHz. Phase 2 sets it, where it is roughly gm1 b / CL, with b = Ci1 / (Ci1 + Cs1 + Cin) and CL the output load plus Ci1 in series with Cs1 + Cin. Cin is mostly the input pair's own gate. At 100 uA each the 400 um x 1 um pair sat in moderate inversion. At ss_hot_low it gave 1.59 mS (gm/Id 16 /V) with 2.17 pF of gate capacitance per side, against Cs1 of 4 pF. Heat lowers gm/Id, and the wcs capacitors raise Cs1, Ci1 and the load together (ff_hot to ff_hot_passives_wcs took 31.1 MHz down to 28.0 MHz), so both crossings fell short.
+
+Raising the tail current would break the budget of Tisma architecture (Blocks), a 200 uA tail with sinks of at least the tail, and a smaller CMFB sense capacitor would disturb the start-up that sets READY at clock 56. The input pair is now 800 um x 0.5 um (40 fingers of 10 um by 1 um became 80 fingers of 10 um by 0.5 um), the same 400 um2 of gate. At ss_hot_low it gives 2.15 mS (gm/Id 21.5 /V) with 1.41 pF of gate capacitance, and the unity gain rose to 38.4 MHz. Only MINP and MINN changed. A 560 um x 0.72 um pair, tried the same way, gave 33.4 MHz at both crossings and so less margin. The costs are small:
+
+- Power is unchanged, since every current is the same.
+- The pair's own saturation margin fell from 241 to 195 mV at ss_hot_low and from 197 to 149 mV at ff_hot_low. It is never the smallest, and the tail gained about 60 mV.
+- The phase margin fell by 3 to 5 deg, to 73.3 deg at ss_cold and ss_cold_passives_bcs.
+- The gain rose by 2 to 3 dB, and the noise fell at every corner (6.90 to 5.92 uV at ss_hot_low). We did not break the new noise down by device.
+
+gm, gm/Id and the gate capacitance are from PSP's operating point in the loop testbench's deck at ss_hot_low, run by hand with ngspice with only the pair changed. The table gives every OTA1 figure on the schematic of commit c6520cd, run on 2026-12-26 with `signoff sim signoff/tisma.toml BENCH --corner CORNER --samples 0 -j 1` at tt, ss_cold and ff_hot and `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0 -j 1` at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot_low
+     - ss_cold_high
+     - ff_hot_low
+     - ff_cold_high
+     - ss_cold_passives_bcs
+     - ff_hot_passives_wcs
+   * - dc_gain_db (ota1_gain_corners)
+     - at least 66 dB
+     - 78.7
+     - 78.1
+     - 78.7
+     - 75.3
+     - 81.1
+     - 75.6
+     - 81.3
+     - 78.3
+     - 78.5
+   * - pm_deg (ota1_stability)
+     - at least 60 deg
+     - 78.3
+     - 73.3
+     - 80.4
+     - 75.8
+     - 77.1
+     - 79.1
+     - 79.5
+     - 73.3
+     - 80.9
+   * - cm_pm_deg (ota1_cm_stability)
+     - at least 45 deg
+     - 96.9
+     - 96.8
+     - 97.8
+     - 96.9
+     - 95.5
+     - 98.8
+     - 97.1
+     - 98.3
+     - 96.1
+   * - unity_mhz (ota1_unity)
+     - at least 30 MHz
+     - 46.6
+     - 55.4
+     - 42.3
+     - 38.4
+     - 55.7
+     - 41.6
+     - 59.6
+     - 61.3
+     - 37.9
+   * - sat_margin_mv (ota1_saturation)
+     - at least 50 mV
+     - 104
+     - 67
+     - 63
+     - 70
+     - 102
+     - 61
+     - 116
+     - 82
+     - 93
+   * - noise_uv (ota1_noise)
+     - at most 7 uV
+     - 5.10
+     - 4.40
+     - 5.61
+     - 5.92
+     - 4.37
+     - 5.66
+     - 4.15
+     - 4.40
+     - 5.58
+   * - supply_ua_phase2
+     -
+     - 434
+     - 426
+     - 439
+     - 433
+     - 431
+     - 436
+     - 435
+     - 426
+     - 439
+   * - error_pct (ota1_settling)
+     - at most 0.05 %
+     - 0.00027
+     - 0.00059
+     - 0.00006
+     - 0.00021
+     - 0.00098
+     - 0.00017
+     - 0.00018
+     - 0.00036
+     - 0.00001
+   * - step_ratio (ota1_step_ratio)
+     - 0.99 to 1.01
+     - 0.9989
+     - 0.9993
+     - 0.9988
+     - 0.9990
+     - 0.9992
+     - 0.9988
+     - 0.9992
+     - 1.0856, missed
+     - 0.9990
+   * - worst_error_pct
+     -
+     - 0.00049
+     - 0.00251
+     - 0.00008
+     - 0.00019
+     - 0.00255
+     - 0.00102
+     - 0.00120
+     - 0.00024
+     - 0.00049
+
+The fixed-seed mismatch run at tt (8 samples, `signoff sim signoff/tisma.toml ota1_step --corner tt --samples 8 -j 2`, same day and schematic) gave error_pct from 0.00023 % to 0.00038 % (limit 0.05 %).
+
+The step ratio is missed at ss_cold_passives_bcs. With the input at mid-scale each clock adds about -11 mV to the output whatever the DAC bit, and the -FS input moves the output by 0.127 V instead of 0.267 V. The same deck with the 400 um x 1 um pair gives 1.086 too, and the step ratio there was 1.000 on the circuits of 2026-12-25, so OTA1 is not the cause. The fault is recorded in Crossings of the ranges.
