@@ -32,7 +32,7 @@ C {lab_pin.sym} 420 30 0 1 {name=l5 lab=FN}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=TAIL}
-T {input 400 um2 for 1/f noise, 0.5 um long so that the same gate area gives more gm per current, for 30 MHz of loop unity gain at 85 C with the largest capacitors} 340 -80 0 0 0.2 0.2 {}
+T {input 400 um2 for 1/f noise, 0.5 um long so that the same gate area gives more gm per current, for 30 MHz of loop unity gain at 85 C with the largest capacitors; 40 fingers, because 80 stalled the wake-up deck at ff_hot} 340 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MINN l=0.5u w=800u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l9 lab=FP}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=INN}

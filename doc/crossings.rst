@@ -47,7 +47,7 @@ Every row of the configuration is judged at these corners with its own limit. Fi
 Loop blocks
 -----------
 
-OTA1, OTA2, the DAC with the stage-2 switches, and the comparator, each run with `signoff sim benches/crossings.toml BENCH --corner CORNER -j 1` (ota1_step with `--samples 0`) on 2026-12-25, on the circuits described in OTA1 headroom, gain and noise, OTA2 headroom and settling, and Stage-2 feedback DAC. The three specification corners are given for comparison, from `signoff sim signoff/tisma.toml BENCH --corner CORNER -j 1` on the same circuits. OTA1's rows are from the same commands (with `--samples 0` for both OTA1 benches) on 2026-12-26, on the schematic of commit c6520cd, whose input pair is 800 um x 0.5 um.
+OTA1, OTA2, the DAC with the stage-2 switches, and the comparator, each run with `signoff sim benches/crossings.toml BENCH --corner CORNER -j 1` (ota1_step with `--samples 0`) on 2026-12-25, on the circuits described in OTA1 headroom, gain and noise, OTA2 headroom and settling, and Stage-2 feedback DAC. The three specification corners are given for comparison, from `signoff sim signoff/tisma.toml BENCH --corner CORNER -j 1` on the same circuits. OTA1's rows are from the same commands (with `--samples 0` for both OTA1 benches) on 2026-12-26, on the schematic of commit 85256f7, whose input pair is 800 um x 0.5 um.
 
 .. list-table::
    :header-rows: 1
@@ -63,35 +63,35 @@ OTA1, OTA2, the DAC with the stage-2 switches, and the comparator, each run with
      - ss_cold_passives_bcs
      - ff_hot_passives_wcs
    * - ota1_gain_corners (at least 66 dB)
-     - 78.7
-     - 78.1
-     - 78.7
+     - 78.6
+     - 78.0
+     - 78.6
      - 75.3
-     - 81.1
-     - 75.6
-     - 81.3
-     - 78.3
+     - 81.0
+     - 75.5
+     - 81.2
+     - 78.2
      - 78.5
    * - ota1_stability (at least 60 deg)
-     - 78.3
-     - 73.3
-     - 80.4
-     - 75.8
-     - 77.1
-     - 79.1
-     - 79.5
-     - 73.3
-     - 80.9
+     - 78.5
+     - 73.6
+     - 80.6
+     - 76.1
+     - 77.4
+     - 79.3
+     - 79.6
+     - 73.6
+     - 81.1
    * - ota1_cm_stability (at least 45 deg)
-     - 96.9
-     - 96.8
-     - 97.8
-     - 96.9
-     - 95.5
-     - 98.8
      - 97.1
-     - 98.3
-     - 96.1
+     - 97.2
+     - 97.9
+     - 97.2
+     - 95.7
+     - 99.1
+     - 97.3
+     - 98.7
+     - 96.2
    * - ota1_saturation (at least 50 mV)
      - 104
      - 67
@@ -103,34 +103,34 @@ OTA1, OTA2, the DAC with the stage-2 switches, and the comparator, each run with
      - 82
      - 93
    * - ota1_noise (at most 7 uV)
-     - 5.10
-     - 4.40
-     - 5.61
-     - 5.92
-     - 4.37
-     - 5.66
-     - 4.15
-     - 4.40
-     - 5.58
+     - 5.12
+     - 4.42
+     - 5.63
+     - 5.94
+     - 4.39
+     - 5.67
+     - 4.18
+     - 4.43
+     - 5.59
    * - ota1_unity (at least 30 MHz)
-     - 46.6
-     - 55.4
-     - 42.3
-     - 38.4
-     - 55.7
-     - 41.6
-     - 59.6
-     - 61.3
-     - 37.9
+     - 45.7
+     - 54.2
+     - 41.5
+     - 37.7
+     - 54.6
+     - 40.9
+     - 58.4
+     - 60.0
+     - 37.2
    * - ota1_settling (at most 0.05 %)
-     - 0.00027
-     - 0.00059
-     - 0.00006
-     - 0.00021
-     - 0.00098
+     - 0.00026
+     - 0.00060
+     - 0.00005
+     - 0.00020
+     - 0.00094
      - 0.00017
-     - 0.00018
-     - 0.00036
+     - 0.00017
+     - 0.00035
      - 0.00001
    * - ota1_step_ratio (0.99 to 1.01)
      - 0.999
@@ -140,7 +140,7 @@ OTA1, OTA2, the DAC with the stage-2 switches, and the comparator, each run with
      - 0.999
      - 0.999
      - 0.999
-     - 1.086, missed
+     - 1.085, missed
      - 0.999
    * - ota2_stability (at least 60 deg)
      - 64.4
@@ -215,7 +215,7 @@ OTA1, OTA2, the DAC with the stage-2 switches, and the comparator, each run with
 
 The first pass at the crossings found three faults, each mended and described in its block's note: OTA1's booster input device had 36 mV of saturation margin at ss_hot_low, OTA2's cascode had 19 to 20 mV at 1.08 V and 85 C (stage2_step 0.9825 at ss_hot_low, stage2_memory 0.555 % at ff_hot_low), and the stage-2 top-plate short settled with a 17 ns time constant at ss_hot_low.
 
-OTA1's unity gain was under 30 MHz at ss_hot_low (27.6 MHz) and ff_hot_passives_wcs (28.0 MHz), where hot or slow devices meet the largest capacitors. The input pair now has the same gate area in a shorter, wider channel, which raises its gm and lowers its gate capacitance on the virtual grounds, and the loop's unity gain is at least 37.9 MHz at every corner (OTA1 headroom, gain and noise). ota1_step_ratio is now missed at ss_cold_passives_bcs (1.086). With the input at mid-scale each clock adds about -11 mV to the output whatever the DAC bit (steps of +0.123 and -0.145 V in place of 0.133 V), and with the input at -FS the output moves by 0.127 V instead of 0.267 V. The same deck with the earlier input pair gives 1.086 as well, and the step ratio was 1.000 there on the circuits of 2026-12-25, so the fault came with a change merged since, not with OTA1. The sampled input is the likely place, but it was not traced. It stays on the pending list under corner_crossings.
+OTA1's unity gain was under 30 MHz at ss_hot_low (27.6 MHz) and ff_hot_passives_wcs (28.0 MHz), where hot or slow devices meet the largest capacitors. The input pair now has the same gate area in a shorter, wider channel, which raises its gm and lowers its gate capacitance on the virtual grounds, and the loop's unity gain is at least 37.2 MHz at every corner (OTA1 headroom, gain and noise). ota1_step_ratio is now missed at ss_cold_passives_bcs (1.086). With the input at mid-scale each clock adds about -11 mV to the output whatever the DAC bit (steps of +0.123 and -0.145 V in place of 0.133 V), and with the input at -FS the output moves by 0.127 V instead of 0.267 V. The same deck with the earlier input pair gives 1.086 as well, and the step ratio was 1.000 there on the circuits of 2026-12-25, so the fault came with a change merged since, not with OTA1. The sampled input is the likely place, but it was not traced. It stays on the pending list under corner_crossings.
 
 Clock generator
 ---------------

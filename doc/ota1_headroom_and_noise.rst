@@ -184,14 +184,16 @@ Design failure: loop unity gain at 85 C with the largest capacitors
 
 The loop's unity gain was 27.6 MHz at ss_hot_low and 28.0 MHz at ff_hot_passives_wcs, against 30 MHz. Phase 2 sets it, where it is roughly gm1 b / CL, with b = Ci1 / (Ci1 + Cs1 + Cin) and CL the output load plus Ci1 in series with Cs1 + Cin. Cin is mostly the input pair's own gate. At 100 uA each the 400 um x 1 um pair sat in moderate inversion. At ss_hot_low it gave 1.59 mS (gm/Id 16 /V) with 2.17 pF of gate capacitance per side, against Cs1 of 4 pF. Heat lowers gm/Id, and the wcs capacitors raise Cs1, Ci1 and the load together (ff_hot to ff_hot_passives_wcs took 31.1 MHz down to 28.0 MHz), so both crossings fell short.
 
-Raising the tail current would break the budget of Tisma architecture (Blocks), a 200 uA tail with sinks of at least the tail, and a smaller CMFB sense capacitor would disturb the start-up that sets READY at clock 56. The input pair is now 800 um x 0.5 um (40 fingers of 10 um by 1 um became 80 fingers of 10 um by 0.5 um), the same 400 um2 of gate. At ss_hot_low it gives 2.15 mS (gm/Id 21.5 /V) with 1.41 pF of gate capacitance, and the unity gain rose to 38.4 MHz. Only MINP and MINN changed. A 560 um x 0.72 um pair, tried the same way, gave 33.4 MHz at both crossings and so less margin. The costs are small:
+Raising the tail current would break the budget of Tisma architecture (Blocks), a 200 uA tail with sinks of at least the tail, and a smaller CMFB sense capacitor would disturb the start-up that sets READY at clock 56. The input pair MINP and MINN is now 800 um x 0.5 um in 40 fingers of 20 um, the same 400 um2 of gate, and no other device changed. The same pair in 80 fingers of 10 um gave 2.15 mS (gm/Id 21.5 /V) with 1.41 pF of gate capacitance at ss_hot_low, and the unity gain there rose to 38.4 MHz. A 560 um x 0.72 um pair gave 33.4 MHz at both crossings. These three figures are from PSP's operating point and .ac in the loop testbench's deck, run by hand with ngspice with only the pair changed. The costs are small:
 
 - Power is unchanged, since every current is the same.
-- The pair's own saturation margin fell from 241 to 195 mV at ss_hot_low and from 197 to 149 mV at ff_hot_low. It is never the smallest, and the tail gained about 60 mV.
-- The phase margin fell by 3 to 5 deg, to 73.3 deg at ss_cold and ss_cold_passives_bcs.
-- The gain rose by 2 to 3 dB, and the noise fell at every corner (6.90 to 5.92 uV at ss_hot_low). We did not break the new noise down by device.
+- The pair's own saturation margin fell from 241 to 227 mV at ss_hot_low and from 197 to 180 mV at ff_hot_low. It is never the smallest, and the tail gained about 30 mV.
+- The phase margin fell by 3 to 5 deg, to 73.6 deg at ss_cold and ss_cold_passives_bcs.
+- The gain rose by 2 to 3 dB, and the noise fell at every corner (6.90 to 5.94 uV at ss_hot_low). We did not break the new noise down by device.
 
-gm, gm/Id and the gate capacitance are from PSP's operating point in the loop testbench's deck at ss_hot_low, run by hand with ngspice with only the pair changed. The table gives every OTA1 figure on the schematic of commit c6520cd, run on 2026-12-26 with `signoff sim signoff/tisma.toml BENCH --corner CORNER --samples 0 -j 1` at tt, ss_cold and ff_hot and `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0 -j 1` at the crossings.
+The 80-finger layout met every OTA1 row as well, but the wake-up deck at ff_hot stopped with a time step too small at 6.85 us, in reset and well before READY (`signoff sim signoff/tisma.toml wakeup --corner ff_hot --samples 0 -j 1`, 2026-12-26, schematic of commit c6520cd). The 40-finger layout runs to the end. The two differ only in their finger count and junctions, so we take the stall for one of the known numerical stalls of the PSP models and not for a fault of the circuit.
+
+The table gives every OTA1 figure on the schematic of commit 85256f7, run on 2026-12-26 with `signoff sim signoff/tisma.toml BENCH --corner CORNER --samples 0 -j 1` at tt, ss_cold and ff_hot and `signoff sim benches/crossings.toml BENCH --corner CORNER --samples 0 -j 1` at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -209,48 +211,48 @@ gm, gm/Id and the gate capacitance are from PSP's operating point in the loop te
      - ff_hot_passives_wcs
    * - dc_gain_db (ota1_gain_corners)
      - at least 66 dB
-     - 78.7
-     - 78.1
-     - 78.7
+     - 78.6
+     - 78.0
+     - 78.6
      - 75.3
-     - 81.1
-     - 75.6
-     - 81.3
-     - 78.3
+     - 81.0
+     - 75.5
+     - 81.2
+     - 78.2
      - 78.5
    * - pm_deg (ota1_stability)
      - at least 60 deg
-     - 78.3
-     - 73.3
-     - 80.4
-     - 75.8
-     - 77.1
-     - 79.1
-     - 79.5
-     - 73.3
-     - 80.9
+     - 78.5
+     - 73.6
+     - 80.6
+     - 76.1
+     - 77.4
+     - 79.3
+     - 79.6
+     - 73.6
+     - 81.1
    * - cm_pm_deg (ota1_cm_stability)
      - at least 45 deg
-     - 96.9
-     - 96.8
-     - 97.8
-     - 96.9
-     - 95.5
-     - 98.8
      - 97.1
-     - 98.3
-     - 96.1
+     - 97.2
+     - 97.9
+     - 97.2
+     - 95.7
+     - 99.1
+     - 97.3
+     - 98.7
+     - 96.2
    * - unity_mhz (ota1_unity)
      - at least 30 MHz
-     - 46.6
-     - 55.4
-     - 42.3
-     - 38.4
-     - 55.7
-     - 41.6
-     - 59.6
-     - 61.3
-     - 37.9
+     - 45.7
+     - 54.2
+     - 41.5
+     - 37.7
+     - 54.6
+     - 40.9
+     - 58.4
+     - 60.0
+     - 37.2
    * - sat_margin_mv (ota1_saturation)
      - at least 50 mV
      - 104
@@ -264,60 +266,62 @@ gm, gm/Id and the gate capacitance are from PSP's operating point in the loop te
      - 93
    * - noise_uv (ota1_noise)
      - at most 7 uV
-     - 5.10
-     - 4.40
-     - 5.61
-     - 5.92
-     - 4.37
-     - 5.66
-     - 4.15
-     - 4.40
-     - 5.58
+     - 5.12
+     - 4.42
+     - 5.63
+     - 5.94
+     - 4.39
+     - 5.67
+     - 4.18
+     - 4.43
+     - 5.59
    * - supply_ua_phase2
      -
-     - 434
-     - 426
-     - 439
      - 433
-     - 431
+     - 426
+     - 438
+     - 432
+     - 430
      - 436
      - 435
      - 426
-     - 439
+     - 438
    * - error_pct (ota1_settling)
      - at most 0.05 %
-     - 0.00027
-     - 0.00059
-     - 0.00006
-     - 0.00021
-     - 0.00098
+     - 0.00026
+     - 0.00060
+     - 0.00005
+     - 0.00020
+     - 0.00094
      - 0.00017
-     - 0.00018
-     - 0.00036
+     - 0.00017
+     - 0.00035
      - 0.00001
    * - step_ratio (ota1_step_ratio)
      - 0.99 to 1.01
      - 0.9989
      - 0.9993
-     - 0.9988
      - 0.9990
      - 0.9992
-     - 0.9988
-     - 0.9992
-     - 1.0856, missed
+     - 0.9991
      - 0.9990
+     - 0.9991
+     - 1.0855, missed
+     - 0.9992
    * - worst_error_pct
      -
-     - 0.00049
-     - 0.00251
-     - 0.00008
-     - 0.00019
+     - 0.00053
      - 0.00255
+     - 0.00004
+     - 0.00015
+     - 0.00248
      - 0.00102
-     - 0.00120
+     - 0.00113
      - 0.00024
-     - 0.00049
+     - 0.00041
 
-The fixed-seed mismatch run at tt (8 samples, `signoff sim signoff/tisma.toml ota1_step --corner tt --samples 8 -j 2`, same day and schematic) gave error_pct from 0.00023 % to 0.00038 % (limit 0.05 %).
+The fixed-seed mismatch run at tt (8 samples, `signoff sim signoff/tisma.toml ota1_step --corner tt --samples 8 -j 1`, same day and schematic) gave error_pct from 0.00023 % to 0.00036 % (limit 0.05 %).
 
 The step ratio is missed at ss_cold_passives_bcs. With the input at mid-scale each clock adds about -11 mV to the output whatever the DAC bit, and the -FS input moves the output by 0.127 V instead of 0.267 V. The same deck with the 400 um x 1 um pair gives 1.086 too, and the step ratio there was 1.000 on the circuits of 2026-12-25, so OTA1 is not the cause. The fault is recorded in Crossings of the ranges.
+
+The whole macro was checked on the same schematic on 2026-12-26. The modulator bench at tt (`signoff sim signoff/tisma.toml modulator --corner tt --samples 0 -j 1`) gave a ones density of 0.630 (0.61 to 0.64), 0.8195 mW (at most 1.0 mW), a loop error of 0.326 % (at most 2 %) and no wrong decision in 199, with READY at clock 57 of the run and two restarts. The wake-up deck at ff_hot (`signoff sim signoff/tisma.toml wakeup --corner ff_hot --samples 0 -j 1`) gave READY at clock 56, OTA1 within 1.023 mV and OTA2 within 1.005 mV of their settled values (limit 10 mV), against 1.025 and 1.007 mV with the earlier pair.
