@@ -68,12 +68,18 @@ test:
 # begin together; each one's log and verdict are printed when all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# One run more than there are cores. The row order puts sampler_compare, the
+# longest run after the whole-macro ones, behind the eleven sampler runs, and
+# with one run a core it started about 50 minutes in. The extra run starts the
+# sampler runs beside the whole-macro runs, so sampler_compare starts earlier.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+
 signoff: netlists
 	@mkdir -p build/logs
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
 	done; \
 	for entry in $$pids; do \
 	  pid=$${entry%%:*}; name=$${entry#*:}; \

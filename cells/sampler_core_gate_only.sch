@@ -272,11 +272,11 @@ C {lab_pin.sym} 0 2130 0 0 {name=l170 lab=VSSA}
 C {capa.sym} 300 2100 0 0 {name=Cwl_kb m=1 value=10f footprint=1206 device="wire load estimate"}
 C {lab_pin.sym} 300 2070 0 0 {name=l171 lab=KB}
 C {lab_pin.sym} 300 2130 0 0 {name=l172 lab=VSSA}
-T {kicks HC across the latch at each phi1 edge: MGP is off before the pull-down acts} -60 2650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2730 0 0 {name=CKP model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+T {kicks HC across the latch at each phi1 edge: MGP is off before the pull-down acts; 7 um, since 5 um left HG unset at ss, 1.08 V, -40 C with bcs capacitors} -60 2650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2730 0 0 {name=CKP model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2700 0 0 {name=lk1 lab=HCP}
 C {lab_pin.sym} 0 2760 0 0 {name=lk2 lab=PB}
-C {sg13g2_pr/cap_cmim.sym} 300 2730 0 0 {name=CKN model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 2730 0 0 {name=CKN model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 2700 0 0 {name=lk3 lab=HCN}
 C {lab_pin.sym} 300 2760 0 0 {name=lk4 lab=PB}
 T {HG to HB while H is still boosted, isolated p-well at HB} -60 2950 0 0 0.2 0.2 {}

@@ -118,7 +118,7 @@ The first circuit was read as netlists and waveforms, and its short benches were
      - The node table left no margin against the terminal bound: gate to well was VDDA by design, C_gate was charged through a ratio that moves with supply, and a booster inverter undershot VSSA by 82 mV.
      - serious
      - C_gate's voltage is set by a level, and no non-boosted node of the booster leaves the rails.
-     - Open and listed: C_gate is still charged through a capacitor ratio and the booster logic overshoots the rails by 0.06 to 0.11 VDD. sampler_stress at every corner
+     - Open and listed: after three attempts the booster's logic nodes still leave the rails by 45 to 90 mV and C_gate is still charged through a capacitor ratio. In hold W sits at VDDA, so a 0 V input puts exactly VDD across M1's source and well, and every off device of the booster's plain logic sees exactly VDD, so the figure cannot fall below 1.0. sampler_stress at every corner
    * - 14
      - OTA1's folding sinks and gain-boost output device left saturation at the corners, and the gain was 55.3 dB at ff_hot.
      - serious

@@ -16,7 +16,7 @@ Fix
 HG is now switched inside its own domain, between H and HB:
 
 - MGP and MGZ form an inverter from HC to HG, MGQ and MGL one from HG to HC, so no device of the latch sees more than H - HB.
-- A 37 fF capacitor from the local phi1b (PB) to HC moves HC across the latch at each phi1 edge. As phi1 falls, HC rises towards H, MGP turns off and MGZ takes HG to HB, which opens the A, B and HB switches within 0.2 to 0.7 ns. As phi1 rises, HC falls and MGP sets HG to H. MGQ and MGL are weak so the kick wins, and MGQ is still strong enough to take HC down with H once HB is pulled down.
+- A capacitor from the local phi1b (PB) to HC (7 um square, about 73 fF) moves HC across the latch at each phi1 edge. As phi1 falls, HC rises towards H, MGP turns off and MGZ takes HG to HB, which opens the A, B and HB switches within 0.2 to 0.7 ns. As phi1 rises, HC falls and MGP sets HG to H. MGQ and MGL are weak so the kick wins, and MGQ is still strong enough to take HC down with H once HB is pulled down.
 - The pull-down MGN1 and MGN2 on PB is now only a keeper that holds HG at ground in hold and in power-down.
 - A returns (M4G) and HB is pulled down (HR) 0.5 ns after phi1 falls, on SB and on the inverse of P1D. MHR is slow, so HB falls over about 2 ns and HC follows H down.
 - W and B return on P2D, about 1 ns after phi1 falls.
@@ -102,3 +102,55 @@ Every figure below is from `signoff sim signoff/tisma.toml sampler --corner CORN
 With mismatch, `signoff sim signoff/tisma.toml sampler --corner tt --samples 2 -j 2` on the same commits gave 126.34 and 125.45 dB for the first two of the eight samples of sampler_sfdr_mismatch (76.11 and 76.13 dB for the Cs1 voltage, stress_ratio 1.153 and 1.148). The other six samples were not run.
 
 The stress figure is the circuit's and is unchanged, so sampler_stress stays open for the causes in "Terminal stress in the sampler and booster". The kick that M1 and the booster leave on INP after the sample (13.5 mV at tt, 20.4 mV at ff_hot) lands after the bottom plate has opened and does not reach this sample, but it disturbs the source, and it was left alone.
+
+Setting HG with slow devices and small capacitors
+-------------------------------------------------
+
+Failure
+~~~~~~~
+
+At ss MOS with 1.08 V, -40 C and the bcs capacitors, HG never set. The sampler bench gave no figure there, because its measure of HG's fall found no crossing, and the ota1_step bench, whose stage 1 has the real sampler, read a step ratio of 1.086. A copy of the sampler bench that saves HG, HC, H, INP, G and W (16 clocks, plain ngspice, schematic of commit c9db59c, 2026-12-26) showed the sampler dead in every track: HG at -0.06 V, G 0.33 V above the input instead of 0.88 V below it, and W at VDDA.
+
+The 37 fF capacitor (5 um square) from PB took HC from 1.08 V to 0.29 V within 0.25 ns of phi1's rise, and MGP began to lift HG. HG reached only 0.27 V, under the threshold of MGL, so MGL never pulled HC to HB. MGQ, whose gate is HG, brought HC back to H in about 3 ns, MGP turned off, and MGZ took HG back to HB. The kick is shared with HC's device capacitance, which the bcs corner does not shrink, and the slow cold devices need the longest time to regenerate.
+
+Fix
+~~~
+
+The kick capacitor is 7 um square (about 73 fF). In the same 16-clock deck at that crossing, 6 um and 7 um set HG in every track (HG 0.95 to 1.01 V above the input, G 0.90 to 0.92 V below it, W 0.20 to 0.23 V above it), with the circuit of commit c9db59c and with that of the third stress attempt. With 5 um, doubling MGP's width or halving MGZ's did not set HG. With the fix, `signoff sim benches/crossings.toml ota1_step --corner ss_cold_passives_bcs --samples 0 -j 1` gave a step ratio of 0.9992 (2026-12-26, schematic).
+
+The larger kick also takes HC further below HB at the start of track, where MGP and MGQ see H minus HC. At the three corners (`signoff sim signoff/tisma.toml sampler --corner CORNER --samples 0 -j 1`, schematic, 2026-12-26) it cost stress and gained timing against the third stress attempt with 5 um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 5 um / 7 um
+     - ss_cold, 5 um / 7 um
+     - ff_hot, 5 um / 7 um
+   * - stress_ratio
+     - 1.066 / 1.171
+     - 1.072 / 1.196
+     - 1.068 / 1.114
+   * - worst device, 7 um
+     - MGPP, 1.405 V gate to source
+     - MGPN, 1.292 V gate to source
+     - MGPN, 1.471 V gate to source
+   * - sfdr_db
+     - 121.71 / 126.77
+     - 120.32 / 118.15
+     - 113.02 / 114.60
+   * - HG opens the A switch before G returns (ns)
+     - 0.11 / 0.42
+     - -0.17 / 0.60
+     - 0.11 / 0.25
+   * - G leaves its hold level ahead of W (ns)
+     - 0.64 / 0.30
+     - 2.99 / 0.78
+     - 0.32 / 0.15
+   * - G's fall, 10 to 90 % (ns)
+     - 2.04 / 1.87
+     - 4.42 / 2.47
+     - 1.87 / 1.79
+
+We kept 7 um. A sampler that does not sample at one crossing, and a G that returns before the A switch opens at ss_cold, are faults of function, while the stress figure cannot reach 1.0 in this topology (note "Terminal stress in the sampler and booster"). A clamp that keeps HC from falling below HB would recover the stress and was not built.
+

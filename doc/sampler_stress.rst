@@ -94,7 +94,7 @@ What is left
 
 The figure cannot fall below 1.0. In hold W sits at VDDA, so at an input of 0 V (the input range per side is 0 to 0.8 V) M1's source-to-well voltage is exactly VDD, and every off device of every plain CMOS gate of the booster sees exactly VDD. Any node that leaves a rail by a few millivolts lifts the figure above 1.0. What is left after attempt 3, from a listing of each device's worst terminal pair over the whole record of the runs above:
 
-- The HG latch sets the figure at ss_cold and comes next after QD_Y at tt. At the start of track PB's kick through CKP takes HC 70 to 80 mV below HB, so MGP and MGQ see H minus HC, 1.269 V at tt and 1.158 V at ss_cold. A smaller CKP would cure it, but the same kick sets how fast HG opens at the end of track, where the margin is now 0.11 ns or less. It was not tried.
+- The HG latch sets the figure at every corner since its kick capacitor CKP went from 5 um to 7 um square, after the third attempt, because with 5 um HG never set at ss MOS, 1.08 V, -40 C with bcs capacitors (note "Order of the sampler's switches at the end of track"). At the start of track PB's kick takes HC below HB, so MGP and MGQ see H minus HC. With 5 um that was 1.269 V at tt and 1.158 V at ss_cold. With 7 um the figure is 1.171 at tt (MGPP, 1.405 V gate to source), 1.196 at ss_cold (MGPN, 1.292 V) and 1.114 at ff_hot (MGPN, 1.471 V), from `signoff sim signoff/tisma.toml sampler --corner CORNER --samples 0 -j 1` on the schematic, 2026-12-26. The larger kick opens HG 0.25 to 0.6 ns before G returns at every corner, where 5 um left -0.17 ns at ss_cold. A clamp that holds HC at HB would cure the stress and was not built.
 - C_gate is still set by a capacitor ratio. At ss_cold M1's gate-well voltage reaches 1.155 V (1.070 VDD) with cgate_v at 0.925 V. A level-set C_gate was not built.
 - D2 falls 60 to 74 mV below VSSA at the start of track (MD2P and the gates on D2, 1.056 VDD at ff_hot on commit d2687d2). The gates of the 20 um QB hold devices on D2 couple the fall of QB into D2, which only the long-channel MD2N holds. Smaller hold devices, or a buffer on D2 for them, would cure it.
 - HB dips 50 to 60 mV below VSSA at the start of track (MHR, 1.05 VDD), from the PB kick into HC and KB's fall through MHP, since only the slow MHR holds HB.

@@ -97,6 +97,39 @@ We measured the effect on the first 40 clocks after READY at tt and ss_cold. The
 
 Without the breakpoints the integration held the latch balanced at 5 strobes in 40 at tt and at one at ss_cold, and lost 7 and 3 decisions. With them no decision was lost in the 200 clocks after READY at any of the three corners, and the slowest regeneration was 0.39, 0.95 and 0.22 ns at tt, ss_cold and ff_hot.
 
+Tolerance of the sampler benches
+--------------------------------
+
+The sampler bench may run at reltol=3e-4 only if its held samples stay within 30 uV of a run at 1e-4 at every corner. We ran it at 3e-4 (an `option reltol=3e-4` line before `tran`) with `signoff sim signoff/tisma.toml sampler --corner CORNER --samples 0 -j 1` on the schematic of commit c9db59c, 2026-12-26, and compared it with the CI run on ac76fe3 at 1e-4, whose circuit and bench are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest held-sample difference
+     - sfdr_db, 1e-4 / 3e-4
+     - stress_ratio, 1e-4 / 3e-4
+     - Points a clock, 1e-4 / 3e-4
+   * - tt
+     - 21.7 uV
+     - 127.59 / 124.06
+     - 1.1489 / 1.1012
+     - 1116 / 792
+   * - ff_hot
+     - 17.8 uV
+     - 114.64 / 114.55
+     - 1.2525 / 1.2324
+     - 1116 / 807
+   * - ss_cold
+     - none
+     - 122.32 / none
+     - 1.2863 / none
+     - 1116 / none
+
+At ss_cold the run at 3e-4 stopped at 16.03 us with a time step too small. At tt and ff_hot the held samples agree, but the stress figure reads 0.02 to 0.05 lower, because its worst is a kick of under a nanosecond on a node with almost no capacitance (MGN1's drain under the HG keeper), which the coarser steps cut short. A tolerance that lowers the stress figure would pass a circuit that the bound fails, and a run took 16 minutes against 18 under the same load, so the sampler bench stays at 1e-4.
+
+The comparison bench (sampler_compare) runs at tt only and prints no stress figure. At 3e-4 both of its samplers' held samples were within 29.0 uV of the CI run at 1e-4 on the circuit of c9db59c, with sfdr_db 116.83 against 117.26, gate_only_sfdr_db 102.80 against 102.96, and 799 points a clock against 1126 (23.4 minutes of one core under a full load, against 27). On the circuit with the third stress attempt and the larger HC kick capacitor the same run stopped at 1.19 us with a time step too small (`signoff sim signoff/tisma.toml sampler_compare --corner tt --samples 0 -j 1`, 2026-12-26), so the comparison bench stays at 1e-4 too.
+
 CI time
 -------
 
