@@ -68,11 +68,12 @@ test:
 # begin together; each one's log and verdict are printed when all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# One run more than there are cores. The row order puts sampler_compare, the
-# longest run after the whole-macro ones, behind the eleven sampler runs, and
-# with one run a core it started about 50 minutes in. The extra run starts the
-# sampler runs beside the whole-macro runs, so sampler_compare starts earlier.
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+# Every run of the long rows starts at once and the runs share the cores.
+# The locked row order puts sampler_compare, the longest run after the
+# whole-macro ones, behind the eleven sampler runs; with one run a core it
+# started about 50 minutes in and set the end of CI. The 21 long runs take
+# about twice their CPU time this way, which their benches' time-outs allow.
+SIGNOFF_JOBS ?= 24
 
 signoff: netlists
 	@mkdir -p build/logs
