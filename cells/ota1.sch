@@ -55,7 +55,7 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l21 lab=OUTP}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=VBNCP}
 C {lab_pin.sym} 2020 30 0 1 {name=l23 lab=FP}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=VSSA}
-T {boosted cascode 100 uA, L 1 um lowers Vt and Vgs so the booster output device stays saturated} 1940 -80 0 0 0.2 0.2 {}
+T {boosted cascode 100 uA, L 0.5 um lowers Vt and Vgs so the booster output device stays saturated} 1940 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPCP l=1u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 1 {name=l25 lab=OUTP}
 C {lab_pin.sym} 2380 0 0 0 {name=l26 lab=VBPC}

@@ -140,7 +140,7 @@ OTA1, OTA2, the DAC with the stage-2 switches, and the comparator, each run with
      - 0.999
      - 0.999
      - 0.999
-     - 1.085, missed
+     - 0.999 (1.085 before the HG fix)
      - 0.999
    * - ota2_stability (at least 60 deg)
      - 64.4
@@ -215,7 +215,7 @@ OTA1, OTA2, the DAC with the stage-2 switches, and the comparator, each run with
 
 The first pass at the crossings found three faults, each mended and described in its block's note: OTA1's booster input device had 36 mV of saturation margin at ss_hot_low, OTA2's cascode had 19 to 20 mV at 1.08 V and 85 C (stage2_step 0.9825 at ss_hot_low, stage2_memory 0.555 % at ff_hot_low), and the stage-2 top-plate short settled with a 17 ns time constant at ss_hot_low.
 
-OTA1's unity gain was under 30 MHz at ss_hot_low (27.6 MHz) and ff_hot_passives_wcs (28.0 MHz), where hot or slow devices meet the largest capacitors. The input pair now has the same gate area in a shorter, wider channel, which raises its gm and lowers its gate capacitance on the virtual grounds, and the loop's unity gain is at least 37.2 MHz at every corner (OTA1 headroom, gain and noise). ota1_step_ratio is now missed at ss_cold_passives_bcs (1.086). With the input at mid-scale each clock adds about -11 mV to the output whatever the DAC bit (steps of +0.123 and -0.145 V in place of 0.133 V), and with the input at -FS the output moves by 0.127 V instead of 0.267 V. The same deck with the earlier input pair gives 1.086 as well, and the step ratio was 1.000 there on the circuits of 2026-12-25, so the fault came with a change merged since, not with OTA1. The sampled input is the likely place, but it was not traced. It stays on the pending list under corner_crossings.
+OTA1's unity gain was under 30 MHz at ss_hot_low (27.6 MHz) and ff_hot_passives_wcs (28.0 MHz), where hot or slow devices meet the largest capacitors. The input pair now has the same gate area in a shorter, wider channel, which raises its gm and lowers its gate capacitance on the virtual grounds, and the loop's unity gain is at least 37.2 MHz at every corner (OTA1 headroom, gain and noise). ota1_step_ratio was missed at ss_cold_passives_bcs (1.086) on the circuit with the new pair, and with the earlier pair too. Its stage 1 has the real sampler, and the plate switches' bootstrap HG never set there, so M1 sampled with its gate 0.33 V above the input (note "Order of the sampler's switches at the end of track", section on setting HG). With the larger kick capacitor on HC the same command gave 0.9992 (`signoff sim benches/crossings.toml ota1_step --corner ss_cold_passives_bcs --samples 0 -j 1`, schematic of commit 9233aaf, 2026-12-26). The other OTA1 figures were not rerun after that change.
 
 Clock generator
 ---------------
@@ -294,36 +294,7 @@ Every corner keeps at least 1.5 ns of non-overlap and 1 ns of lead, and the shar
 Sampler and power-down
 ----------------------
 
-The sampler bench ran at the six crossings with `nice -n 19 signoff sim benches/crossings.toml sampler powerdown --corner CORNERS --samples 0 -j 6` on b6e7b4c, 2026-12-25, at low priority beside the CI run of that commit.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - sampler_sfdr (at least 76 dB)
-     - sampler_stress (at most 1.0)
-   * - ss_hot_low
-     - 77.65
-     - 1.149, missed
-   * - ss_cold_high
-     - 78.81
-     - 1.074, missed
-   * - ff_hot_low
-     - 65.91, missed
-     - 1.210, missed
-   * - ff_cold_high
-     - 70.09, missed
-     - 1.163, missed
-   * - ss_cold_passives_bcs
-     - no figure
-     - no figure
-   * - ff_hot_passives_wcs
-     - 78.17
-     - 1.252, missed
-
-With that reading the distortion was worst with fast devices, 6 to 10 dB under the limit at ff_hot_low and ff_cold_high against 77.18 dB at ff_hot. At ss_cold_passives_bcs the bench's measure of HG's fall found no crossing, so that run gave no figure. The stress misses are on the pending list under corner_crossings with the sampler_stress row.
-
-These sampler figures are from the bench that read the voltage across Cs1 before phase 2. The bench now reads the bottom node's charge (note "Order of the sampler's switches at the end of track"), and `signoff sim benches/crossings.toml sampler --corner CORNER --samples 0 -j 1` on the schematic, 2026-12-25, with the bench of commit 269fdbd, gave the figures below. The other four crossings were not rerun.
+The sampler bench ran at the six crossings with `nice -n 19 signoff sim benches/crossings.toml sampler --corner CORNER --samples 0 -j 1` on the schematic of commit 9233aaf, 2026-12-26, which has the third stress attempt and the 7 um HC kick capacitor, and reads the bottom node's charge. The three corners are from `signoff sim signoff/tisma.toml sampler --corner CORNER --samples 0 -j 1` on the same circuit.
 
 .. list-table::
    :header-rows: 1
@@ -332,14 +303,76 @@ These sampler figures are from the bench that read the voltage across Cs1 before
      - sampler_sfdr (at least 76 dB)
      - Cs1 voltage (dB)
      - sampler_stress (at most 1.0)
+     - Worst device
+     - HG opens before G returns (ns)
+     - W back before phi2 (ns)
+   * - tt
+     - 126.77
+     -
+     - 1.171, missed
+     - MGPP, 1.405 V gate to source
+     - 0.42
+     - 0.72
+   * - ss_cold
+     - 118.15
+     -
+     - 1.196, missed
+     - MGPN, 1.292 V gate to source
+     - 0.60
+     - 0.59
+   * - ff_hot
+     - 114.60
+     -
+     - 1.114, missed
+     - MGPN, 1.471 V gate to source
+     - 0.25
+     - 0.71
+   * - ss_hot_low
+     - 128.26
+     - 76.70
+     - 1.245, missed
+     - MGPN, 1.344 V gate to source
+     - 0.75
+     - 0.56
+   * - ss_cold_high
+     - 132.32
+     - 77.21
+     - 1.152, missed
+     - MGPP, 1.520 V gate to source
+     - 0.49
+     - 0.80
    * - ff_hot_low
-     - 113.72
-     - 66.03
-     - 1.208, missed
+     - 113.67
+     - 65.46
+     - 1.190, missed
+     - MGPP, 1.285 V gate to source
+     - 0.36
+     - 0.64
    * - ff_cold_high
-     - 130.16
-     - 70.12
-     - 1.163, missed
+     - 129.27
+     - 71.05
+     - 1.103, missed
+     - MGPP, 1.456 V gate to drain
+     - 0.19
+     - 0.73
+   * - ss_cold_passives_bcs
+     - 115.36
+     - 76.10
+     - 1.165, missed
+     - MGPN, 1.259 V gate to source
+     - 0.27
+     - 0.29
+   * - ff_hot_passives_wcs
+     - 114.88
+     - 79.68
+     - 1.157, missed
+     - MGPN, 1.528 V gate to source
+     - 0.40
+     - 1.13
+
+The held samples meet sampler_sfdr with 37 dB or more to spare everywhere. The stress misses are on the pending list under corner_crossings with the sampler_stress row, and the worst device is the HG latch's MGP at every corner (note "Terminal stress in the sampler and booster").
+
+Before the fix of HG's setting, the bench gave no figure at ss_cold_passives_bcs, because HG never set there (the bench's measure of HG's fall found no crossing, on b6e7b4c and again on c9db59c). Before the third stress attempt, the same command gave sampler_sfdr 136.71, 123.52 and 115.31 dB and stress_ratio 1.149, 1.074 and 1.251 at ss_hot_low, ss_cold_high and ff_hot_passives_wcs on c9db59c (2026-12-26), and 113.72 and 130.16 dB with stress_ratio 1.208 and 1.163 at ff_hot_low and ff_cold_high with the bench of commit 269fdbd (2026-12-25).
 
 In the run on b6e7b4c the powerdown deck gave no figure: at ss_cold_high ngspice found no operating point, and the other five runs were stopped by signoff's 30-minute time-out, having had almost no processor time beside CI. Since then the deck ramps every source from 0 V with PD high. It ran at the six crossings with `signoff sim benches/crossings.toml powerdown --corner CORNERS --samples 0 -j 4` on 9585f51, 2026-12-25, and met powerdown_current everywhere. The figure is the larger of the deck's two cases (PD rising as CLK falls, and 50 ns into phase 1), which differ by under 0.1 %.
 
@@ -374,3 +407,5 @@ In the run on b6e7b4c the powerdown deck gave no figure: at ss_cold_high ngspice
      - 2.460
      - 0.640
      - 1.820
+
+The power-down deck was not rerun at the crossings after the third stress attempt and the HC kick capacitor. At ff_hot it gives 2.48 uA on that circuit (`signoff sim signoff/tisma.toml powerdown --corner ff_hot --samples 0 -j 1`, schematic of commit 9233aaf, 2026-12-26), against 2.46 uA before.

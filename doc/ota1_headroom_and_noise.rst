@@ -15,7 +15,7 @@ MGF's margin is set by Vsg(MGF) - Vgs(MNC) - Vdsat(MGF), because its source foll
 - Sinks of 160 um x 4 um (W/L 40), for a lower Vdsat and for gain and flicker, with the bias diodes MBN and MB3 at the same length.
 - VFP raised from 0.19 to 0.26 V at tt (rppd 106 um long), so the sinks keep their margin at ff_hot.
 - The cascode at 120 um x 1 um. The longer channel has a lower threshold, which lowers Vgs(MNC) by about 80 mV. It has since become 240 um x 0.5 um (below).
-- The booster pair at 5 um x 1 um with its wells on VDDA. The body effect raises |Vt| of MGF by about 90 mV, and the narrow device runs at a higher Vsg.
+- The booster pair at 5 um x 1 um with its wells on VDDA. The body effect raises the threshold of MGF by about 90 mV, and the narrow device runs at a higher Vsg.
 - The booster mirror at 2 um x 2 um, for less flicker.
 - The source-bias diode MBPC at 1 um x 1.5 um, which gives the PMOS sources 110 to 145 mV of margin.
 

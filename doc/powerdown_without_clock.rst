@@ -13,12 +13,34 @@ The ff_hot current was traced to the reset of HG, the gate of the sampler's plat
 
 The reset now turns MGP off before the pull-down acts, and the pull-down takes the local phi1b, which is high in hold and in power-down. Since PD can rise at any point of the clock, both power-down benches run two cases: PD rising as CLK falls at the end of phase 1, and PD rising 50 ns into phase 1 (in the stopped-clock bench CLK then stays high). Each case prints the time PD crossed 0.5 V and phi1 at that instant, and idd_ua is the larger of the two.
 
-| Bench | Circuit | Corner | PD at CLK fall (uA) | PD in phase 1 (uA) |
-|---|---|---|---|---|
-| powerdown | cbeeeb7 | ff_hot | 2.415 | 2.414 |
-| powerdown | 7538e73 | ff_hot | 2.418 | 2.417 |
-| powerdown_stopped | 7538e73 | ff_hot | 76.00 | 75.99 |
-| powerdown_stopped | 7538e73 with the keeper below | ff_hot | 2.039 | 2.034 |
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit
+     - Corner
+     - PD at CLK fall (uA)
+     - PD in phase 1 (uA)
+   * - powerdown
+     - cbeeeb7
+     - ff_hot
+     - 2.415
+     - 2.414
+   * - powerdown
+     - 7538e73
+     - ff_hot
+     - 2.418
+     - 2.417
+   * - powerdown_stopped
+     - 7538e73
+     - ff_hot
+     - 76.00
+     - 75.99
+   * - powerdown_stopped
+     - 7538e73 with the keeper below
+     - ff_hot
+     - 2.039
+     - 2.034
 
 On cbeeeb7 MGP was turned off by a PMOS from VDDA to HC on a phase delayed from phi1, and commit a955e05 replaced it with the kick described in "Order of the sampler's switches at the end of track". In every case phi1 was high (1.32 V) as PD rose. The runs are `signoff sim signoff/tisma.toml powerdown --corner ff_hot` and `signoff sim signoff/tisma.toml powerdown_stopped --corner ff_hot` on the schematic, 2026-12-25.
 

@@ -3,11 +3,33 @@ Terminal stress in the sampler and booster
 
 The stress figure of the sampler bench is the largest voltage between any two terminals of any MOS device of the sampler and its booster, drain-bulk and source-bulk included, over the whole record, divided by VDD. The limit of sampler_stress is 1.0. Every figure below is from `signoff sim signoff/tisma.toml sampler --corner CORNER --samples 0` on the schematic, 2026-12-25, with the circuit of commit 7538e73. The tt run used the bench of commit 90ce4f8, which reads the opening of the A switch from HG against INP.
 
-| Corner | sfdr_db | stress_ratio | Worst device | cgate_v (V) | memory_pct |
-|---|---|---|---|---|---|
-| tt | 76.05 | 1.151 | MGN1P, 1.382 V drain to source at 3.811 us | 0.943 | 0.005 |
-| ss_cold | 75.95 | 1.286 | MGN2N, 1.389 V drain to source at 4.398 us | 0.930 | 0.009 |
-| ff_hot | 76.99 | 1.252 | MGN1P, 1.652 V drain to source at 5.764 us | 1.006 | 0.002 |
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sfdr_db
+     - stress_ratio
+     - Worst device
+     - cgate_v (V)
+     - memory_pct
+   * - tt
+     - 76.05
+     - 1.151
+     - MGN1P, 1.382 V drain to source at 3.811 us
+     - 0.943
+     - 0.005
+   * - ss_cold
+     - 75.95
+     - 1.286
+     - MGN2N, 1.389 V drain to source at 4.398 us
+     - 0.930
+     - 0.009
+   * - ff_hot
+     - 76.99
+     - 1.252
+     - MGN1P, 1.652 V drain to source at 5.764 us
+     - 1.006
+     - 0.002
 
 At tt HG came within 0.25 V of INP, which opens the A switch, at least 0.41 ns before G returned.
 
@@ -87,7 +109,7 @@ The attempts below start from commit e60d793, whose DAC also connects PHI1 and s
 
    The power-down current stays at 2.48 uA against 5 uA (`signoff sim signoff/tisma.toml powerdown --corner ff_hot --samples 0 -j 1`, schematic of commit 1b7ef62, 2026-12-26).
 
-   The same command on commit d2687d2, which lacks only the QD_Y keeper, gave 1.0578 at tt (MGPP, 1.269 V gate to source at 11.34 us, sfdr_db 123.29) and 1.0560 at ff_hot (MD2P, 1.394 V drain to source at 26.38 us, sfdr_db 113.16). The QD_Y keeper therefore costs 0.008 at tt and 0.012 at ff_hot. QD_Y now starts from QD's 0 V instead of about |Vtp| when P1D falls at the start of hold, and the fall of P1D kicks it 79 mV below VSSA at tt and 90 mV at the first hold at ff_hot. It stays, because without it no figure was had at ss_cold. Attempt 3 is kept, since stress_ratio is lower at every corner than the 1.149, 1.286 and 1.253 of the circuit before and sfdr_db stays far above 76 dB. The change has a cost in timing. HG opens the A switch only 0.11 ns before G starts its return at tt and ff_hot (it was 0.41 ns at tt), and at ss_cold G starts 0.17 ns before, as in attempt 2. W is back 0.6 to 0.7 ns before phi2 (it was about 1 ns). At the start of track G still leaves its hold level before W, by 0.64 ns at tt, 0.32 ns at ff_hot and 2.99 ns at ss_cold.
+   The same command on commit d2687d2, which lacks only the QD_Y keeper, gave 1.0578 at tt (MGPP, 1.269 V gate to source at 11.34 us, sfdr_db 123.29) and 1.0560 at ff_hot (MD2P, 1.394 V drain to source at 26.38 us, sfdr_db 113.16). The QD_Y keeper therefore costs 0.008 at tt and 0.012 at ff_hot. QD_Y now starts from QD's 0 V instead of about one PMOS threshold when P1D falls at the start of hold, and the fall of P1D kicks it 79 mV below VSSA at tt and 90 mV at the first hold at ff_hot. It stays, because without it no figure was had at ss_cold. Attempt 3 is kept, since stress_ratio is lower at every corner than the 1.149, 1.286 and 1.253 of the circuit before and sfdr_db stays far above 76 dB. The change has a cost in timing. HG opens the A switch only 0.11 ns before G starts its return at tt and ff_hot (it was 0.41 ns at tt), and at ss_cold G starts 0.17 ns before, as in attempt 2. W is back 0.6 to 0.7 ns before phi2 (it was about 1 ns). At the start of track G still leaves its hold level before W, by 0.64 ns at tt, 0.32 ns at ff_hot and 2.99 ns at ss_cold.
 
 What is left
 ------------
