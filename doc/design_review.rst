@@ -49,7 +49,7 @@ Findings of the plan review
      - The power-down budget left out the running clock, which reaches 5.0 to 5.7 uA at ff_hot.
      - serious
      - A clock gate stops every flop but the two PD synchronisers, and EN gates CLK at the clock generator's input.
-     - powerdown_current at every corner, with the clock running (bench powerdown): 0.405, 0.282 and 2.462 uA at tt, ss_cold and ff_hot in the CI run on ac76fe3
+     - powerdown_current at every corner, with the clock running (bench powerdown): 0.406, 0.282 and 2.482 uA at tt, ss_cold and ff_hot in the CI run on 0637c73
    * - 8
      - Swamping booster memory with a large booster capacitor needs 300 to 500 pF.
      - minor
@@ -74,7 +74,7 @@ Cases from a second reading of the plan
    * - 2
      - A host that stops CLK as it raises PD never reaches power-down, because PD passed only through clocked synchroniser flops.
      - Fixed: PD sets the synchroniser and clears the counter asynchronously, and a low EN stops the clock generator without a clock edge.
-     - own row powerdown_clock_stopped (bench powerdown_stopped): 0.092, 0.007 and 2.042 uA at tt, ss_cold and ff_hot in the CI run on ac76fe3
+     - own row powerdown_clock_stopped (bench powerdown_stopped): 0.092, 0.007 and 2.062 uA at tt, ss_cold and ff_hot in the CI run on 0637c73
    * - 3
      - When G is reset from Vin = 0 at ss_cold, the grounded-gate cascode sees 1.46 V until X reaches the PMOS threshold.
      - Already handled: A is raised when phi1e falls, 1.7 ns before X is released, so C_gate lifts G first. The cascode's drain-source peak is 0.94 V at tt and 0.92 V at ss_cold.
@@ -98,22 +98,22 @@ The first circuit was read as netlists and waveforms, and its short benches were
      - The stage-2 DAC kept about 77 % of the previous bit, because Cd2's top plates were shorted only during the share pulse while their bottom plates floated. An ideal model of that loop gives about 28 dB, yet the ones density at +0.25 FS still fell inside the function rows, and the DAC bench hid it by holding Cd2's bottom plate on a source.
      - fatal
      - Cd2's top plates are shorted for the whole of phase 1 while the stage-2 switches hold their bottom plates. The DAC bench feeds Cd2 through the real stage-2 switches and OTA2's input.
-     - Fixed. stage2_memory (own row, bench dac) 0.089, 0.085 and 0.091 % at tt, ss_cold and ff_hot in the CI run on ac76fe3, and the planted fault that shorts Cd2 only while its bottom plates float fails it (1.97 % at tt, 39.7 % at ss_cold); loop_error (own row, bench modulator). Runs in the notes "Stage-2 feedback DAC" and "Crossings of the ranges"
+     - Fixed. stage2_memory (own row, bench dac) 0.089, 0.085 and 0.091 % at tt, ss_cold and ff_hot in the CI run on 0637c73, and the planted fault that shorts Cd2 only while its bottom plates float fails it (1.97 % at tt, 39.7 % at ss_cold); loop_error (own row, bench modulator). Runs in the notes "Stage-2 feedback DAC" and "Crossings of the ranges"
    * - 10
      - Shorting the Cs1 top plates while the bottom plates float moves no charge, so M1's drain still started 24 of 130 tracks 0.54 V above its well.
      - serious
      - The share pulse sits in phase 1, after phi1e holds the bottom plates and before phi1 turns M1 on.
-     - Fixed in the clock generator: SHARE rises 0.28 to 0.47 ns after PHI1E and ends 1.6 to 2.5 ns before PHI1 at every corner (note "Clock phase order against the timing table"). sampler_sfdr met (127.59, 122.32 and 114.64 dB in the CI run on ac76fe3); sampler_stress still open and listed
+     - Fixed in the clock generator: SHARE rises 0.28 to 0.47 ns after PHI1E and ends 1.6 to 2.5 ns before PHI1 at every corner (note "Clock phase order against the timing table"). sampler_sfdr met (126.77, 118.15 and 114.60 dB in the CI run on 0637c73); sampler_stress still open and listed
    * - 11
      - The reset of the plate switches' own bootstrap (HG) was a ratio fight that it lost at ff_hot, so C_well remembered the last sample, gate to well reached 2.24 V and 331 uA flowed in power-down.
      - fatal
      - A PMOS on phi1 turns the latch's PMOS off before the pull-down acts, and the pull-down follows a locally delayed phi1b.
-     - Partly fixed: a kick on HC turns MGP off before the pull-down, the pull-down follows the local phi1b, and powerdown_current is 2.46 uA at ff_hot (CI run on ac76fe3). sampler_stress is still open and listed (1.149, 1.286 and 1.253), with HM under the HG keeper the worst device
+     - Partly fixed: a kick on HC turns MGP off before the pull-down, the pull-down follows the local phi1b, and powerdown_current is 2.48 uA at ff_hot (CI run on 0637c73). sampler_stress is still open and listed (1.171, 1.196 and 1.114); HM under the HG keeper is no longer the worst device, and the latch's MGP is
    * - 12
      - Plate A returned on the early phase, so M1 opened 0.15 ns before the bottom plate and booster charge kicked INP by 14 to 20 mV. This set the SFDR of 79.2, 80.2 and 75.9 dB.
      - serious
      - A returns on phi1's fall, and W returns after G and before phi2.
-     - Fixed: A and the HB pull-down wait 0.5 ns after phi1 falls (note "Order of the sampler's switches at the end of track"). sampler_sfdr 127.59, 122.32 and 114.64 dB and 122.30 dB at worst over the 8 mismatch samples (CI run on ac76fe3), read as the bottom node's charge; the voltage across Cs1, read before, gave about 76 dB because of the top-plate step after the bottom plate opens
+     - Fixed: A and the HB pull-down wait 0.5 ns after phi1 falls (note "Order of the sampler's switches at the end of track"). sampler_sfdr 126.77, 118.15 and 114.60 dB and 119.08 dB at worst over the 8 mismatch samples (CI run on 0637c73), read as the bottom node's charge; the voltage across Cs1, read before, gave about 76 dB because of the top-plate step after the bottom plate opens
    * - 13
      - The node table left no margin against the terminal bound: gate to well was VDDA by design, C_gate was charged through a ratio that moves with supply, and a booster inverter undershot VSSA by 82 mV.
      - serious
@@ -123,12 +123,12 @@ The first circuit was read as netlists and waveforms, and its short benches were
      - OTA1's folding sinks and gain-boost output device left saturation at the corners, and the gain was 55.3 dB at ff_hot.
      - serious
      - Longer sinks, a larger gain-boost pair and a higher folding-node level.
-     - Fixed. ota1_gain_corners and ota1_saturation (own rows, bench ota1_loop): 76.2, 75.2 and 76.5 dB with at least 63 mV of margin in the CI run on ac76fe3, and 73.0 dB or more at the crossings (note "OTA1 headroom, gain and noise")
+     - Fixed. ota1_gain_corners and ota1_saturation (own rows, bench ota1_loop): 78.6, 78.0 and 78.6 dB with at least 63 mV of margin in the CI run on 0637c73, and 75.3 dB or more at the crossings (note "OTA1 headroom, gain and noise")
    * - 15
      - The OTA loop benches integrated the leakage and gate-current noise of the virtual grounds on Ci1, which the clocked circuit never sees (99 uV at ff_hot).
      - serious
      - The .noise pass holds each virtual ground with a large noiseless capacitor.
-     - Fixed. ota1_noise (own row, bench ota1_loop) 6.03, 5.33 and 6.51 uV with the virtual grounds held (CI run on ac76fe3); the bench says why
+     - Fixed. ota1_noise (own row, bench ota1_loop) 5.12, 4.42 and 5.63 uV with the virtual grounds held (CI run on 0637c73); the bench says why
    * - 16
      - The noise budget had under 1 dB of margin and left out OTA1's wideband noise sampled at the end of phase 2.
      - serious
@@ -143,12 +143,12 @@ The first circuit was read as netlists and waveforms, and its short benches were
      - The whole-macro stalls are NaN Newton iterates in the MOS models, helped by floating nodes, and the restart states came from interpolated output, which wrote +212 V on a source node.
      - serious
      - Every node has a DC path in every state, and restarts and bits come from simulated points.
-     - function_corners at ss_cold (bench modulator): 0.625 with 8 restarts in the CI run on ac76fe3. The wake-up and power-down decks ramp every source from 0 V with PD high, so they need no operating point of the powered macro, and the wake-up deck ends half a clock after READY, because a longer run stalled just after it at ss_cold; every wake-up and power-down row has its figure at every corner in that run (note "Operating point of the whole macro at ss_cold"). The stack nodes of the clock generator and the comparator latch have a path to a rail; nodes left outside the rails in other cells are listed in the note "Stack nodes with a path to a rail"
+     - function_corners at ss_cold (bench modulator): 0.625 with 3 restarts in the CI run on 0637c73. The wake-up and power-down decks ramp every source from 0 V with PD high, so they need no operating point of the powered macro, and the wake-up deck ends half a clock after READY, because a longer run stalled just after it at ss_cold; every wake-up and power-down row has its figure at every corner in that run (note "Operating point of the whole macro at ss_cold"). The stack nodes of the clock generator and the comparator latch have a path to a rail; nodes left outside the rails in other cells are listed in the note "Stack nodes with a path to a rail"
    * - 19
      - CI took 99 minutes, and 60 % of the whole-macro device load was the idle standard cells of the sequencer.
      - serious
      - In the modulator bench the sequencer runs in Icarus, its outputs entering through kit buffer cells, and its supply current comes from a short transistor deck.
-     - the modulator bench, 31 to 34 minutes a corner over 260 clocks in the CI run on ac76fe3, which took 74.0 minutes on 8 cores (README, CPU time)
+     - the modulator bench, 36.5 to 39.3 minutes of CPU a corner over 260 clocks in the CI run on 0637c73 (README, CPU time)
    * - 20
      - The stage-2 input switches had their PMOS wells on OTA1's outputs, so their drain junctions were forward-biased by up to 0.3 V in phase 2.
      - minor
@@ -171,12 +171,12 @@ Findings of the review of the changed plan
      - With phi1e 5 ns ahead of phi1, plate switches set on phi1e would pull B to Vin while W is still at VDDA, charging C_well to VDDA - Vin.
      - fatal
      - phi1e drives the bottom-plate switches only, and every sampler and booster switch follows phi1 or delays built from it.
-     - Fixed: the sampler takes only PHI1 from the clock generator and builds its other delays inside the booster. sampler_sfdr met in the CI run on ac76fe3; sampler_stress still open and listed
+     - Fixed: the sampler takes only PHI1 from the clock generator and builds its other delays inside the booster. sampler_sfdr met in the CI run on 0637c73; sampler_stress still open and listed
    * - 22
      - A pull-down of HG on phi2 never fires once the phases are parked, so HG floats high with PD raised in phase 1.
      - serious
      - The pull-down follows a locally delayed phi1b, which is high in hold and in power-down. Both power-down benches have a case with PD rising in phase 1.
-     - Fixed: the HG pull-down follows the local phi1b. Both power-down benches run PD at the CLK fall and 50 ns into phase 1: 2.46 uA (powerdown) and 2.04 uA (powerdown_stopped) at ff_hot in the CI run on ac76fe3
+     - Fixed: the HG pull-down follows the local phi1b. Both power-down benches run PD at the CLK fall and 50 ns into phase 1: 2.48 uA (powerdown) and 2.06 uA (powerdown_stopped) at ff_hot in the CI run on 0637c73
    * - 23
      - A restarted segment with a fresh Icarus starts the co-simulated sequencer at X.
      - serious
@@ -191,4 +191,4 @@ Findings of the review of the changed plan
      - The CI estimate ignored scheduling: configurations ran one after the other and the long runs started late.
      - serious
      - Every configuration starts at once and the whole-macro rows come first.
-     - the Makefile's signoff target and the order of the locked rows; the CI run on ac76fe3 took 74.0 minutes on 8 cores
+     - the Makefile's signoff target, which starts every long run at once, and the order of the locked rows. Open and listed: the CI run on 0637c73 took 80.3 minutes on 8 cores for 565 minutes of CPU

@@ -133,4 +133,8 @@ The comparison bench (sampler_compare) runs at tt only and prints no stress figu
 CI time
 -------
 
-The Makefile's signoff target starts every configuration in signoff/ at once, and the locked rows put the three modulator runs first, so they start at the beginning of a CI run. Tisma has one configuration today; the drawn sampler core's will start with it. The CI run itself was not repeated for this note.
+The Makefile's signoff target starts every configuration in signoff/ at once, and the locked rows put the three modulator runs first. `signoff run` starts its runs in the order of the rows, so sampler_compare, the longest run after the whole-macro ones, comes after the eleven sampler runs. With one run a core (the CI run on ac76fe3) it started 46 minutes in, ran alone for its last ten minutes and ended the run at 74.0 minutes.
+
+We estimated the wall time by replaying the run list in row order with each run's CPU minutes as we then knew them (modulator 33, wakeup 29, powerdown 7.6, sampler 22, sampler_compare 33, the block benches under 5), the cores shared equally between the running runs, and each run's time drawn 8 % either side over 40 draws, plus 2 minutes for the netlists and tests. With 8 runs at a time it gave 82 to 89 minutes, with 9 runs 72 to 80, and with 21 or more, where every long run starts at once, 68 to 72. The Makefile therefore passes `-j 24`. Each long run then takes two to three times its CPU time, so the time-outs of the sampler, comparison and wake-up benches are 90 minutes and those of the power-down benches 60.
+
+The CI run on 0637c73 (clean clone, empty HOME, 2026-12-26) took 80.3 minutes, over the bound of 75. The runs' CPU, sampled from /proc, was higher than the estimate assumed: 36.5 to 39.3 minutes a modulator run, 33.0 to 35.1 a wake-up run, 35.2 for sampler_compare, 22.6 to 23.7 a sampler run and 9.8 to 10.2 a power-down run, 565 minutes in all. That alone needs about 71 minutes on 8 cores with a perfect packing. The last runs to end were the modulator runs (75 to 78 minutes), which shared the cores with every other long run for their first hour. Bringing CI under 75 minutes needs less CPU, not another order of the runs. Tisma has one configuration today; the drawn sampler core's will start with it.
