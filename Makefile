@@ -71,8 +71,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Every run of the long rows starts at once and the runs share the cores.
 # The locked row order puts sampler_compare, the longest run after the
 # whole-macro ones, behind the eleven sampler runs; with one run a core it
-# started about 50 minutes in and set the end of CI. The 21 long runs take
-# about twice their CPU time this way, which their benches' time-outs allow.
+# started 46 minutes in and set the end of CI. The 21 long runs take two to
+# three times their CPU time this way, which their benches' time-outs allow.
 SIGNOFF_JOBS ?= 24
 
 signoff: netlists
