@@ -1,7 +1,8 @@
 source [file join [file dirname [info script]] .. tcl measure.tcl]
+source [file join [file dirname [info script]] macro.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set period 195.3125e-9
+set period $macro::period
 set clocks_after_ready 200
 set clocks_to_ready 60                   ;# READY rises at clock 57 of the run (READY_CLOCK in rtl/sequencer.sv)
 set clocks_simulated [expr {$clocks_after_ready + $clocks_to_ready}]
@@ -16,60 +17,13 @@ set strobe_marks {}                    ;# s after CLK rises, each a breakpoint
 set breakpoints 1
 set regeneration_window 10e-9          ;# the comparator's decision budget at ss_cold
 
-# Sequencer outputs, most significant first as d_cosim orders its vectors
-set sequencer_outputs {rstb rst en pdab pda bs ready}
-set powerdown_levels 0100100
+set sequencer_outputs $macro::sequencer_outputs
 set vvp $root/build/rtl/sequencer.vvp
 
-# Copies a SPICE file into the deck with its $ROOT includes expanded, because
-# ngspice itself does not expand $ROOT. Lines matching skip are left out.
-proc inline {path root {skip ""}} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\.include\s+\$ROOT/(\S+)} $line -> relative]} {
-            lappend lines "* from $relative" [inline [file join $root $relative] $root]
-        } elseif {$skip eq "" || ![regexp -nocase $skip $line]} {
-            lappend lines $line
-        }
-    }
-    return [join $lines \n]
-}
-
 # Nodes held by a source or a bridge never take an initial condition
-set driven {vdda vddd vssa vssd vref_s vwb_s clk_s inp_s inn_s pd_s}
+set driven {vdda vddd vssa vssd vddd_bridge vref_s vwb_s clk_s inp_s inn_s pd_s}
 foreach name $sequencer_outputs {
     lappend driven seq_$name
-}
-
-# SEQUENCER IN ICARUS
-# The sequencer runs as its gate-level netlist under d_cosim. Its outputs reach
-# the core through kit cells on transistors, and an output saved high goes
-# through an inverter fed with its complement, so that no net of the core moves
-# while d_cosim outputs start at 0.
-proc sequencer_lines {segment state levels} {
-    global vvp vdd dir sequencer_outputs
-    set arguments [list \"$vvp\" \"+log:$dir/sequencer$segment.log\" \"+invert:$levels\"]
-    if {$state ne ""} {
-        lappend arguments \"+state:$state\" \"+expect:$levels\"
-    }
-    set outputs [lmap name $sequencer_outputs {string cat seq_$name}]
-    set analog [lmap name $sequencer_outputs {string cat seq_${name}_a}]
-    set lines [list "* SEQUENCER IN ICARUS" \
-        "xdsense dsense d vddd vssd sg13g2_buf_1" \
-        "aseqin \[dsense pd clk\] \[seq_d seq_pd seq_clk\] seqin" \
-        ".model seqin adc_bridge in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}] rise_delay=1p fall_delay=1p" \
-        "aseq \[seq_d seq_pd seq_clk\] \[$outputs\] null seq" \
-        ".model seq d_cosim simulation=\"ivlng\" sim_args=\[[join $arguments { }]\] delay=1p" \
-        "aseqout \[$outputs\] \[$analog\] seqout" \
-        ".model seqout dac_bridge out_low=0 out_high=$vdd t_rise=20p t_fall=20p"]
-    foreach name $sequencer_outputs level [split $levels ""] {
-        set cell [expr {$level ? "sg13g2_inv_1" : "sg13g2_buf_1"}]
-        lappend lines "xseq_$name $name seq_${name}_a vddd vssd $cell"
-    }
-    return [join $lines \n]
 }
 
 # One segment of the run, from start (absolute) to the stop time. A segment
@@ -81,22 +35,24 @@ proc write_deck {path segment start stop state tolerance} {
     puts $deck "Tisma modulator at +0.25 FS DC, analog core on transistors, sequencer in Icarus"
     puts $deck ".include $env(SIGNOFF_HEADER)"
     puts $deck ".include $env(SIGNOFF_NETLIST)"
-    puts $deck [inline $root/spice/modulator.spice $root]
+    puts $deck [macro::inline $root/spice/modulator.spice $root]
     # Each segment starts from a simulated or a DC point at the full levels
     puts $deck ".param ramp_from=1"
-    puts $deck [inline $root/benches/macro_sources.spice $root {^(\* MACRO|xdut )}]
+    puts $deck [macro::inline $root/benches/macro_sources.spice $root {^(\* MACRO|xdut )}]
     puts $deck "xdut inp inn vref vwb ibias clk d pda pdab en rst rstb vdda vssa vddd vssd modulator_core"
+    puts $deck "vbridge vddd_bridge 0 {vdd}"
     if {$start == 0} {
-        puts $deck [inline $root/benches/macro_clock.spice $root]
+        puts $deck [macro::inline $root/benches/macro_clock.spice $root]
         set pd "PWL(0 {vdd} 100n {vdd} 100.2n 0)"
-        puts $deck [sequencer_lines $segment "" $::powerdown_levels]
+        puts $deck [macro::sequencer_lines $::vvp $::dir/sequencer$segment.log $::vdd $macro::powerdown_levels "" vddd_bridge]
     } else {
         # A segment starts while CLK is low
         set delay [expr {$period - fmod($start, $period)}]
         puts $deck "vclk clk_s 0 PULSE(0 {vdd} $delay 0.2n 0.2n 97.45625n $period)"
         puts $deck "rclk clk_s clk 50"
         set pd 0
-        puts $deck [sequencer_lines $segment [dict get $state flops] [dict get $state levels]]
+        puts $deck [macro::sequencer_lines $::vvp $::dir/sequencer$segment.log $::vdd [dict get $state levels] \
+            [dict get $state flops] vddd_bridge]
     }
     if {[llength $::strobe_marks] > 0} {
         set delay [expr {$start == 0 ? 0 : $period - fmod($start, $period)}]
@@ -230,14 +186,6 @@ proc sequencer_current {bits ready_clock} {
 
 proc sequencer_run {bits tolerance} {
     global env root dir period vdd sequencer_clocks
-    set path $dir/sequencer_current.sp
-    set deck [open $path w]
-    puts $deck "Tisma sequencer on transistors, supply current after READY"
-    puts $deck ".include $env(SIGNOFF_HEADER)"
-    if {$tolerance ne ""} {
-        puts $deck ".options $tolerance"
-    }
-    puts $deck [inline $root/build/rtl/sequencer.spice $root]
     set points {}
     set time [expr {($sequencer_clocks - [llength $bits]) * $period}]
     foreach bit $bits {
@@ -245,36 +193,19 @@ proc sequencer_run {bits tolerance} {
         lappend points [format %.6e [expr {$time + 25e-9}]] $level [format %.6e [expr {$time + 25.2e-9}]] $level
         set time [expr {$time + $period}]
     }
-    puts $deck "vclk clk 0 PULSE(0 {vdd} 0 0.2n 0.2n 97.45625n $period)
+    set sources "vclk clk 0 PULSE(0 {vdd} 0 0.2n 0.2n 97.45625n $period)
 vpd pd 0 PWL(0 {vdd} 100n {vdd} 100.2n 0)
-vd d 0 PWL(0 0 [join $points { }])
-vddd vddd 0 {vdd}
-xsequencer clk pd d ready bs pda pdab en rst rstb vddd 0 sequencer
-cready ready 0 100f
-cbs bs 0 100f
-.control
-set num_threads=1
-tran 0.1n [expr {$sequencer_clocks * $period}] 0 10n
-meas tran iddd avg i(vddd) from=[expr {($sequencer_clocks - 8) * $period}] to=[expr {$sequencer_clocks * $period}]
-meas tran ready_at when v(ready)=[expr {0.5 * $vdd}] rise=1
-echo \"sequencer_current \$&iddd ready \$&ready_at\"
-.endc
-.end"
-    close $deck
-    catch {exec ngspice -b $path > $dir/sequencer_current.log 2>@1}
-    set handle [open $dir/sequencer_current.log r]
-    set text [read $handle]
-    close $handle
-    if {[regexp {Timestep too small} $text]} {
+vd d 0 PWL(0 0 [join $points { }])"
+    set result [macro::sequencer_deck $dir/sequencer_current.sp $root $env(SIGNOFF_HEADER) $vdd \
+        "supply current after READY" $sources [expr {$sequencer_clocks * $period}] \
+        [expr {($sequencer_clocks - 8) * $period}] [expr {$sequencer_clocks * $period}] $tolerance]
+    if {$result eq ""} {
         return ""
     }
-    if {![regexp -line {^sequencer_current (\S+) ready (\S+)$} $text -> current ready]} {
-        error "the sequencer's current deck gave no figure (see $dir/sequencer_current.log)"
+    if {[dict get $result ready] eq ""} {
+        error "READY never rose in the sequencer's current deck (see $dir/sequencer_current.log)"
     }
-    if {![string is double -strict $current] || ![string is double -strict $ready]} {
-        error "the sequencer's current deck measured '$current' and READY at '$ready'"
-    }
-    return [list [expr {-$current}] $ready]
+    return [list [dict get $result current] [dict get $result ready]]
 }
 
 # The whole run in segments. Returns the record and the run's counts.
