@@ -248,8 +248,14 @@ proc measure::parse_instance {words} {
     return [list [lindex $positional 0] [lrange $positional 1 end-1] [lindex $positional end]]
 }
 
+# Kit passives, which have no MOS terminal to judge and are passed over by name
+set measure::passives {cap_cmim rppd rhigh rsil}
+
 # Every lv MOS device below an instance, with its D G S B as ngspice names
-# the nodes: an inner node carries the instance path, a port the outer net.
+# the nodes (an inner node carries the instance path, a port the outer net)
+# and its type, n or p. Capacitors, resistors and the kit passives are passed
+# over; any other device fails the reading, because its terminals would go
+# unjudged.
 proc measure::flatten {subckts words {path ""} {outer {}}} {
     lassign [parse_instance $words] name nodes model
     set nodes [lmap node $nodes {
@@ -264,14 +270,17 @@ proc measure::flatten {subckts words {path ""} {outer {}}} {
         }
     }]
 
-    if {[string match sg13_lv_?mos $model]} {
+    if {[regexp {^sg13_lv_([np])mos$} $model -> type]} {
         if {[llength $nodes] != 4} {
             error "$path$name: a MOS device needs four nodes"
         }
-        return [list [list $path$name {*}$nodes]]
+        return [list [list $path$name {*}$nodes $type]]
+    }
+    if {$model in $measure::passives} {
+        return {}
     }
     if {![dict exists $subckts $model]} {
-        return {}
+        error "$path$name: model $model is neither an lv MOS device nor a kit passive nor a subcircuit of the netlist"
     }
 
     set ports [dict get $subckts $model ports]
@@ -285,8 +294,14 @@ proc measure::flatten {subckts words {path ""} {outer {}}} {
 
     set devices {}
     foreach line [dict get $subckts $model lines] {
-        if {[string match x* [lindex $line 0]]} {
-            lappend devices {*}[flatten $subckts $line "$path$name." $map]
+        switch -glob -- [lindex $line 0] {
+            x* {
+                lappend devices {*}[flatten $subckts $line "$path$name." $map]
+            }
+            c* - r* - .* {}
+            default {
+                error "$path$name.[lindex $line 0]: a device the reader does not know"
+            }
         }
     }
     return $devices
@@ -328,6 +343,57 @@ proc measure::stress {devices waves vdd} {
     }
     lset worst 0 [expr {[lindex $worst 0] / $vdd}]
     return $worst
+}
+
+# WELL JUNCTIONS
+# Each distinct PMOS bulk is an n-well over the substrate, and each NMOS bulk
+# other than the substrate an isolated p-well over the deep n-well, which sits
+# on the isolation node. Returns a list of {kind well reverse time forward
+# time} with the peak reverse and forward bias of each junction over the
+# record, n-wells first, each kind sorted by well.
+proc measure::junctions {devices waves substrate isolation} {
+    set times [dict get $waves time]
+    set zeros [lrepeat [llength $times] 0.0]
+
+    set wells [dict create]
+    foreach device $devices {
+        lassign $device name drain gate source bulk type
+        if {$type eq "p"} {
+            dict set wells [list nwell $bulk] 1
+        } elseif {$type eq "n" && $bulk ne $substrate} {
+            dict set wells [list pwell $bulk] 1
+        } elseif {$type ni {n p}} {
+            error "$name: no device type"
+        }
+    }
+
+    set result {}
+    foreach key [lsort [dict keys $wells]] {
+        lassign $key kind well
+        set nodes [expr {$kind eq "nwell" ? [list $well $substrate] : [list $isolation $well]}]
+        lassign [lmap node $nodes {
+            if {$node eq "0"} {
+                set zeros
+            } elseif {[dict exists $waves $node]} {
+                dict get $waves $node
+            } else {
+                error "node $node is not in the waveforms"
+            }
+        }] high low
+        set reverse [list -1e9 0.0]
+        set forward [list -1e9 0.0]
+        foreach a $high b $low time $times {
+            set bias [expr {$a - $b}]
+            if {$bias > [lindex $reverse 0]} {
+                set reverse [list $bias $time]
+            }
+            if {-$bias > [lindex $forward 0]} {
+                set forward [list [expr {-$bias}] $time]
+            }
+        }
+        lappend result [list $kind $well {*}$reverse {*}$forward]
+    }
+    return $result
 }
 
 # SETTLING

@@ -89,15 +89,30 @@ xpath g vdda x phi reset_path
 test stress-1 {a cascode 1.46 V below its source at 1.2 V reports 1.22} -body {
     set netlist [write_file cascode.spice $cascode_netlist]
     set waves [write_file cascode.txt "time v(g) v(vdda) v(xs.x) v(phi)\n0 -0.88 1.2 0.58 0.0\n1e-9 -0.4 1.2 0.9 0.0\n"]
-    run_script stress.tcl -vdd 1.2 -waves $waves -netlist $netlist -top "xs g vdda phi half"
+    run_script stress.tcl -vdd 1.2 -waves $waves -netlist $netlist -top "xs g vdda phi half" -substrate 0 -isolation vdda
 } -result {0 {stress worst: xs.xpath.xcascode ds 1.460 V at 0 s of 2 devices
-stress_ratio = 1.2167}}
+stress_ratio = 1.2167
+junction nwell xs.x to substrate: 0.900 V reverse at 1e-09 s, -0.580 V forward at 0 s
+nwell_substrate_junctions = 1
+nwell_substrate_reverse_v = 0.9000
+nwell_substrate_reverse_ratio = 0.7500
+nwell_substrate_forward_v = -0.5800
+isolated_pwell_junctions = 0}}
 
 test stress-2 {a grounded-bulk drain at 2.44 V counts against 1.32 V} -body {
     set netlist [write_file plate.spice ".subckt plate a in phi\nxpull a phi in 0 sg13_lv_nmos w=1u l=0.13u\n.ends\n"]
     set waves [write_file plate.txt "time a in phi\n0 2.44 0.4 0\n1e-9 0.4 0.4 1.32\n"]
-    lindex [split [lindex [run_script stress.tcl -vdd 1.32 -waves $waves -netlist $netlist -top "xp a in phi plate"] 1] \n] end
+    lindex [split [lindex [run_script stress.tcl -vdd 1.32 -waves $waves -netlist $netlist -top "xp a in phi plate" -substrate 0 -isolation vdda] 1] \n] 1
 } -result {stress_ratio = 1.8485}
+
+test stress-2b {a netlist without isolated p-wells needs no isolation node in the waveforms} -body {
+    set netlist [write_file plate2.spice ".subckt plate a in phi\nxpull a phi in 0 sg13_lv_nmos w=1u l=0.13u\n.ends\n"]
+    set waves [write_file plate2.txt "time a in phi\n0 2.44 0.4 0\n1e-9 0.4 0.4 1.32\n"]
+    run_script stress.tcl -vdd 1.32 -waves $waves -netlist $netlist -top "xp a in phi plate" -substrate 0 -isolation vdda
+} -result {0 {stress worst: xp.xpull gd 2.440 V at 0 s of 1 devices
+stress_ratio = 1.8485
+nwell_substrate_junctions = 0
+isolated_pwell_junctions = 0}}
 
 test stress-3 {the worst device wins, worse one first} -body {
     set devices {{x1 d1 g1 0 0} {x2 d2 g2 0 0}}
@@ -114,20 +129,87 @@ test stress-4 {the worst device wins, worse one last} -body {
 test stress-5 {a node missing from the waveforms fails} -body {
     set netlist [write_file cascode2.spice $cascode_netlist]
     set waves [write_file partial.txt "time v(xs.g) v(vdda)\n0 -0.88 1.2\n"]
-    run_script stress.tcl -vdd 1.2 -waves $waves -netlist $netlist -top "xs g vdda phi half"
+    run_script stress.tcl -vdd 1.2 -waves $waves -netlist $netlist -top "xs g vdda phi half" -substrate 0 -isolation vdda
 } -match glob -result {1 *not in the waveforms*}
 
 test stress-6 {a garbled waveform line fails} -body {
     set netlist [write_file cascode3.spice $cascode_netlist]
     set waves [write_file garbled_waves.txt "time v(g) v(vdda) v(xs.x) v(phi)\n0 -0.88 1.2\n"]
-    run_script stress.tcl -vdd 1.2 -waves $waves -netlist $netlist -top "xs g vdda phi half"
+    run_script stress.tcl -vdd 1.2 -waves $waves -netlist $netlist -top "xs g vdda phi half" -substrate 0 -isolation vdda
 } -match glob -result {1 *fields, expected 5*}
 
 test stress-7 {a top cell with no MOS device fails} -body {
     set netlist [write_file empty_cell.spice ".subckt nothing a\n.ends\n"]
     set waves [write_file nothing.txt "time a\n0 0\n"]
-    run_script stress.tcl -vdd 1.2 -waves $waves -netlist $netlist -top "xn a nothing"
+    run_script stress.tcl -vdd 1.2 -waves $waves -netlist $netlist -top "xn a nothing" -substrate 0 -isolation vdda
 } -match glob -result {1 *no MOS device*}
+
+# Unknown devices and well junctions
+set wells_netlist {
+.subckt wells h q vdda phi
+xboost q phi h h sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xkeep q phi vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xiso q phi 0 q sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xcap h q cap_cmim w=5u l=5u
+rload q phi 1k
+cwl_h h 0 5f
+.ends
+}
+
+test stress-8 {a device of an unknown model fails the reading} -body {
+    set netlist [write_file unknown.spice ".subckt odd a b
+xhv a b 0 0 sg13_hv_nmos w=1u l=0.45u
+.ends
+"]
+    set waves [write_file odd.txt "time a b\n0 0 0\n"]
+    run_script stress.tcl -vdd 1.2 -waves $waves -netlist $netlist -top "xo a b odd" -substrate 0 -isolation vdda
+} -match glob -result {1 *xo.xhv: model sg13_hv_nmos is neither*}
+
+test stress-9 {an element of an unknown kind fails the reading} -body {
+    set netlist [write_file diode.spice ".subckt clamp a b
+xm a b 0 0 sg13_lv_nmos w=1u l=0.13u
+d1 a 0 dantenna
+.ends
+"]
+    set waves [write_file clamp.txt "time a b\n0 0 0\n"]
+    run_script stress.tcl -vdd 1.2 -waves $waves -netlist $netlist -top "xc a b clamp" -substrate 0 -isolation vdda
+} -match glob -result {1 *xc.d1: a device the reader does not know*}
+
+test stress-10 {capacitors, resistors and kit passives are passed over} -body {
+    set devices [measure::flatten [measure::read_subckts [list [write_file wells.spice $wells_netlist]]] {xw h q vdda phi wells}]
+    lmap device $devices {lindex $device 0}
+} -result {xw.xboost xw.xkeep xw.xiso}
+
+test stress-11 {each well's peak reverse and forward bias, n-wells over the substrate, p-wells under the isolation} -body {
+    set devices [measure::flatten [measure::read_subckts [list [write_file wells2.spice $wells_netlist]]] {xw h q vdda phi wells}]
+    set waves [dict create time {0 1 2} h {2.1 0.3 -0.2} q {0.4 1.5 0.1} vdda {1.2 1.2 1.2} phi {0 0 0}]
+    lmap junction [measure::junctions $devices $waves 0 vdda] {
+        lassign $junction kind well reverse at forward when
+        format "%s %s %.3f %g %.3f %g" $kind $well $reverse $at $forward $when
+    }
+} -result {{nwell h 2.100 0 0.200 2} {nwell vdda 1.200 0 -1.200 0} {pwell q 1.100 2 0.300 1}}
+
+test stress-12 {the worst well wins in the printed figures, worse one in either order} -body {
+    set netlist [write_file wells3.spice $wells_netlist]
+    set first [write_file first.txt "time h q vdda phi\n0 2.4 0.4 1.2 0\n1e-9 0.3 0.5 1.2 0\n"]
+    set second [write_file second.txt "time h q vdda phi\n0 0.3 0.4 1.2 0\n1e-9 2.4 0.5 1.2 0\n"]
+    lmap waves [list $first $second] {
+        lsearch -inline -glob [split [lindex [run_script stress.tcl -vdd 1.2 -waves $waves -netlist $netlist \
+            -top "xw h q vdda phi wells" -substrate 0 -isolation vdda] 1] \n] nwell_substrate_reverse_v*
+    }
+} -result {{nwell_substrate_reverse_v = 2.4000} {nwell_substrate_reverse_v = 2.4000}}
+
+test stress-13 {the isolation node must be in the waveforms} -body {
+    set netlist [write_file wells4.spice $wells_netlist]
+    set waves [write_file noiso.txt "time h q vdd phi\n0 0.3 0.4 1.2 0\n"]
+    run_script stress.tcl -vdd 1.2 -waves $waves -netlist $netlist -top "xw h q vdd phi wells" -substrate 0 -isolation vdda
+} -match glob -result {1 *node vdda is not in the waveforms*}
+
+test stress-14 {a missing option fails} -body {
+    set netlist [write_file wells5.spice $wells_netlist]
+    set waves [write_file opt.txt "time h q vdda phi\n0 0.3 0.4 1.2 0\n"]
+    run_script stress.tcl -vdd 1.2 -waves $waves -netlist $netlist -top "xw h q vdda phi wells" -substrate 0
+} -match glob -result {1 *-isolation is missing*}
 
 # SETTLING
 
