@@ -152,6 +152,6 @@ The peaks below are from the sampler bench runs at each corner on commit a7e2a1a
      - HB, 1.391 V
      - Y under VDDA, 0.071 V
 
-The n-wells of the booster PMOS on H and on QP follow their boosted sources to about 2 VDD - Vwb above the substrate, and the p-wells on HB, HM and Y sit up to VWB below VDDA or follow W's small overshoot. Both sides of the sampler give the same figures. During the bench's first 20 ns the supplies ramp from 0 V while the input already sits at 0.4 V, so the p-wells on INP and INN are 0.40 V above their deep n-well at time 0. That is a power-up order of the bench, under a diode's turn-on, and a host that applies the input before VDDA would see the same.
+The n-wells of the booster PMOS on H and on QP follow their boosted nodes to 1.6 to 1.75 VDD above the substrate. The isolated p-wells on HB and HM dip 30 to 70 mV below VSSA at the start of track, so their deep n-well stands up to 1.05 VDD above them, and the p-wells on Y are forward-biased by the 70 to 90 mV by which Y rises over VDDA. Both halves of the sampler give the same figures within a few millivolts. During the bench's first 20 ns the supplies ramp from 0 V while the input already sits at 0.4 V, so the p-wells on INP and INN are 0.40 V above their deep n-well at time 0. That is a power-up order of the bench, under a diode's turn-on, and a host that applies the input before VDDA would see the same.
 
 The SG13G2 Process Specification (Rev. 1.2, sections 2.1 NMOS and 2.2 PMOS, note A.f3) rates the source and drain to body junctions at 12 V (BVNPW, BVPNW), and it gives no separate rating for the n-well to substrate or the p-well to deep n-well junction. These junctions are more lightly doped on both sides than a source or drain junction, so we read them against the same 12 V, which the worst peak (2.14 V) leaves far behind. The only lower rating in those sections is the drain to source breakdown of 2.0 V at least (BVDSSN013, BVDSSP013), which concerns a device's own terminals and is covered by the stress figure. No forward bias after the ramp reaches 0.1 V, so no well junction conducts.
