@@ -57,8 +57,8 @@ proc macro::sequencer_lines {vvp log vdd levels state bridge} {
 # sources (on nodes clk, pd and d) to the stop time, and returns a dict with
 # its mean VDDD current over the window (A, drawn current positive), the time
 # READY first rises (or "" if it never does) and the deck's log. Returns ""
-# when ngspice stalls with a time step too small.
-proc macro::sequencer_deck {path root header vdd title sources stop from to {options ""}} {
+# when ngspice stalls with a time step too small. step is the longest time step.
+proc macro::sequencer_deck {path root header vdd title sources stop from to {options ""} {step 10n}} {
     set deck [open $path w]
     puts $deck "Tisma sequencer on transistors, $title"
     puts $deck ".include $header"
@@ -73,7 +73,7 @@ cready ready 0 100f
 cbs bs 0 100f
 .control
 set num_threads=1
-tran 0.1n $stop 0 10n
+tran 0.1n $stop 0 $step
 let iddd = 1
 let ready_at = -1
 meas tran iddd avg i(vddd) from=$from to=$to
