@@ -13,6 +13,8 @@ set input 0.2                          ;# differential, +0.25 FS
 set capacitors {cs1 12 ci1 72 cs2 3 cd2 1 ci2 6}
 set decision_bound 2e-3                ;# V at OTA2's output, well above the comparator's offset
 set sequencer_clocks 66                 ;# eight clocks after READY
+set sequencer_tolerances {reltol=1e-4 reltol=5e-5 reltol=2e-5}
+set powerdown_release 100e-9
 set strobe_marks {}                    ;# s after CLK rises, each a breakpoint
 set breakpoints 1
 set regeneration_window 10e-9          ;# the comparator's decision budget at ss_cold
@@ -159,29 +161,33 @@ proc off_rails {path} {
     return [expr {[llength $words] ? ", off the rails: [join $words {, }]" : ""}]
 }
 
-# The sequencer's own supply current from its transistors, with D replaying the
-# recorded bits, averaged over clocks after READY. The standard cells stall
-# now and then as the macro does, and at loose tolerances their count can slip,
-# so a run that stalls or raises READY in another clock than the co-simulated
-# sequencer did is repeated with the next tolerance.
-proc sequencer_current {bits ready_clock} {
-    global tolerances
-    foreach tolerance [list {} {*}$tolerances] {
+# The sequencer's own supply current and READY from its transistors, with D
+# replaying the recorded bits. READY must rise on the same clock as in the
+# co-simulated sequencer, or a flop of one of them slipped, and the run fails.
+# A stall is retried at a tighter tolerance: every tolerance of the list was
+# shown to raise READY on the same clock at tt, ss_cold and ff_hot, where
+# reltol=1e-3 once raised it eight clocks late.
+proc sequencer_check {bits ready_clock} {
+    global sequencer_tolerances
+    foreach tolerance $sequencer_tolerances {
         set result [sequencer_run $bits $tolerance]
-        set words [expr {$tolerance eq "" ? "" : " with $tolerance"}]
-        if {$result eq ""} {
-            puts stderr "the sequencer's current deck stalled$words"
-            continue
+        if {$result ne ""} {
+            lassign $result current ready
+            set clocks [clocks_to_ready $ready]
+            if {$clocks != $ready_clock} {
+                error "the sequencer on transistors raised READY $clocks clocks after PD fell ($tolerance),\
+                    the co-simulated sequencer $ready_clock clocks after (see $::dir/sequencer_current.log)"
+            }
+            return [list $current $clocks]
         }
-        lassign $result current ready
-        if {int(floor($ready / $::period)) != $ready_clock} {
-            puts stderr [format "the sequencer's current deck raised READY in clock %d$words, the macro in clock %d" \
-                [expr {int(floor($ready / $::period))}] $ready_clock]
-            continue
-        }
-        return $current
+        puts stderr "the sequencer's transistor deck stalled with $tolerance"
     }
-    error "the sequencer's current deck failed under every tolerance (see $::dir/sequencer_current.log)"
+    error "the sequencer's transistor deck stalled with every tolerance of $sequencer_tolerances"
+}
+
+# Clock edges from the first after PD falls to the one that raised READY
+proc clocks_to_ready {ready} {
+    expr {int(floor($ready / $::period)) - int(ceil($::powerdown_release / $::period)) + 1}
 }
 
 proc sequencer_run {bits tolerance} {
@@ -407,18 +413,21 @@ measure::main {
             error "$name is not set"
         }
     }
-    # A shorter run, or one without the strobe breakpoints, while designing
+    # A shorter run, one without the strobe breakpoints, or one at a single
+    # tolerance, while designing
     set analyse 0
     foreach argument $argv {
         if {$argument eq "-no-breakpoints"} {
             set breakpoints 0
         } elseif {$argument eq "-analyse"} {
             set analyse 1
+        } elseif {[string match -tolerance=* $argument]} {
+            set tolerances [list [string range $argument 11 end]]
         } elseif {[string is integer -strict $argument] && $argument > 0} {
             set clocks_after_ready $argument
             set clocks_simulated [expr {$clocks_after_ready + $clocks_to_ready}]
         } else {
-            error "usage: modulator.tcl ?CLOCKS_AFTER_READY? ?-no-breakpoints? ?-analyse?"
+            error "usage: modulator.tcl ?CLOCKS_AFTER_READY? ?-no-breakpoints? ?-analyse? ?-tolerance=OPTIONS?"
         }
     }
     if {![file exists $vvp]} {
@@ -546,10 +555,26 @@ measure::main {
             - [measure::value_before $times $values [expr {$first * $period}]]}]
     }
     set current [expr {-$charge * 10e-9 / ($clocks_after_ready * $period)}]
-    set sequencer [sequencer_current [lrange $bits 0 [expr {$sequencer_clocks - $first - 1}]] [expr {$first - 1}]]
+    lassign [sequencer_check [lrange $bits 0 [expr {$sequencer_clocks - $first - 1}]] [clocks_to_ready $ready]] \
+        sequencer ready_clocks
+
+    # OTA OUTPUTS AT READY
+    # The held outputs are read at the CLK edge that raises READY. The
+    # co-simulated flops switch RST and READY within picoseconds of that edge,
+    # and RST's edge kicks both outputs by 4 to 5 mV before the bench's READY
+    # crosses half the supply, so a reading at that crossing would hold the
+    # release and not the reset value.
+    set release [expr {floor($ready / $period) * $period}]
+    foreach stage {1 2} {
+        set outputs [list [dict get $record xdut.o${stage}p] [dict get $record xdut.o${stage}n]]
+        set held$stage [expr {[measure::wakeup_error $times $outputs $release $period] * 1e3}]
+    }
 
     set span [expr {($stop - 0.0) / $period}]
     puts [format "ready_clock = %d" $first]
+    puts [format "ready_clocks = %d" $ready_clocks]
+    puts [format "ota1_error_mv = %.3f" $held1]
+    puts [format "ota2_error_mv = %.3f" $held2]
     puts [format "restarts = %d" $restarts]
     puts [format "restarts_allowed = %d" $restarts_allowed]
     puts [format "repeats = %d" $repeats]

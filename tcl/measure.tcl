@@ -748,6 +748,62 @@ proc measure::settled_value {values {tolerance 1e-9}} {
     return [expr {$x2 - ($x2 - $x1) * ($x2 - $x1) / $denominator}]
 }
 
+# WAKE-UP
+
+# Largest error of held outputs at READY against their settled reset values,
+# in V, with each output read at the instant given for READY. Each output is
+# sampled at the same point of the clock in the eight clocks before it. The feedback DAC still kicks the held integrators every
+# clock, so neighbouring samples are averaged before the settled value is
+# extrapolated from the last three averages, and averages flat to half a
+# millivolt stand as settled. What ripple is left counts as error at READY.
+proc measure::wakeup_error {times outputs ready period} {
+    if {[llength $outputs] == 0} {
+        error "no outputs"
+    }
+    if {!([string is double -strict $ready] && [string is double -strict $period] && $period > 0)} {
+        error "READY at '$ready' s with a clock of '$period' s"
+    }
+    set previous ""
+    foreach time $times {
+        if {![string is double -strict $time]} {
+            error "not a time: '$time'"
+        }
+        if {$previous ne "" && $time < $previous} {
+            error "time runs backwards at $time s"
+        }
+        set previous $time
+    }
+    if {[llength $times] < 2 || $ready - 8 * $period < [lindex $times 0] || $ready > [lindex $times end]} {
+        error "the record does not hold the eight clocks before READY at $ready s"
+    }
+
+    set worst 0.0
+    foreach values $outputs {
+        if {[llength $values] != [llength $times]} {
+            error "[llength $values] values for [llength $times] times"
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || [catch {expr {abs($value) < 1e3}} finite] || !$finite} {
+                error "not a number: '$value'"
+            }
+        }
+        set samples {}
+        for {set back 8} {$back >= 1} {incr back -1} {
+            lappend samples [interpolate $times $values [expr {$ready - $back * $period}]]
+        }
+        set averages {}
+        foreach earlier [lrange $samples 0 end-1] later [lrange $samples 1 end] {
+            lappend averages [expr {0.5 * ($earlier + $later)}]
+        }
+        set settled [settled_value $averages 0.5e-3]
+        set error [expr {abs([interpolate $times $values $ready] - $settled)}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
 # COMMAND LINE
 
 proc measure::main {script} {

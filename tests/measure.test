@@ -473,4 +473,78 @@ test sequencer-5 {a missing log fails} -body {
     measure::sequencer_state [file join $scratch none.log] 150
 } -returnCodes error -match glob -result {*no such file*}
 
+# WAKE-UP
+
+# A held output that takes v(k) = settled + amplitude ratio^k + (-1)^k ripple
+# through each clock k of 100 ns. Neighbouring averages then settle
+# geometrically to the settled value, which leaves amplitude ratio^k +
+# (-1)^k ripple as the error in clock k.
+proc held_record {settled amplitude ratio ripple clocks} {
+    set times {}
+    set values {}
+    for {set k 0} {$k < $clocks} {incr k} {
+        set value [expr {$settled + $amplitude * pow($ratio, $k) + ($k % 2 ? -$ripple : $ripple)}]
+        lappend times [expr {$k * 100e-9}] [expr {($k + 1) * 100e-9 - 1e-12}]
+        lappend values $value $value
+    }
+    return [list $times $values]
+}
+
+test wakeup-1 {the error at READY in clock 10 is the decay and the ripple left there} -body {
+    lassign [held_record 0.6 0.1 0.7 1e-3 14] times values
+    format %.4f [expr {1e3 * [measure::wakeup_error $times [list $values] 1030e-9 100e-9]}]
+} -result [format %.4f [expr {1e3 * (0.1 * pow(0.7, 10) + 1e-3)}]]
+
+test wakeup-2 {the worse output wins, whichever comes first} -body {
+    lassign [held_record 0.6 0.1 0.7 1e-3 14] times worse
+    lassign [held_record 0.4 -0.05 0.7 1e-3 14] times better
+    list [format %.4f [expr {1e3 * [measure::wakeup_error $times [list $worse $better] 1030e-9 100e-9]}]] \
+        [format %.4f [expr {1e3 * [measure::wakeup_error $times [list $better $worse] 1030e-9 100e-9]}]]
+} -result {3.8248 3.8248}
+
+test wakeup-3 {READY a clock early reads that clock, not the last one} -body {
+    lassign [held_record 0.6 0.1 0.7 1e-3 14] times values
+    format %.4f [expr {1e3 * [measure::wakeup_error $times [list $values] 930e-9 100e-9]}]
+} -result [format %.4f [expr {1e3 * (0.1 * pow(0.7, 9) - 1e-3)}]]
+
+test wakeup-4 {an output flat to half a millivolt reads its ripple alone} -body {
+    lassign [held_record 0.6 0 0.7 1e-3 14] times values
+    format %.4f [expr {1e3 * [measure::wakeup_error $times [list $values] 1030e-9 100e-9]}]
+} -result 1.0000
+
+test wakeup-5 {a record that starts after the eighth clock before READY fails} -body {
+    lassign [held_record 0.6 0.1 0.7 1e-3 14] times values
+    measure::wakeup_error [lrange $times 6 end] [list [lrange $values 6 end]] 1030e-9 100e-9
+} -returnCodes error -match glob -result {*eight clocks before READY*}
+
+test wakeup-6 {a record that ends before READY fails} -body {
+    lassign [held_record 0.6 0.1 0.7 1e-3 14] times values
+    measure::wakeup_error [lrange $times 0 19] [list [lrange $values 0 19]] 1030e-9 100e-9
+} -returnCodes error -match glob -result {*eight clocks before READY*}
+
+test wakeup-7 {a garbled value fails, even far from the samples} -body {
+    lassign [held_record 0.6 0.1 0.7 1e-3 14] times values
+    measure::wakeup_error $times [list [lreplace $values 0 0 0.6.1]] 1030e-9 100e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+test wakeup-11 {a NaN fails} -body {
+    lassign [held_record 0.6 0.1 0.7 1e-3 14] times values
+    measure::wakeup_error $times [list [lreplace $values 5 5 nan]] 1030e-9 100e-9
+} -returnCodes error -match glob -result {*not a number*}
+
+test wakeup-8 {an output shorter than the record fails} -body {
+    lassign [held_record 0.6 0.1 0.7 1e-3 14] times values
+    measure::wakeup_error $times [list [lrange $values 0 end-1]] 1030e-9 100e-9
+} -returnCodes error -match glob -result {*values for*}
+
+test wakeup-9 {times out of order fail} -body {
+    lassign [held_record 0.6 0.1 0.7 1e-3 14] times values
+    measure::wakeup_error [lreplace $times 3 3 1e-6] [list $values] 1030e-9 100e-9
+} -returnCodes error -match glob -result {*backwards*}
+
+test wakeup-10 {no output fails} -body {
+    lassign [held_record 0.6 0.1 0.7 1e-3 14] times values
+    measure::wakeup_error $times {} 1030e-9 100e-9
+} -returnCodes error -match glob -result {*no outputs*}
+
 cleanupTests
