@@ -13,7 +13,7 @@ set input 0.2                          ;# differential, +0.25 FS
 set capacitors {cs1 12 ci1 72 cs2 3 cd2 1 ci2 6}
 set decision_bound 2e-3                ;# V at OTA2's output, well above the comparator's offset
 set sequencer_clocks 66                 ;# eight clocks after READY
-set sequencer_tolerances {reltol=1e-4 reltol=5e-5 reltol=2e-5}
+set sequencer_tolerances {reltol=1e-4 reltol=7e-5 reltol=5e-5}
 set powerdown_release 100e-9
 set strobe_marks {}                    ;# s after CLK rises, each a breakpoint
 set breakpoints 1
@@ -164,9 +164,12 @@ proc off_rails {path} {
 # The sequencer's own supply current and READY from its transistors, with D
 # replaying the recorded bits. READY must rise on the same clock as in the
 # co-simulated sequencer, or a flop of one of them slipped, and the run fails.
-# A stall is retried at a tighter tolerance: every tolerance of the list was
-# shown to raise READY on the same clock at tt, ss_cold and ff_hot, where
-# reltol=1e-3 once raised it eight clocks late.
+# A stall is retried with the next tolerance of the list and fails the run
+# when every one has stalled. Each tolerance of the list raised READY on the
+# same clock at tt, ss_cold and ff_hot wherever it ran through, and a tighter
+# one does not cure a stall but moves it (5e-5 and 2e-5 stalled at clock 29
+# at ss_cold, where 1e-4 and 7e-5 ran through). Nothing looser is tried,
+# because reltol=1e-3 raised READY four clocks late at ss_cold.
 proc sequencer_check {bits ready_clock} {
     global sequencer_tolerances
     foreach tolerance $sequencer_tolerances {
