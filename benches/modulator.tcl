@@ -564,7 +564,7 @@ measure::main {
     # OTA OUTPUTS AT READY
     # The held outputs are read at the CLK edge that raises READY. The
     # co-simulated flops switch RST and READY within picoseconds of that edge,
-    # and RST's edge kicks both outputs by 4 to 5 mV before the bench's READY
+    # and RST's edge kicks both outputs by 3 to 5 mV before the bench's READY
     # crosses half the supply, so a reading at that crossing would hold the
     # release and not the reset value.
     set release [expr {floor($ready / $period) * $period}]

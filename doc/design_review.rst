@@ -39,7 +39,7 @@ Findings of the plan review
      - Minimum-length switches passing mid-supply are subthreshold at ss_cold, so the stage-2 input, reset and SC-CMFB switches are far too slow.
      - serious
      - Every switch keeps 0.15 V of overdrive at ss_cold. Mid-supply switches are 1 um or longer, or boosted.
-     - wakeup_ota1 and startup_ota2 (bench wakeup) and function_corners (bench modulator), all at ss_cold
+     - wakeup_ota1, startup_ota2 and function_corners (bench modulator), all at ss_cold
    * - 6
      - The CPU budget counted only the modulator bench and CI came to 155 to 200 core-minutes.
      - serious
@@ -143,7 +143,7 @@ The first circuit was read as netlists and waveforms, and its short benches were
      - The whole-macro stalls are NaN Newton iterates in the MOS models, helped by floating nodes, and the restart states came from interpolated output, which wrote +212 V on a source node.
      - serious
      - Every node has a DC path in every state, and restarts and bits come from simulated points.
-     - function_corners at ss_cold (bench modulator): 0.625 with 3 restarts in the CI run on 0637c73. The wake-up and power-down decks ramp every source from 0 V with PD high, so they need no operating point of the powered macro, and the wake-up deck ends half a clock after READY, because a longer run stalled just after it at ss_cold; every wake-up and power-down row has its figure at every corner in that run (note "Operating point of the whole macro at ss_cold"). The stack nodes of the clock generator and the comparator latch have a path to a rail; nodes left outside the rails in other cells are listed in the note "Stack nodes with a path to a rail"
+     - function_corners at ss_cold (bench modulator): 0.625 with 3 restarts in the CI run on 0637c73. The power-down decks ramp every source from 0 V with PD high, so they need no operating point of the powered macro, and every power-down row has its figure at every corner in that run (note "Operating point of the whole macro at ss_cold"). The wake-up rows are now read from the modulator bench, whose segments restart from simulated points (note "Common-mode start-up of the OTAs"). The stack nodes of the clock generator and the comparator latch have a path to a rail; nodes left outside the rails in other cells are listed in the note "Stack nodes with a path to a rail"
    * - 19
      - CI took 99 minutes, and 60 % of the whole-macro device load was the idle standard cells of the sequencer.
      - serious

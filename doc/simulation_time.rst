@@ -1,7 +1,7 @@
 Simulation time of the whole macro
 ==================================
 
-The modulator bench runs the analog core (modulator_core) on transistors and the sequencer as its Yosys netlist in Icarus, through ngspice's d_cosim and a bench-only wrapper (rtl/cosim_wrapper.tcl). The sequencer's outputs reach the core through kit buffer and inverter cells on transistors, so no ideal source drives an analog block. The sequencer's own supply current comes from a short deck of its transistor netlist in which D replays the recorded bits, averaged over clocks 38 to 46, and is added to the core's. The wake-up and power-down benches keep the whole sequencer on transistors.
+The modulator bench runs the analog core (modulator_core) on transistors and the sequencer as its Yosys netlist in Icarus, through ngspice's d_cosim and a bench-only wrapper (rtl/cosim_wrapper.tcl). The sequencer's outputs reach the core through kit buffer and inverter cells on transistors, so no ideal source drives an analog block. The sequencer's own supply current comes from a short deck of its transistor netlist, which starts in power-down like the macro and in which D replays the recorded bits. Its current is averaged over the last 8 of its 66 clocks and added to the core's, and the same deck gives the clock on which READY rises on transistors. The bench-only kit cells between Icarus and the core have a supply of their own (vddd_bridge), which is not counted, since the transistor deck already counts the sequencer's output cells. The power-down benches keep the whole sequencer on transistors.
 
 The core has 453 MOS devices and 226 cap_cmim units, and the eight kit cells between it and Icarus add 28 MOS. With the sequencer's 46 standard cells moved into Icarus, a run of 240 clocks takes about half an hour of one core.
 
@@ -97,6 +97,118 @@ We measured the effect on the first 40 clocks after READY at tt and ss_cold. The
 
 Without the breakpoints the integration held the latch balanced at 5 strobes in 40 at tt and at one at ss_cold, and lost 7 and 3 decisions. With them no decision was lost in the 200 clocks after READY at any of the three corners, and the slowest regeneration was 0.39, 0.95 and 0.22 ns at tt, ss_cold and ff_hot.
 
+Wake-up readings
+----------------
+
+The run starts in power-down, so the wake-up rows are read from it. The errors of OTA1 and OTA2 at READY are read from the bench's own record, as measure::wakeup_error defines them (the eight clocks before READY, neighbouring samples averaged, the settled value extrapolated from the last three averages). The clock count of READY comes from the sequencer's transistor deck.
+
+The outputs are read at the CLK edge that raises READY, not where the bench's READY crosses half the supply. The co-simulated flops switch RST and READY within picoseconds of the edge, and RST's edge kicks both outputs of each OTA down by 3 to 5 mV in the 0.3 ns before READY crosses. At the crossing the reading holds that kick and depends on the step sizes. We compared the bench's tolerance list with a run at reltol=1e-4 alone (`tclsh benches/modulator.tcl 1 -tolerance=reltol=1e-4` with the signoff environment of tt, 61 clocks, 17.3 minutes of one core, 1055 points a clock against 420 over the same clocks), on the schematic of commit a7e2a1a, 2026-12-26. The run with the list is the bench at tt on the same circuit (`signoff sim signoff/tisma.toml modulator --corner tt --samples 0 -j 1` on a7e2a1a). Both records were read with measure::wakeup_error as committed in 014a1bc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading at tt
+     - Tolerance list
+     - reltol=1e-4
+     - Difference
+   * - OTA1 error at the edge (mV)
+     - 0.009
+     - 0.005
+     - 0.004
+   * - OTA2 error at the edge (mV)
+     - 0.012
+     - 0.002
+     - 0.010
+   * - OTA1 error at READY's crossing (mV)
+     - 4.474
+     - 4.774
+     - 0.300
+   * - OTA2 error at READY's crossing (mV)
+     - 2.879
+     - 3.948
+     - 1.069
+
+At the edge the two agree within 0.01 mV, against 0.1 mV allowed, and over the eight clocks before READY the outputs moved by under 0.06 mV with the list and 0.015 mV at 1e-4. At the crossing the two differ by up to 1.07 mV. The wake-up deck on transistors had read 0.40 mV at tt at the crossing of its own READY, about 0.8 ns after the edge. We have not traced what part of that was the release.
+
+READY on transistors
+--------------------
+
+In Icarus READY rises on the RTL's count by construction, so ready_clocks (clock edges from the first after PD falls to the one that raises READY) is read from the sequencer's transistor deck, which runs from PD high to eight clocks past READY. The bench fails with a plain message when that count differs from the co-simulated one. D is held low until READY, so the deck up to READY is the same in every run at a corner. We ran it alone at several tolerances (`benches/macro.tcl`'s sequencer_deck with the bench's sources, 2026-12-26, 1 to 3 minutes of one core each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - reltol
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1e-3
+     - stall at 1.86 us
+     - 60
+     - 56
+   * - 3e-4
+     - not run
+     - 56
+     - not run
+   * - 2e-4
+     - 56
+     - stall at 4.69 us
+     - 56
+   * - 1e-4
+     - 56
+     - 56
+     - 56
+   * - 8e-5
+     - not run
+     - stall at 4.10 us
+     - not run
+   * - 7e-5
+     - 56
+     - 56
+     - 56
+   * - 5e-5
+     - 56
+     - stall at 5.66 us
+     - 56
+   * - 2e-5
+     - 56
+     - stall at 5.66 us
+     - 56
+
+Every stall at ss_cold was at a rising edge of CLK (clocks 21, 24 and 29), and tighter tolerances stalled where 1e-4 ran through, so a smaller step does not cure them. At ss_cold reltol=1e-4 with trtol=3 or 5 also gave 56. The bench runs the deck with reltol=1e-4 and, after a stall, with 7e-5 and then 5e-5. Each of them gave 56 wherever it ran through, and 1e-4 and 7e-5 ran through at all three corners. A stall of all three fails the run, because READY is then not confirmed on transistors. Nothing looser is tried, because 1e-3 raised READY four clocks late at ss_cold.
+
+Maximum time step
+-----------------
+
+The segments run with a maximum step of 10 ns. The sampler bench saved 7 % of its points with 20 ns, so we ran the bench's first 16 clocks after READY at tt with 20 ns (`tclsh benches/modulator.tcl 16` with the step changed in a copy of the script, 76 clocks, on the schematic of commit a7e2a1a, 2026-12-26) and compared it with the same clocks of the full run at 10 ns, analysed with `tclsh benches/modulator.tcl 16 -analyse`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - First 76 clocks at tt
+     - 10 ns
+     - 20 ns
+   * - Points a clock
+     - 429
+     - 446
+   * - Stalls and repeated segments
+     - 1 and 0
+     - 4 and 2
+   * - OTA1 and OTA2 error at READY (mV)
+     - 0.009 and 0.012
+     - 0.027 and 0.015
+   * - ones_density over 16 clocks
+     - 0.625
+     - 0.688
+   * - loop_error_pct over 16 clocks
+     - 0.431
+     - 0.401
+   * - core_power_mw over 16 clocks
+     - 0.8219
+     - 0.8218
+
+The 20 ns run took more points a clock, not fewer, and stalled four times, in 13.9 minutes of one core for 76 clocks. The CPU of the same clocks at 10 ns was not measured on its own. In the macro the step is set by the clock edges and the breakpoints around each strobe, not by the maximum step. The first bits differ, because OTA2 leaves reset near zero and the first decisions go either way, and one bit in 16 moves the density by 0.0625. The bench keeps 10 ns.
+
 Tolerance of the sampler benches
 --------------------------------
 
@@ -138,3 +250,5 @@ The Makefile's signoff target starts every configuration in signoff/ at once, an
 We estimated the wall time by replaying the run list in row order with each run's CPU minutes as we then knew them (modulator 33, wakeup 29, powerdown 7.6, sampler 22, sampler_compare 33, the block benches under 5), the cores shared equally between the running runs, and each run's time drawn 8 % either side over 40 draws, plus 2 minutes for the netlists and tests. With 8 runs at a time it gave 82 to 89 minutes, with 9 runs 72 to 80, and with 21 or more, where every long run starts at once, 68 to 72. The Makefile therefore passes `-j 24`. Each long run then takes two to three times its CPU time, so the time-outs of the sampler, comparison and wake-up benches are 90 minutes and those of the power-down benches 60.
 
 The CI run on 0637c73 (clean clone, empty HOME, 2026-12-26) took 80.3 minutes, over the bound of 75. The runs' CPU, sampled from /proc, was higher than the estimate assumed: 36.5 to 39.3 minutes a modulator run, 33.0 to 35.1 a wake-up run, 35.2 for sampler_compare, 22.6 to 23.7 a sampler run and 9.8 to 10.2 a power-down run, 565 minutes in all. That alone needs about 71 minutes on 8 cores with a perfect packing. The last runs to end were the modulator runs (75 to 78 minutes), which shared the cores with every other long run for their first hour. Bringing CI under 75 minutes needs less CPU, not another order of the runs. Tisma has one configuration today; the drawn sampler core's will start with it.
+
+The wake-up bench has since been retired and its rows are read from the modulator runs (section "Wake-up readings"), which takes its 33 to 35 minutes of CPU a corner out of CI.
