@@ -107,3 +107,40 @@ With READY at 56, a 62-clock wake-up deck gave the figures below (`signoff sim s
      - 1.007
 
 The modulator bench with the same circuit (`signoff sim signoff/tisma.toml modulator --corner tt,ss_cold --samples 0`, 2026-12-25) gave a ones density of 0.620 and 0.625, loop_error 0.332 % and 0.42 %, no wrong decisions, and 0.819 mW at tt, with 0 and 8 restarts.
+
+Wake-up figures from the modulator bench
+----------------------------------------
+
+The wake-up rows are now read from the modulator bench, which starts in power-down, releases PD at 100 ns and wakes the macro before it converts, so one run a corner gives both the wake-up and the conversion figures. The wake-up deck has been retired. READY's clock count comes from the sequencer's transistor deck that the bench runs beside the core, and the run fails if that count differs from the co-simulated sequencer's. The OTA errors are read from the bench's record with the definition above, at the CLK edge that raises READY (note "Simulation time of the whole macro", section "Wake-up readings").
+
+The figures below come from `signoff sim signoff/tisma.toml modulator --corner CORNER --samples 0 -j 1` on commit 04942b7, 2026-12-26, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - wakeup_ready (clocks)
+     - 56
+     - 56
+     - 56
+   * - wakeup_ota1 (mV)
+     - 0.009
+     - 0.053
+     - 0.033
+   * - startup_ota2 (mV)
+     - 0.012
+     - 0.040
+     - 0.019
+   * - Largest move of an OTA1 output over the eight clocks before READY (mV)
+     - 0.035
+     - 0.207
+     - 0.077
+   * - Largest move of an OTA2 output over the eight clocks before READY (mV)
+     - 0.057
+     - 0.248
+     - 0.041
+
+The wake-up deck had read 0.40, 0.23 and 1.02 mV for OTA1. It read the outputs where its own READY crossed half the supply, after the clock edge, where the edge's kicks are already under way. Read at that crossing, the modulator bench's records give 4.47, 6.84 and 3.45 mV for OTA1, which at tt, where we looked at the waveforms, is almost all the kick of RST's edge. The co-simulated flops switch RST within picoseconds of the edge.

@@ -251,4 +251,4 @@ We estimated the wall time by replaying the run list in row order with each run'
 
 The CI run on 0637c73 (clean clone, empty HOME, 2026-12-26) took 80.3 minutes, over the bound of 75. The runs' CPU, sampled from /proc, was higher than the estimate assumed: 36.5 to 39.3 minutes a modulator run, 33.0 to 35.1 a wake-up run, 35.2 for sampler_compare, 22.6 to 23.7 a sampler run and 9.8 to 10.2 a power-down run, 565 minutes in all. That alone needs about 71 minutes on 8 cores with a perfect packing. The last runs to end were the modulator runs (75 to 78 minutes), which shared the cores with every other long run for their first hour. Bringing CI under 75 minutes needs less CPU, not another order of the runs. Tisma has one configuration today; the drawn sampler core's will start with it.
 
-The wake-up bench has since been retired and its rows are read from the modulator runs (section "Wake-up readings"), which takes its 33 to 35 minutes of CPU a corner out of CI.
+The wake-up bench has since been retired and its rows are read from the modulator runs (section "Wake-up readings"), which takes its 33 to 35 minutes of CPU a corner out of CI. The modulator bench of commit 04942b7 took 40.0, 41.8 and 39.4 minutes of CPU at tt, ss_cold and ff_hot, the sequencer's deck included, with 456, 461 and 449 points a clock and 2, 0 and 1 restarts (`signoff sim signoff/tisma.toml modulator --corner CORNER --samples 0 -j 1`, 2026-12-26, schematic, the three at once beside other runs, CPU of the command's whole process tree from GNU time).
