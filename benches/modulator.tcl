@@ -566,18 +566,21 @@ measure::main {
     # co-simulated flops switch RST and READY within picoseconds of that edge,
     # and RST's edge kicks both outputs by 3 to 5 mV before the bench's READY
     # crosses half the supply, so a reading at that crossing would hold the
-    # release and not the reset value.
+    # release and not the reset value. That kick is printed beside them.
     set release [expr {floor($ready / $period) * $period}]
     foreach stage {1 2} {
         set outputs [list [dict get $record xdut.o${stage}p] [dict get $record xdut.o${stage}n]]
         set held$stage [expr {[measure::wakeup_error $times $outputs $release $period] * 1e3}]
+        set kicked$stage [expr {[measure::wakeup_error $times $outputs $ready $period] * 1e3}]
     }
 
     set span [expr {($stop - 0.0) / $period}]
-    puts [format "ready_clock = %d" $first]
+    puts [format "first_clock_after_ready = %d" $first]
     puts [format "ready_clocks = %d" $ready_clocks]
     puts [format "ota1_error_mv = %.3f" $held1]
     puts [format "ota2_error_mv = %.3f" $held2]
+    puts [format "ota1_error_at_ready_crossing_mv = %.3f" $kicked1]
+    puts [format "ota2_error_at_ready_crossing_mv = %.3f" $kicked2]
     puts [format "restarts = %d" $restarts]
     puts [format "restarts_allowed = %d" $restarts_allowed]
     puts [format "repeats = %d" $repeats]
