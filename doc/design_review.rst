@@ -192,3 +192,66 @@ Findings of the review of the changed plan
      - serious
      - Every configuration starts at once and the whole-macro rows come first.
      - the Makefile's signoff target, which starts every long run at once, and the order of the locked rows. Open and listed: the CI run on 0637c73 took 80.3 minutes on 8 cores for 565 minutes of CPU
+
+Findings of the review of the closed corners
+--------------------------------------------
+
+The circuit with its corners closed was read as netlists and waveforms, and the modulator at tt and ss_cold and the sampler at tt were run again and gave the CI figures exactly. Both bitstreams settle into a limit cycle that the ideal loop also produces.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - CI cost 565 CPU-minutes (80.3 minutes on 8 cores), and the drawn core, the model and the flow all add runs. The wake-up bench repeated the wake-up of every modulator run, the power-down benches ran the sequencer on transistors, and a sampler run took 23 CPU-minutes.
+     - serious
+     - The wake-up rows are read from the modulator run. The power-down benches run the sequencer in Icarus with its current from a transistor deck of its own. The sampler benches drive the clock generator's logic nodes from a short run of the whole generator. The sampler and power-down runs yield the cores to the modulator runs.
+     - the README's CPU table, from the CI run on CIRUN
+   * - 27
+     - The stress reader passed over a device model it did not know without saying so, and read no well junction, though the n-wells on H and QP stand 1.67 to 1.75 VDD above the substrate.
+     - serious
+     - An unknown device fails the reading. The peak bias of every n-well over the substrate and every isolated p-well under its deep n-well is printed beside stress_ratio and judged in the note "Terminal stress in the sampler and booster".
+     - the stress reader's tests (stress-8 to stress-14); the sampler bench's junction figures in the CI run on CIRUN
+   * - 28
+     - No circuit with rail-to-rail logic can bring the stress figure to 1.0, and this topology gives 1.17 to 1.20: HC is kicked below HB, C_gate is set by a ratio, HM sits a threshold low at ss_cold, and five logic nodes are kicked 60 to 79 mV past a rail.
+     - serious
+     - After the whole specification is built: a switched clamp on HC, C_gate set by a level, and keepers or slower edges on the kicked nodes, for an estimated 1.02 to 1.04. The row then stands as out of reach with its best figure.
+     - sampler_stress, open and listed with three recorded attempts
+
+Findings of the review of the changed verification plan
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The budget summed to 389 core-minutes, not 340, and runs that share the cores equally end about 14 % after a perfect packing.
+     - serious
+     - About 340 core-minutes and 48 minutes now, about 415 and 60 with the drawn core and the model. The modulator runs keep their cores.
+     - the README's CPU table, from the CI run on CIRUN
+   * - 31
+     - In Icarus READY rises on the RTL's count by construction, so a ready_clocks read from the co-simulated run cannot fail, and the sequencer's transistor deck once raised READY eight clocks late at reltol=1e-3 and was retried until it agreed.
+     - serious
+     - ready_clocks comes from the sequencer's transistor deck, whose tolerances were shown to raise READY on the same clock at every corner, and must equal the co-simulated count. A disagreement fails the run.
+     - wakeup_ready at every corner (bench modulator); the trials are in the note "Simulation time of the whole macro"
+   * - 32
+     - A power-down deck of the sequencer's leakage alone misses its clock current with the clock running, about 1.7 uA at ff_hot for a clock gate that does not gate.
+     - serious
+     - The sequencer's transistor deck runs in the same state over the same window, with CLK running or held, and the bench-only kit cells between Icarus and the core are counted once.
+     - powerdown_current and powerdown_clock_stopped at every corner
+   * - 33
+     - A short clock-generator run inside the sampler bench cannot share the sampler run's mismatch draws, and without the bench's phase loads it times the phases wrongly.
+     - minor
+     - The short run is the bench's own circuit with the whole generator, and in the mismatch runs the generator's logic carries no mismatch of its own, which the bench prints.
+     - sampler_sfdr and sampler_sfdr_mismatch
