@@ -309,40 +309,102 @@ proc measure::flatten {subckts words {path ""} {outer {}}} {
 
 # The largest voltage between two terminals of any device, over the whole
 # record: gate-source, gate-drain, gate-bulk, drain-source, drain-bulk and
-# source-bulk. Returns the ratio to vdd, the device, the pair, the volts and the time.
-proc measure::stress {devices waves vdd} {
+# source-bulk. Returns the ratio to vdd, the device, the pair, the volts and
+# the time; on a tie the first device, pair and time win. Each pair of nodes
+# is read once, since many devices share their terminals' nodes, and only in
+# the stretches of the record where its nodes' extremes leave room to beat
+# the worst peak read so far.
+proc measure::stress {devices waves vdd {stretch 500}} {
     set times [dict get $waves time]
-    set zeros [lrepeat [llength $times] 0.0]
-    set worst [list -1.0 "" "" 0.0 0.0]
+    set count [llength $times]
+    set zeros [lrepeat $count 0.0]
 
+    # NODE PAIRS
+    set pairs [dict create]
     foreach device $devices {
         lassign $device name drain gate source bulk
-        set terminal [dict create]
-        foreach key {d g s b} node [list $drain $gate $source $bulk] {
-            if {$node eq "0"} {
-                dict set terminal $key $zeros
-            } elseif {[dict exists $waves $node]} {
-                dict set terminal $key [dict get $waves $node]
-            } else {
+        foreach node [list $drain $gate $source $bulk] {
+            if {$node ne "0" && ![dict exists $waves $node]} {
                 error "node $node of $name is not in the waveforms"
             }
         }
+        foreach {first second} [list $gate $source $gate $drain $gate $bulk $drain $source $drain $bulk $source $bulk] {
+            dict set pairs [lsort [list $first $second]] 1
+        }
+    }
+    if {[dict size $pairs] == 0} {
+        error "no MOS device to judge"
+    }
+
+    # EXTREMES OF EACH NODE IN EACH STRETCH
+    set starts {}
+    for {set index 0} {$index < $count} {incr index $stretch} {
+        lappend starts $index
+    }
+    set extremes [dict create]
+    foreach nodes [dict keys $pairs] {
+        foreach node $nodes {
+            if {![dict exists $extremes $node]} {
+                set values [expr {$node eq "0" ? $zeros : [dict get $waves $node]}]
+                dict set extremes $node [lmap index $starts {
+                    set part [lrange $values $index [expr {$index + $stretch - 1}]]
+                    list [tcl::mathfunc::min {*}$part] [tcl::mathfunc::max {*}$part]
+                }]
+            }
+        }
+    }
+
+    # PEAK OF EACH PAIR WHERE IT CAN STILL WIN
+    set candidates {}
+    dict for {nodes unused} $pairs {
+        set bounds [lmap one [dict get $extremes [lindex $nodes 0]] two [dict get $extremes [lindex $nodes 1]] {
+            lassign $one low1 high1
+            lassign $two low2 high2
+            expr {max($high1 - $low2, $high2 - $low1)}
+        }]
+        foreach index $starts bound $bounds {
+            lappend candidates [list $bound $nodes $index]
+        }
+    }
+    set peaks [dict create]
+    set best -1.0
+    foreach candidate [lsort -real -decreasing -index 0 $candidates] {
+        lassign $candidate bound nodes index
+        if {$bound < $best} {
+            break
+        }
+        set last [expr {$index + $stretch - 1}]
+        lassign [lmap node $nodes {
+            expr {$node eq "0" ? [lrange $zeros $index $last] : [lrange [dict get $waves $node] $index $last]}
+        }] first second
+        set peak [expr {[dict exists $peaks $nodes] ? [dict get $peaks $nodes] : 0.0}]
+        foreach a $first b $second {
+            set volts [expr {abs($a - $b)}]
+            if {$volts > $peak} {
+                set peak $volts
+            }
+        }
+        dict set peaks $nodes $peak
+        set best [expr {max($best, $peak)}]
+    }
+
+    # FIRST DEVICE, PAIR AND TIME AT THE PEAK
+    foreach device $devices {
+        lassign $device name drain gate source bulk
+        set terminal [dict create d $drain g $gate s $source b $bulk]
         foreach pair {gs gd gb ds db sb} {
-            set first [dict get $terminal [string index $pair 0]]
-            set second [dict get $terminal [string index $pair 1]]
-            foreach a $first b $second time $times {
-                set volts [expr {abs($a - $b)}]
-                if {$volts > [lindex $worst 0]} {
-                    set worst [list $volts $name $pair $volts $time]
+            set nodes [lsort [list [dict get $terminal [string index $pair 0]] [dict get $terminal [string index $pair 1]]]]
+            if {[dict exists $peaks $nodes] && [dict get $peaks $nodes] == $best} {
+                lassign [lmap node $nodes {expr {$node eq "0" ? $zeros : [dict get $waves $node]}}] first second
+                foreach a $first b $second time $times {
+                    if {abs($a - $b) >= $best} {
+                        return [list [expr {$best / $vdd}] $name $pair $best $time]
+                    }
                 }
             }
         }
     }
-    if {[lindex $worst 1] eq ""} {
-        error "no MOS device to judge"
-    }
-    lset worst 0 [expr {[lindex $worst 0] / $vdd}]
-    return $worst
+    error "the peak of $best V was not found again"
 }
 
 # WELL JUNCTIONS

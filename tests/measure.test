@@ -126,6 +126,20 @@ test stress-4 {the worst device wins, worse one last} -body {
     lrange [measure::stress $devices $waves 1.0] 0 2
 } -result {1.1 x2 gs}
 
+test stress-4b {short stretches find a late peak of one pair beside an early lower one} -body {
+    set devices {{x1 d1 g1 0 0} {x2 d2 g2 0 0}}
+    set waves [dict create time {0 1 2 3 4 5 6} d1 {0 0 0 0 0 0 0} g1 {0.1 0.2 0.1 0.2 0.1 1.3 0.2} \
+        d2 {0 0 0 0 0 0 0} g2 {1.2 0.1 0.1 0.1 0.1 0.1 0.1}]
+    measure::stress $devices $waves 1.0 2
+} -result {1.3 x1 gs 1.3 5}
+
+test stress-4c {on a tie the first device and the first time win, with short stretches} -body {
+    set devices {{x1 d1 g1 0 0} {x2 d2 g2 0 0}}
+    set waves [dict create time {0 1 2 3 4 5} d1 {0 0 0 0 0 0} g1 {0 0 0 0 0.9 0.9} \
+        d2 {0 0 0 0 0 0} g2 {0.9 0 0 0 0 0.9}]
+    list [measure::stress $devices $waves 1.0 2] [measure::stress [lreverse $devices] $waves 1.0 2]
+} -result {{0.9 x1 gs 0.9 4} {0.9 x2 gs 0.9 0}}
+
 test stress-5 {a node missing from the waveforms fails} -body {
     set netlist [write_file cascode2.spice $cascode_netlist]
     set waves [write_file partial.txt "time v(xs.g) v(vdda)\n0 -0.88 1.2\n"]
