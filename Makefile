@@ -18,7 +18,8 @@ COSIM := build/rtl/sequencer.vvp
 
 all: netlists
 
-netlists: $(CELL_NETLISTS) $(SEQUENCER) $(COSIM) spice/capacitors.spice benches/dac_pattern.spice
+netlists: $(CELL_NETLISTS) $(SEQUENCER) $(COSIM) spice/capacitors.spice benches/dac_pattern.spice \
+  build/benches/clockgen_phases.spice
 
 # LEAF CELLS
 build/cells/%.spice: cells/%.sch
@@ -52,6 +53,14 @@ spice/capacitors.spice: spice/capacitors.tcl
 # SAMPLER TESTBENCH PATTERN
 benches/dac_pattern.spice: benches/dac_pattern.tcl
 	$(TCLSH) $< > $@.tmp
+	mv $@.tmp $@
+
+# CLOCK GENERATOR PHASE STAGES
+# The sampler testbenches drive the generator's logic nodes and keep its own
+# output stages, taken from the schematic's netlist at every build.
+build/benches/clockgen_phases.spice: benches/clockgen_phases.tcl build/cells/clockgen.spice
+	@mkdir -p build/benches
+	$(TCLSH) $< build/cells/clockgen.spice > $@.tmp
 	mv $@.tmp $@
 
 # MAIN JOB
