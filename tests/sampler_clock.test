@@ -85,7 +85,7 @@ test edges-5 {drift and timing from the clock before} -body {
     }
     set period_saved $phases::period
     set phases::period $period
-    set result [phases::clock_timing $waves 2 1.2]
+    set result [phases::clock_timing $waves 2 1.2 $phases::logic]
     set phases::period $period_saved
     lassign $result timing drift
     list [format %.4f [expr {$drift * 1e12}]] [format %.4f [expr {[lindex [dict get $timing shn] 0] * 1e9}]]
@@ -108,23 +108,31 @@ test transition-2 {no edge near the instant fails} -body {
 test driven-1 {the input rises for the node's fall and falls for its rise} -body {
     set inputs [dict create]
     foreach node $phases::logic {
-        dict set inputs $node {93e-9 2e-9}
+        dict set inputs $node {93e-9 2e-9 0.3e-9 0.1e-9}
     }
     lindex [split [phases::driven_lines $inputs 3] \n] 0
-} -result {va1n_in a1n_in 0 PULSE(0 {vdd} 5.878875e-07 1.000e-10 1.000e-10 9.090000e-08 1.9531250e-07)}
+} -result {va1n_in a1n_in 0 PULSE(0 {vdd} 5.878875e-07 1.0000e-10 3.0000e-10 9.080000e-08 1.9531250e-07)}
 
 test driven-2 {a high time that wraps past the clock edge} -body {
     set inputs [dict create]
     foreach node $phases::logic {
-        dict set inputs $node {5e-9 189e-9}
+        dict set inputs $node {5e-9 189e-9 0.1e-9 0.1e-9}
     }
     regexp -inline {PULSE\(.*\)} [lindex [split [phases::driven_lines $inputs 0] \n] 0]
-} -result {{PULSE(0 {vdd} 1.889500e-07 1.000e-10 1.000e-10 1.121250e-08 1.9531250e-07)}}
+} -result {{PULSE(0 {vdd} 1.889500e-07 1.0000e-10 1.0000e-10 1.121250e-08 1.9531250e-07)}}
+
+test driven-4 {edges too long for the high time fail} -body {
+    set inputs [dict create]
+    foreach node $phases::logic {
+        dict set inputs $node {5e-9 4e-9 2e-9 2e-9}
+    }
+    phases::driven_lines $inputs 0
+} -returnCodes error -match glob -result {the source of a1n cannot be high for *}
 
 test driven-3 {every node gets its source, its inverter and the stages} -body {
     set inputs [dict create]
     foreach node $phases::logic {
-        dict set inputs $node {93e-9 2e-9}
+        dict set inputs $node {93e-9 2e-9 0.1e-9 0.1e-9}
     }
     set lines [split [phases::driven_lines $inputs 1] \n]
     list [llength $lines] [lindex $lines 1] [lindex [lindex $lines end] end]
