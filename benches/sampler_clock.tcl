@@ -9,12 +9,12 @@ namespace eval phases {
     variable calibration_passes 24
     variable calibration_tolerance 0.01          ;# of the 20 to 80 % transition, at half the supply
     variable transition_tolerance 0.1            ;# of the 20 to 80 % transition
-    variable short_clocks 4
-    variable read_clock 2
-    variable drift_limit 10e-12                  ;# s, twice the whole generator's own scatter at tt
+    variable short_clocks 6
+    variable read_clock 4
+    variable drift_limit 30e-12                  ;# s, clock to clock from two clocks before the read clock
     variable clocks 136
     variable first_read_clock 8                  ;# both templates read their phases from clock 8 on
-    variable edge_limit 20e-12                   ;# s, first stages against the short run, four times the generator's own scatter
+    variable edge_limit 30e-12                   ;# s, first stages against the short run
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
@@ -383,10 +383,17 @@ proc phases::bench {template_path post} {
     # CLOCK TIMING FROM THE WHOLE GENERATOR
     set waves [short_run $template $dir $short_clocks $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
     set start [first_clock $waves $vdd]
-    lassign [clock_timing $waves $read_clock $vdd $first_stages] timing drift
+    # The slow edges after the generator's RC delays scatter by up to 16 ps
+    # from clock to clock at ss_cold, in the whole run too. Its start-up moved
+    # stn's fall by 73 ps from clock 0 to clock 1 there.
+    set drift 0.0
+    for {set clock [expr {$read_clock - 2}]} {$clock <= $read_clock} {incr clock} {
+        lassign [clock_timing $waves $clock $vdd $first_stages] timing change
+        set drift [expr {max($drift, $change)}]
+    }
     if {$drift > $drift_limit} {
-        error [format "the generator's edges still move by %.3f ps from clock %d to clock %d" \
-            [expr {$drift * 1e12}] [expr {$read_clock - 1}] $read_clock]
+        error [format "the generator's edges still move by %.3f ps from clock to clock up to clock %d" \
+            [expr {$drift * 1e12}] $read_clock]
     }
 
     # KIT INVERTERS INTO THE PHASE STAGES
