@@ -216,29 +216,53 @@ proc phases::first_clock {waves vdd} {
 # Each node is driven by a kit inverter from a periodic source that starts in
 # the given clock. Inputs holds for each node its input's crossings of half
 # the supply and its input's edge times, {fall rise fall_edge rise_edge}, in
-# seconds after the clock edge: the input falls for the node's rise.
-proc phases::driven_lines {inputs start} {
+# seconds after the clock edge: the input falls for the node's rise. A node
+# listed in low starts low, as the generator powers up with phase 1, its
+# share and its strobe asserted until the first bottom-plate sample.
+proc phases::driven_lines {inputs start {low {}}} {
     variable logic
     variable period
     variable cell
     set lines {}
     foreach node $logic {
         lassign [dict get $inputs $node] fall rise fall_edge rise_edge
-        set high [expr {fmod(fmod($fall - $rise, $period) + $period, $period)}]
-        set delay [expr {$start * $period + $rise - 0.5 * $rise_edge}]
+        if {$node in $low} {
+            lassign [list $fall $rise $fall_edge $rise_edge] from to from_edge to_edge
+            set first {{vdd}}
+            set second 0
+        } else {
+            lassign [list $rise $fall $rise_edge $fall_edge] from to from_edge to_edge
+            set first 0
+            set second {{vdd}}
+        }
+        set width [expr {fmod(fmod($to - $from, $period) + $period, $period)}]
+        set delay [expr {$start * $period + $from - 0.5 * $from_edge}]
         while {$delay < $start * $period} {
             set delay [expr {$delay + $period}]
         }
-        set width [expr {$high - 0.5 * ($rise_edge + $fall_edge)}]
-        if {$width <= 0 || $width + $rise_edge + $fall_edge >= $period} {
-            error "the source of $node cannot be high for [expr {$high * 1e9}] ns with its edges"
+        set plateau [expr {$width - 0.5 * ($from_edge + $to_edge)}]
+        if {$plateau <= 0 || $plateau + $from_edge + $to_edge >= $period} {
+            error "the source of $node cannot hold for [expr {$width * 1e9}] ns with its edges"
         }
-        lappend lines [format "v%s_in %s_in 0 PULSE(0 {vdd} %.6e %.4e %.4e %.6e %.7e)" \
-            $node $node $delay $rise_edge $fall_edge $width $period]
+        lappend lines [format "v%s_in %s_in 0 PULSE(%s %s %.6e %.4e %.4e %.6e %.7e)" \
+            $node $node $first $second $delay $from_edge $to_edge $plateau $period]
         lappend lines "x${node}_drive $node ${node}_in vddd 0 $cell"
     }
     lappend lines "xclock [join $logic { }] phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb share shareb strobe vddd 0 clockgen_phases"
     return [join $lines \n]
+}
+
+# Logic nodes below half the supply at the start of the first clock's window
+proc phases::low_at_start {waves vdd} {
+    variable logic
+    variable window
+    set low {}
+    foreach node $logic {
+        if {[measure::interpolate [dict get $waves time] [dict get $waves $node] $window] < 0.5 * $vdd} {
+            lappend low $node
+        }
+    }
+    return $low
 }
 
 # KIT INVERTERS
@@ -255,7 +279,7 @@ proc phases::driven_lines {inputs start} {
 # node crossing at the short run's instant, its upper half rose up to 5 ps
 # sooner and phi1e fell 1.5 ps early, which moved the held samples by up to
 # 12 uV. From the first stage on, the circuit is the generator's own.
-proc phases::calibrate {timing template dir header phase_stages stdcells vdd} {
+proc phases::calibrate {timing low template dir header phase_stages stdcells vdd} {
     variable logic
     variable first_stages
     variable period
@@ -288,7 +312,7 @@ proc phases::calibrate {timing template dir header phase_stages stdcells vdd} {
         puts $deck ".include $phase_stages"
         puts $deck ".include $stdcells"
         puts $deck "vddd vddd 0 {vdd}"
-        puts $deck [driven_lines $inputs 1]
+        puts $deck [driven_lines $inputs 1 $low]
         puts $deck [join $loads \n]
         puts $deck ".control
 set num_threads=1
@@ -397,7 +421,8 @@ proc phases::bench {template_path post} {
     }
 
     # KIT INVERTERS INTO THE PHASE STAGES
-    set calibration [calibrate $timing $template $dir $env(SIGNOFF_HEADER) $stages $stdcells $vdd]
+    set low [low_at_start $waves $vdd]
+    set calibration [calibrate $timing $low $template $dir $env(SIGNOFF_HEADER) $stages $stdcells $vdd]
 
     # MAIN RUN
     # Mismatch draws follow the order of the devices in the netlist, so the
@@ -411,7 +436,7 @@ proc phases::bench {template_path post} {
 * generator's clock $read_clock in the short run.
 .include $stages
 .include $stdcells
-[driven_lines [dict get $calibration inputs] $start]"
+[driven_lines [dict get $calibration inputs] $start $low]"
     set body [string map [list $section $driven] $template]
     set tran {tran 0.2n 26562.5n 0 1n}
     if {[string first "\n$tran\n" $body] < 0} {
@@ -463,6 +488,7 @@ unset wr_vecnames
     # TIMING AND ITS SOURCE
     puts "note: in a mismatch sample the clock generator's logic carries no mismatch of its own; its timing comes from the short run and is shared by both halves"
     puts [format "clock_start = %d" $start]
+    puts "note: logic nodes low at power-up: [expr {[llength $low] ? [join $low {, }] : {none}}]"
     puts [format "clock_read = %d" $read_clock]
     puts [format "clock_drift_ps = %.4f" [expr {$drift * 1e12}]]
     puts [format "short_run_points_per_clock = %.0f" [dict get $waves points]]

@@ -127,7 +127,24 @@ test driven-4 {edges too long for the high time fail} -body {
         dict set inputs $node {5e-9 4e-9 2e-9 2e-9}
     }
     phases::driven_lines $inputs 0
-} -returnCodes error -match glob -result {the source of a1n cannot be high for *}
+} -returnCodes error -match glob -result {the source of a1n cannot hold for *}
+
+test driven-5 {a node that starts low gets a source that starts high} -body {
+    set inputs [dict create]
+    foreach node $phases::logic {
+        dict set inputs $node {93e-9 2e-9 0.3e-9 0.1e-9}
+    }
+    set lines [split [phases::driven_lines $inputs 0 {l1n}] \n]
+    list [regexp -inline {PULSE\(.*\)} [lindex $lines 0]] [regexp -inline {PULSE\(.*\)} [lindex $lines 2]]
+} -result {{{PULSE(0 {vdd} 1.950000e-09 1.0000e-10 3.0000e-10 9.080000e-08 1.9531250e-07)}} {{PULSE({vdd} 0 9.285000e-08 3.0000e-10 1.0000e-10 1.041125e-07 1.9531250e-07)}}}
+
+test low-1 {nodes low at the start of the first window} -body {
+    set waves [dict create time {0 50e-9 100e-9}]
+    foreach node $phases::logic value {0.1 1.1 0.2 1.2 1.0 0.0} {
+        dict set waves $node [list 0 $value $value]
+    }
+    phases::low_at_start $waves 1.2
+} -result {a1n a2n stn}
 
 test driven-3 {every node gets its source, its inverter and the stages} -body {
     set inputs [dict create]
