@@ -117,8 +117,9 @@ while {$grown} {
 set stages [lmap name $kept {
     expr {[dict get $mos $name drain] in $reach ? $name : [continue]}
 }]
+set driven [lmap name $stages {dict get $mos $name drain}]
 foreach net $outputs {
-    if {$net ni $reach} {
+    if {$net ni $driven} {
         puts stderr "$path: no inverter chain from the logic nodes reaches [string toupper $net]"
         exit 1
     }
