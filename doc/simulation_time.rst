@@ -130,6 +130,213 @@ At ss_cold the run at 3e-4 stopped at 16.03 us with a time step too small. At tt
 
 The comparison bench (sampler_compare) runs at tt only and prints no stress figure. At 3e-4 both of its samplers' held samples were within 29.0 uV of the CI run at 1e-4 on the circuit of c9db59c, with sfdr_db 116.83 against 117.26, gate_only_sfdr_db 102.80 against 102.96, and 799 points a clock against 1126 (23.4 minutes of one core under a full load, against 27). On the circuit with the third stress attempt and the larger HC kick capacitor the same run stopped at 1.19 us with a time step too small (`signoff sim signoff/tisma.toml sampler_compare --corner tt --samples 0 -j 1`, 2026-12-26), so the comparison bench stays at 1e-4 too.
 
+Clock generator in the sampler benches
+--------------------------------------
+
+The clock generator held 182 of the sampler bench's 347 MOS devices, although its own nodes force only about 25 of the 1160 points a clock. The sampler and sampler_compare benches therefore keep only its output chains in the long run and drive their inputs. Both are command benches (benches/sampler.tcl and benches/sampler_compare.tcl, with the shared procedures in benches/sampler_clock.tcl). Each runs its deck, benches/sampler.sp or benches/sampler_compare.sp, twice:
+
+- The short run is the deck itself, with the whole generator and every phase load of the bench, for six clocks. It records the six logic nodes that feed the output chains (a1n, l1n, a2n, l2n, shn, stn) and the first inverter of each chain (op1e_h, op1_h, op2e_h, op2_h, osh_h, ost_h).
+- The long run is the same deck with the generator replaced by its output chains (subcircuit clockgen_phases), each logic node driven by a kit sg13g2_inv_1 from a periodic PULSE source. The chains are taken from build/cells/clockgen.spice by benches/clockgen_phases.tcl at every `make`, with their sizes and wire loads and with the three feedback inverters that load PHI1, PHI2 and PHI1E. That is 46 MOS in the chains, 6 as load and 12 in the kit cells, in place of 182.
+
+Every ngspice run of these benches runs at `nice -n 19`, so that the whole-macro runs keep their cores when every bench starts at once.
+
+Timing
+~~~~~~
+
+Each edge is read in clock 4 of the short run, from 50 ns after CLK rises, where no phase edge falls. The bench stops unless every edge of the logic nodes and first stages has moved by less than 30 ps from clock to clock over clocks 2 to 4. At ss_cold the start-up moved stn's fall by 73 ps from clock 0 to clock 1, while the slow edges behind the generator's RC delays scatter by up to 16 ps from clock to clock in the whole run. A logic node that the short run finds low when its first clock window opens (a1n, l1n and stn, because the generator powers up with phase 1 asserted) gets a source that starts high.
+
+The sources are placed by a calibration deck that holds only the sources, the kit inverters and the output chains under the bench's wire loads on the phases, 4.5 clocks a pass, about 3 s. The first passes scale each input's edge until the logic node's 20 to 80 % transition is within 10 % of the short run's. The input edges then stay, and further passes move each source until each first stage crosses half the supply within 1 % of its own transition of the short run's instant. The long run checks every first-stage edge from clock 8 on against the short run (30 ps at most) and prints the largest difference (stage_edge_error_ps) with that of the logic nodes (logic_edge_offset_ps).
+
+We align the first stage and not the logic node. In a trial at tt with each logic node crossing at the short run's instant (the bench before commit ae95479, longest step 1 ns, 2026-12-26, not committed), the kit inverter's edge rose through its upper half up to 5 ps sooner than the generator's NAND, phi1e fell 1.6 ps early, and the held samples moved by up to 11.9 uV, almost all of it a sine in quadrature with the input. From the first stage on, the circuit is the generator's own. The logic nodes then cross up to 6.5 ps (tt) and 21 ps (ss_cold, on stn's slow fall) from their own instants.
+
+The longest time step is 20 ns in place of 1 ns in both runs.
+
+Mismatch
+~~~~~~~~
+
+Mismatch draws follow the device order of the netlist, so the short run cannot share the long run's draws. In a mismatch sample the generator's logic therefore carries no mismatch of its own, and its timing is shared by both halves of the sampler; the output chains keep their own draws. Each run prints a note saying so.
+
+Equivalence
+~~~~~~~~~~~
+
+The reference runs are the deck benches of commit a7e2a1a (whole generator, longest step 1 ns). The new runs are the command benches of commit 01ed839. Every run is `signoff sim signoff/tisma.toml BENCH --corner CORNER --samples 0 -j 1` on the schematic, 2026-12-26, under /usr/bin/time -v, with five to eight other ngspice runs on the machine's 8 cores. CPU time is user plus system time of the whole process tree, so it includes the short run, the calibration and the stress script. To separate the longest step from the generator we also ran the reference deck at tt and ss_cold with a 20 ns step (control).
+
+.. list-table:: sampler
+   :header-rows: 1
+
+   * - Figure
+     - tt, reference
+     - tt, new
+     - ss_cold, reference
+     - ss_cold, new
+     - ff_hot, reference
+     - ff_hot, new
+   * - largest held-sample difference to the reference
+     -
+     - 4.6 uV
+     -
+     - 16.9 uV
+     -
+     - 3.8 uV
+   * - of which a common shift of the sampling instant
+     -
+     - 0.60 ps
+     -
+     - 0.06 ps
+     -
+     - 0.53 ps
+   * - rest after that shift, rms / largest
+     -
+     - 0.86 / 3.9 uV
+     -
+     - 3.0 / 17.0 uV
+     -
+     - 0.25 / 1.3 uV
+   * - sfdr_db
+     - 126.77
+     - 130.90
+     - 118.15
+     - 121.52
+     - 114.60
+     - 114.50
+   * - cs1_voltage_sfdr_db
+     - 76.59
+     - 76.55
+     - 76.47
+     - 76.42
+     - 78.01
+     - 78.02
+   * - stress_ratio
+     - 1.1711 (MGPP)
+     - 1.1712 (MGPN)
+     - 1.1962 (MGPN)
+     - 1.1962 (MGPN)
+     - 1.1142 (MGPN)
+     - 1.1143 (MGPN)
+   * - cs1_pf
+     - 3.97108
+     - 3.97114
+     - 4.36436
+     - 4.36433
+     - 3.57762
+     - 3.57761
+   * - bp_to_g_return_ns
+     - 2.963
+     - 2.9665
+     - 4.2765
+     - 4.2825
+     - 2.2585
+     - 2.262
+   * - hg_low_to_g_ns
+     - 0.42
+     - 0.427
+     - 0.6
+     - 0.6
+     - 0.25
+     - 0.25
+   * - w_after_g_ns
+     - 0.82
+     - 0.82
+     - 1.05
+     - 1.05
+     - 0.65
+     - 0.65
+   * - w_to_phi2_ns
+     - 0.719
+     - 0.717
+     - 0.594
+     - 0.588
+     - 0.714
+     - 0.7155
+   * - inp_error_before_sample_mv
+     - 0.3072
+     - 0.3076
+     - 0.3358
+     - 0.3361
+     - 0.2792
+     - 0.2796
+   * - inp_kick_after_sample_mv
+     - 13.31
+     - 13.30
+     - 8.24
+     - 8.24
+     - 20.22
+     - 20.09
+   * - w_lead_g_ns
+     - -0.3
+     - -0.3
+     - -0.784
+     - -0.79
+     - -0.15
+     - -0.14
+   * - g_fall_ns
+     - 1.87
+     - 1.87
+     - 2.47
+     - 2.47
+     - 1.79
+     - 1.79
+   * - memory_pct
+     - 0.0210
+     - 0.0213
+     - 0.1262
+     - 0.1286
+     - 0.0033
+     - 0.0037
+   * - cgate_v
+     - 0.93967
+     - 0.93949
+     - 0.92307
+     - 0.92379
+     - 1.00388
+     - 1.00366
+   * - points_per_clock (long run; short run)
+     - 1171
+     - 1055; 1031
+     - 1171
+     - 1068; 1087
+     - 1160
+     - 1040; 1015
+   * - CPU
+     - 23.4 min
+     - 14.4 min
+     - 23.5 min
+     - 15.1 min
+     - 23.0 min
+     - 13.9 min
+
+The stress figure and its worst device hold at every corner (MGPP and MGPN are the two halves' copies at the same 1.405 V). The control runs give the numerical noise of the other figures. The 20 ns step alone, with the whole generator, moved the held samples by up to 3.9 uV at tt and 13.9 uV at ss_cold (0.85 and 2.6 uV rms), sfdr_db from 126.77 to 134.11 and from 118.15 to 125.25, memory_pct at tt from 0.0210 to 0.0228, and cgate_v at ss_cold by 0.27 mV, with the stress figure unchanged. Against the controls, the driven generator moves the held samples at tt by 3.7 uV at most, of which a 0.54 ps earlier sampling instant is 3.0 uV, and leaves 0.31 uV rms, and at ss_cold by 16.6 uV, in single samples as between the two controls. sfdr_db above about 115 dB is therefore within the integration error of the held samples: its spurs are 0.2 to 1 uV. The sampling instant moves by 0.5 to 0.6 ps at tt and ff_hot, which shifts the sine's phase and no spur. The timing figures moved by up to 6 ps at ss_cold, where the first stages land within 12 ps of the short run and the generator's own slow edges scatter by 16 ps.
+
+.. list-table:: sampler_compare, tt
+   :header-rows: 1
+
+   * - Figure
+     - reference
+     - new
+   * - largest held-sample difference, gate and well / gate only
+     -
+     - 5.2 / 5.8 uV
+   * - of which a common shift of the sampling instant
+     -
+     - 0.75 / 0.84 ps
+   * - sfdr_db
+     - 117.42
+     - 117.44
+   * - gate_only_sfdr_db
+     - 103.25
+     - 103.32
+   * - advantage_db
+     - 14.17
+     - 14.12
+   * - points_per_clock (long run; short run)
+     - 1180
+     - 1059; 1071
+   * - CPU
+     - 34.2 min
+     - 23.9 min
+
+We aimed at 13 minutes of CPU for a sampler run and 20 for sampler_compare, and both are missed: 13.9 to 15.1 and 23.9 minutes. The long run alone takes about 12.5 minutes at tt, and the short run and the calibration about 1.3 minutes more. The 20 ns step gained 4 % of CPU in the controls (22.4 against 23.4 minutes at tt). No mismatch sample has been run with the new benches yet.
+
 CI time
 -------
 
