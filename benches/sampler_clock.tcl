@@ -3,7 +3,7 @@ namespace eval phases {
     variable logic {a1n l1n a2n l2n shn stn}    ;# inputs of the phase stages, each low while its phase is high
     variable first_stages {a1n op1e_h l1n op1_h a2n op2e_h l2n op2_h shn osh_h stn ost_h}
     variable tmax 20n
-    variable window 50e-9                        ;# no phase edge falls between 20 and 93 ns after CLK rises
+    variable window 50e-9                        ;# no logic edge between 38 ns (strobe, ss_cold) and 97 ns (phi1e, ff_hot)
     variable cell sg13g2_inv_1
     variable calibration_clocks 4
     variable calibration_passes 24
