@@ -335,7 +335,7 @@ The stress figure and its worst device hold at every corner (MGPP and MGPN are t
      - 34.2 min
      - 23.9 min
 
-We aimed at 13 minutes of CPU for a sampler run and 20 for sampler_compare, and both are missed: 13.9 to 15.1 and 23.9 minutes. The long run alone takes about 12.5 minutes at tt, and the short run and the calibration about 1.3 minutes more. The 20 ns step gained 4 % of CPU in the controls (22.4 against 23.4 minutes at tt). The new sampler bench also ran with two mismatch samples at tt (`--samples 2`, the smallest count signoff sim takes, commit 240a3ff): sfdr_db 132.32 and 126.71 against 119.08 for the worst of the eight samples in the CI run on 0637c73, and stress_ratio 1.1712 in the nominal run. No reference deck ran these samples, so they are not compared sample by sample.
+We aimed at 13 minutes of CPU for a sampler run and 20 for sampler_compare, and both are missed: 13.9 to 15.1 and 23.9 minutes. The long run alone takes about 12.5 minutes at tt, and the short run and the calibration about 1.3 minutes more. The 20 ns step gained 4 % of CPU in the controls (22.4 against 23.4 minutes at tt). The new sampler bench also ran with two mismatch samples at tt (`--samples 2`, the smallest count signoff sim takes, commit 240a3ff): sfdr_db 132.32 and 126.71 against 119.08 for the worst of the eight samples in the CI run on 0637c73, and stress_ratio 1.1724 and 1.1721 (MGPN), against 1.170 to 1.175 in the CI samples. No reference deck ran these samples, so they are not compared sample by sample.
 
 CI time
 -------
