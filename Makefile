@@ -77,11 +77,9 @@ test:
 # begin together; each one's log and verdict are printed when all have ended.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Every run of the long rows starts at once and the runs share the cores.
-# The locked row order puts sampler_compare, the longest run after the
-# whole-macro ones, behind the eleven sampler runs; with one run a core it
-# started 46 minutes in and set the end of CI. The 21 long runs take two to
-# three times their CPU time this way, which their benches' time-outs allow.
+# Every run starts at once. The sampler and power-down runs take the lowest
+# priority (their commands in signoff/tisma.toml), so the three modulator
+# runs, the longest, keep their cores and the others fill the rest.
 SIGNOFF_JOBS ?= 24
 
 signoff: netlists

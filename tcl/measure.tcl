@@ -111,8 +111,6 @@ proc measure::read_waves {path} {
     }
     set handle [open $path r]
     gets $handle header
-    set text [read $handle]
-    close $handle
 
     set names {}
     foreach name $header {
@@ -121,28 +119,35 @@ proc measure::read_waves {path} {
         lappend names $name
     }
     if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
+        close $handle
         error "$path: header does not start with time: '$header'"
     }
 
-    set columns [lrepeat [llength $names] {}]
+    # Values are kept as numbers without their text, line by line, because a
+    # whole sampler record as text took 2 GB
+    set width [llength $names]
+    set columns [lrepeat $width {}]
     set number 1
-    foreach line [split $text \n] {
+    while {[gets $handle line] >= 0} {
         incr number
         if {[string trim $line] eq ""} {
             continue
         }
-        if {[llength $line] != [llength $names]} {
-            error "$path:$number: [llength $line] fields, expected [llength $names]"
+        if {[catch {llength $line} fields] || $fields != $width} {
+            close $handle
+            error "$path:$number: $fields fields, expected $width"
         }
         set index 0
         foreach field $line {
-            if {![string is double -strict $field]} {
+            if {![string is double -strict $field] || [catch {expr {double($field)}} value]} {
+                close $handle
                 error "$path:$number: not a number: '$field'"
             }
-            lset columns $index end+1 $field
+            lset columns $index end+1 $value
             incr index
         }
     }
+    close $handle
     if {[llength [lindex $columns 0]] == 0} {
         error "$path: no data"
     }
@@ -307,6 +312,15 @@ proc measure::flatten {subckts words {path ""} {outer {}}} {
     return $devices
 }
 
+# A node's record, with ground as zeros. Lists never pass through expr,
+# which would give every value a text form.
+proc measure::trace_of {waves node zeros} {
+    if {$node eq "0"} {
+        return $zeros
+    }
+    return [dict get $waves $node]
+}
+
 # The largest voltage between two terminals of any device, over the whole
 # record: gate-source, gate-drain, gate-bulk, drain-source, drain-bulk and
 # source-bulk. Returns the ratio to vdd, the device, the pair, the volts and
@@ -345,7 +359,7 @@ proc measure::stress {devices waves vdd {stretch 500}} {
     foreach nodes [dict keys $pairs] {
         foreach node $nodes {
             if {![dict exists $extremes $node]} {
-                set values [expr {$node eq "0" ? $zeros : [dict get $waves $node]}]
+                set values [trace_of $waves $node $zeros]
                 dict set extremes $node [lmap index $starts {
                     set part [lrange $values $index [expr {$index + $stretch - 1}]]
                     list [tcl::mathfunc::min {*}$part] [tcl::mathfunc::max {*}$part]
@@ -375,7 +389,7 @@ proc measure::stress {devices waves vdd {stretch 500}} {
         }
         set last [expr {$index + $stretch - 1}]
         lassign [lmap node $nodes {
-            expr {$node eq "0" ? [lrange $zeros $index $last] : [lrange [dict get $waves $node] $index $last]}
+            lrange [trace_of $waves $node $zeros] $index $last
         }] first second
         set peak [expr {[dict exists $peaks $nodes] ? [dict get $peaks $nodes] : 0.0}]
         foreach a $first b $second {
@@ -395,7 +409,7 @@ proc measure::stress {devices waves vdd {stretch 500}} {
         foreach pair {gs gd gb ds db sb} {
             set nodes [lsort [list [dict get $terminal [string index $pair 0]] [dict get $terminal [string index $pair 1]]]]
             if {[dict exists $peaks $nodes] && [dict get $peaks $nodes] == $best} {
-                lassign [lmap node $nodes {expr {$node eq "0" ? $zeros : [dict get $waves $node]}}] first second
+                lassign [lmap node $nodes {trace_of $waves $node $zeros}] first second
                 foreach a $first b $second time $times {
                     if {abs($a - $b) >= $best} {
                         return [list [expr {$best / $vdd}] $name $pair $best $time]
