@@ -80,7 +80,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Every run starts at once. The sampler and power-down runs take the lowest
 # priority (their commands in signoff/tisma.toml), so the three modulator
 # runs, the longest, keep their cores and the others fill the rest.
-SIGNOFF_JOBS ?= 24
+SIGNOFF_JOBS ?= 48
 
 signoff: netlists
 	@mkdir -p build/logs
