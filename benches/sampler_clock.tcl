@@ -2,7 +2,7 @@ namespace eval phases {
     variable period 195.3125e-9
     variable logic {a1n l1n a2n l2n shn stn}    ;# inputs of the phase stages, each low while its phase is high
     variable first_stages {a1n op1e_h l1n op1_h a2n op2e_h l2n op2_h shn osh_h stn ost_h}
-    variable tmax 1n                             ;# as the template's own tran
+    variable tmax 20n
     variable window 50e-9                        ;# no logic edge between 38 ns (strobe, ss_cold) and 97 ns (phi1e, ff_hot)
     variable cell sg13g2_inv_1
     variable calibration_clocks 4
@@ -441,6 +441,8 @@ proc phases::bench {template_path post} {
         error "the template has no '$tran' line"
     }
     set nodes [join [lmap {node stage} $first_stages {string cat "v($node) v(xclock.$stage)"}] { }]
+    # The longest step is 20 ns in place of the template's 1 ns, here and in
+    # the short run; the held samples stay within the integration noise
     set body [string map [list "\n$tran\n" "\ntran 0.2n 26562.5n 0 $tmax
 set wr_singlescale
 set wr_vecnames

@@ -1,7 +1,7 @@
 Simulation time of the whole macro
 ==================================
 
-The modulator bench runs the analog core (modulator_core) on transistors and the sequencer as its Yosys netlist in Icarus, through ngspice's d_cosim and a bench-only wrapper (rtl/cosim_wrapper.tcl). The sequencer's outputs reach the core through kit buffer and inverter cells on transistors, so no ideal source drives an analog block. The sequencer's own supply current comes from a short deck of its transistor netlist, which starts in power-down like the macro and in which D replays the recorded bits. Its current is averaged over the last 8 of its 66 clocks and added to the core's, and the same deck gives the clock on which READY rises on transistors. The bench-only kit cells between Icarus and the core have a supply of their own (vddd_bridge), which is not counted, since the transistor deck already counts the sequencer's output cells. The power-down benches keep the whole sequencer on transistors.
+The modulator bench runs the analog core (modulator_core) on transistors and the sequencer as its Yosys netlist in Icarus, through ngspice's d_cosim and a bench-only wrapper (rtl/cosim_wrapper.tcl). The sequencer's outputs reach the core through kit buffer and inverter cells on transistors, so no ideal source drives an analog block. The sequencer's own supply current comes from a short deck of its transistor netlist, which starts in power-down like the macro and in which D replays the recorded bits. Its current is averaged over the last 8 of its 66 clocks and added to the core's, and the same deck gives the clock on which READY rises on transistors. The bench-only kit cells between Icarus and the core have a supply of their own (vddd_bridge), which is not counted, since the transistor deck already counts the sequencer's output cells. The power-down benches run the sequencer the same way (note "Power-down with the clock stopped").
 
 The core has 453 MOS devices and 226 cap_cmim units, and the eight kit cells between it and Icarus add 28 MOS. With the sequencer's 46 standard cells moved into Icarus, a run of 240 clocks takes about half an hour of one core.
 
@@ -250,7 +250,7 @@ The clock generator held 182 of the sampler bench's 347 MOS devices, although it
 - The short run is the deck itself, with the whole generator and every phase load of the bench, for six clocks. It records the six logic nodes that feed the output chains (a1n, l1n, a2n, l2n, shn, stn) and the first inverter of each chain (op1e_h, op1_h, op2e_h, op2_h, osh_h, ost_h).
 - The long run is the same deck with the generator replaced by its output chains (subcircuit clockgen_phases), each logic node driven by a kit sg13g2_inv_1 from a periodic PULSE source. The chains are taken from build/cells/clockgen.spice by benches/clockgen_phases.tcl at every `make`, with their sizes and wire loads and with the three feedback inverters that load PHI1, PHI2 and PHI1E. That is 46 MOS in the chains, 6 as load and 12 in the kit cells, in place of 182.
 
-Every ngspice run of these benches runs at `nice -n 19`, so that the whole-macro runs keep their cores when every bench starts at once.
+The sampler bench runs at `nice -n 19` from its command in signoff/tisma.toml, so that the whole-macro runs keep their cores when every bench starts at once. sampler_compare keeps the normal priority (section "CI time").
 
 Timing
 ~~~~~~
@@ -261,7 +261,7 @@ The sources are placed by a calibration deck that holds only the sources, the ki
 
 We align the first stage and not the logic node. In a trial at tt with each logic node crossing at the short run's instant (the bench before commit ae95479, longest step 1 ns, 2026-12-26, not committed), the kit inverter's edge rose through its upper half up to 5 ps sooner than the generator's NAND, phi1e fell 1.6 ps early, and the held samples moved by up to 11.9 uV, almost all of it a sine in quadrature with the input. From the first stage on, the circuit is the generator's own. The logic nodes then cross up to 6.5 ps (tt) and 21 ps (ss_cold, on stn's slow fall) from their own instants.
 
-The longest time step is 20 ns in place of 1 ns in both runs.
+The longest time step is 20 ns in place of 1 ns in both runs. It moves sfdr_db by several dB, as any change of the time grid does at these levels (section "Equivalence"), and keeps the held samples closer to the whole generator's at 1 ns than the driven generator at 1 ns does.
 
 Mismatch
 ~~~~~~~~
@@ -418,6 +418,8 @@ The reference runs are the deck benches of commit a7e2a1a (whole generator, long
      - 13.9 min
 
 The stress figure and its worst device hold at every corner (MGPP and MGPN are the two halves' copies at the same 1.405 V). The control runs give the numerical noise of the other figures. The 20 ns step alone, with the whole generator, moved the held samples by up to 3.9 uV at tt and 13.9 uV at ss_cold (0.85 and 2.6 uV rms), sfdr_db from 126.77 to 134.11 and from 118.15 to 125.25, memory_pct at tt from 0.0210 to 0.0228, and cgate_v at ss_cold by 0.27 mV, with the stress figure unchanged. Against the controls, the driven generator moves the held samples at tt by 3.7 uV at most, of which a 0.54 ps earlier sampling instant is 3.0 uV, and leaves 0.31 uV rms, and at ss_cold by 16.6 uV, in single samples as between the two controls. sfdr_db above about 115 dB is therefore within the integration error of the held samples: its spurs are 0.2 to 1 uV. The sampling instant moves by 0.5 to 0.6 ps at tt and ff_hot, which shifts the sine's phase and no spur. The timing figures moved by up to 6 ps at ss_cold, where the first stages land within 12 ps of the short run and the generator's own slow edges scatter by 16 ps.
+
+We also ran the driven generator with the longest step left at 1 ns (`signoff sim signoff/tisma.toml sampler --corner CORNER --samples 0 -j 1` on commit 1247bc5, 2026-12-26, schematic, four runs at once). Against the reference the held samples moved by 6.4, 25.7 and 3.3 uV at tt, ss_cold and ff_hot, sfdr_db read 125.69, 110.87 and 114.69 dB, and stress_ratio 1.1712, 1.1962 and 1.1143 with the same worst devices, at 1137 to 1147 points a clock and 15.2 to 15.4 minutes of CPU. The 20 ns step keeps the held samples closer to the reference than the 1 ns step does, and both stay within the 30 uV that the project takes as equal held samples (section "Tolerance of the sampler benches"), so the benches keep 20 ns. sfdr_db moves by up to 7 dB either way in these runs, so above about 110 dB it shows the integration error of a few single samples, not the sampler.
 
 .. list-table:: sampler_compare, tt
    :header-rows: 1
