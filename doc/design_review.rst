@@ -211,12 +211,12 @@ The circuit with its corners closed was read as netlists and waveforms, and the 
      - CI cost 565 CPU-minutes (80.3 minutes on 8 cores), and the drawn core, the model and the flow all add runs. The wake-up bench repeated the wake-up of every modulator run, the power-down benches ran the sequencer on transistors, and a sampler run took 23 CPU-minutes.
      - serious
      - The wake-up rows are read from the modulator run. The power-down benches run the sequencer in Icarus with its current from a transistor deck of its own. The sampler benches drive the clock generator's logic nodes from a short run of the whole generator. The sampler and power-down runs yield the cores to the modulator runs.
-     - the README's CPU table, from the CI run on CIRUN
+     - the README's CPU table, from the CI run on e08e842
    * - 27
      - The stress reader passed over a device model it did not know without saying so, and read no well junction, though the n-wells on H and QP stand 1.67 to 1.75 VDD above the substrate.
      - serious
      - An unknown device fails the reading. The peak bias of every n-well over the substrate and every isolated p-well under its deep n-well is printed beside stress_ratio and judged in the note "Terminal stress in the sampler and booster".
-     - the stress reader's tests (stress-8 to stress-14); the sampler bench's junction figures in the CI run on CIRUN
+     - the stress reader's tests (stress-8 to stress-14); the sampler bench's junction figures in the CI run on e08e842
    * - 28
      - No circuit with rail-to-rail logic can bring the stress figure to 1.0, and this topology gives 1.17 to 1.20: HC is kicked below HB, C_gate is set by a ratio, HM sits a threshold low at ss_cold, and five logic nodes are kicked 60 to 79 mV past a rail.
      - serious
@@ -239,7 +239,7 @@ Findings of the review of the changed verification plan
      - The budget summed to 389 core-minutes, not 340, and runs that share the cores equally end about 14 % after a perfect packing.
      - serious
      - About 340 core-minutes and 48 minutes now, about 415 and 60 with the drawn core and the model. The modulator runs keep their cores.
-     - the README's CPU table, from the CI run on CIRUN
+     - the README's CPU table, from the CI run on e08e842
    * - 31
      - In Icarus READY rises on the RTL's count by construction, so a ready_clocks read from the co-simulated run cannot fail, and the sequencer's transistor deck once raised READY eight clocks late at reltol=1e-3 and was retried until it agreed.
      - serious

@@ -130,7 +130,7 @@ Well junctions
 
 The stress figure covers every pair of terminals of each device, but not the junction between a well and what lies under it. The stress reader therefore also prints, for every distinct n-well of the sampler and booster, its peak bias over the substrate, and for every isolated p-well its peak bias under its deep n-well, which sits on VDDA. The reader fails on any device whose model it does not know (anything but the lv MOS devices it reads, capacitors, resistors and the kit passives cap_cmim, rppd, rhigh and rsil), so no device's junctions go unread.
 
-The peaks below are from the sampler bench runs at each corner on commit a7e2a1a (`signoff sim signoff/tisma.toml sampler --corner CORNER --samples 0 -j 1`, schematic, 2026-12-26; the circuit is that of the CI run on 0637c73), read with the reader of commit e560ec1. Reverse bias is the well above the substrate for an n-well and the deep n-well above the p-well for an isolated p-well.
+The peaks below are from the sampler bench in the CI run on e08e842 (`bash .ci/run` on a clean clone, 2026-12-26, schematic), whose stress reader printed them. Reverse bias is the well above the substrate for an n-well and the deep n-well above the p-well for an isolated p-well. The forward bias after the supply ramp was read from the same runs' saved waveforms with the reader's junction procedure, from 25 ns on.
 
 .. list-table::
    :header-rows: 1
@@ -145,13 +145,13 @@ The peaks below are from the sampler bench runs at each corner on commit a7e2a1a
      - Y under VDDA, 0.074 V
    * - ss_cold, 1.08 V
      - H, 1.892 V (1.75 VDD)
-     - HB, 1.110 V
+     - HB, 1.153 V
      - Y under VDDA, 0.088 V
    * - ff_hot, 1.32 V
-     - QP, 2.140 V (1.62 VDD)
-     - HB, 1.391 V
+     - QP, 2.139 V (1.62 VDD)
+     - HB, 1.392 V
      - Y under VDDA, 0.071 V
 
-The n-wells of the booster PMOS on H and on QP follow their boosted nodes to 1.6 to 1.75 VDD above the substrate. The isolated p-wells on HB and HM dip 30 to 70 mV below VSSA at the start of track, so their deep n-well stands up to 1.05 VDD above them, and the p-wells on Y are forward-biased by the 70 to 90 mV by which Y rises over VDDA. Both halves of the sampler give the same figures within a few millivolts. During the bench's first 20 ns the supplies ramp from 0 V while the input already sits at 0.4 V, so the p-wells on INP and INN are 0.40 V above their deep n-well at time 0. That is a power-up order of the bench, under a diode's turn-on, and a host that applies the input before VDDA would see the same.
+The n-wells of the booster PMOS on H and on QP follow their boosted nodes to 1.6 to 1.75 VDD above the substrate. The isolated p-wells on HB and HM dip 30 to 75 mV below VSSA at the start of track, so their deep n-well stands up to 1.05 VDD above them, and the p-wells on Y are forward-biased by the 70 to 90 mV by which Y rises over VDDA. Both halves of the sampler give the same figures within a few millivolts. During the bench's first 20 ns the supplies ramp from 0 V while the input already sits at 0.4 V, so the p-wells on INP and INN are 0.40 V above their deep n-well at time 0. That is a power-up order of the bench, under a diode's turn-on, and a host that applies the input before VDDA would see the same.
 
 The SG13G2 Process Specification (Rev. 1.2, sections 2.1 NMOS and 2.2 PMOS, note A.f3) rates the source and drain to body junctions at 12 V (BVNPW, BVPNW), and it gives no separate rating for the n-well to substrate or the p-well to deep n-well junction. These junctions are more lightly doped on both sides than a source or drain junction, so we read them against the same 12 V, which the worst peak (2.14 V) leaves far behind. The only lower rating in those sections is the drain to source breakdown of 2.0 V at least (BVDSSN013, BVDSSP013), which concerns a device's own terminals and is covered by the stress figure. No forward bias after the ramp reaches 0.1 V, so no well junction conducts.

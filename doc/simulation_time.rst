@@ -461,3 +461,7 @@ We estimated the wall time by replaying the run list in row order with each run'
 The CI run on 0637c73 (clean clone, empty HOME, 2026-12-26) took 80.3 minutes, over the bound of 75. The runs' CPU, sampled from /proc, was higher than the estimate assumed: 36.5 to 39.3 minutes a modulator run, 33.0 to 35.1 a wake-up run, 35.2 for sampler_compare, 22.6 to 23.7 a sampler run and 9.8 to 10.2 a power-down run, 565 minutes in all. That alone needs about 71 minutes on 8 cores with a perfect packing. The last runs to end were the modulator runs (75 to 78 minutes), which shared the cores with every other long run for their first hour. Bringing CI under 75 minutes needs less CPU, not another order of the runs. Tisma has one configuration today; the drawn sampler core's will start with it.
 
 The wake-up bench has since been retired and its rows are read from the modulator runs (section "Wake-up readings"), which takes its 33 to 35 minutes of CPU a corner out of CI. The modulator bench of commit 04942b7 took 40.0, 41.8 and 39.4 minutes of CPU at tt, ss_cold and ff_hot, the sequencer's deck included, with 456, 461 and 449 points a clock and 2, 0 and 1 restarts (`signoff sim signoff/tisma.toml modulator --corner CORNER --samples 0 -j 1`, 2026-12-26, schematic, the three at once beside other runs, CPU of the command's whole process tree from GNU time).
+
+The CI run on e08e842 (clean clone, empty HOME, 2026-12-26) took 48.5 minutes for 368.6 minutes of CPU, against the bounds of 50 minutes and 340 minutes of CPU. The Makefile starts all 44 runs at once, and the sampler and power-down benches take the lowest priority from their commands in signoff/tisma.toml, so the three modulator runs kept a core each. sampler_compare keeps the normal priority: at the lowest it would have had a seventeenth of the spare cores and ended last. The modulator runs took 38.9, 39.8 and 42.7 minutes of CPU and ended at 41.8 to 45.8 minutes; the sampler runs took 15.6 to 16.7 minutes of CPU each and ended at 46.8 to 47.9 minutes, and the planted fault's three runs ended the run at 48.5. CPU was the own time of every process of each run, sampled from /proc every second.
+
+The CPU bound is missed by 29 minutes. Each sampler run took about 1.5 minutes more in CI than on a machine with spare cores (13.9 to 15.1 minutes), with the same points a clock, because 17 runs at the lowest priority shared four or five cores, and the modulator runs took 1.5 to 3.4 minutes more than in the CI run on 0637c73. Even with the sampler runs at their quiet-machine figure the total would be about 345 minutes. A further cut that keeps what the benches read is fewer devices in the sampler benches' long run, for example the STROBE chain, which nothing there reads; it was not tried.

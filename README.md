@@ -14,19 +14,19 @@ Both integrators sample in phase 1 and integrate in phase 2, and the comparator 
 
 ## Results
 
-Every figure below is from the schematic (leaf cells as xschem netlists with estimated wire loads, the sequencer as synthesised kit cells, run in Icarus in the modulator bench and on transistors elsewhere). No figure comes from an extracted layout or from the model yet. Every figure is from the CI run of `.ci/run` on a clean clone of 0637c73 with an empty HOME on 2026-12-26, which took 80.3 minutes on 8 cores, over the bound of 75 (see CPU time), and ended SIGNOFF OPEN.
+Every figure below is from the schematic (leaf cells as xschem netlists with estimated wire loads, the sequencer as synthesised kit cells). The modulator and power-down benches run the sequencer in Icarus and add its current from a transistor deck of the sequencer alone, which in the modulator bench also counts the clocks to READY. The sampler benches drive the clock generator's logic nodes from a short run of the whole generator in the same bench run and keep its own output stages (note "Simulation time of the whole macro"). No figure comes from an extracted layout or from the model yet. Every figure is from the CI run of `.ci/run` on a clean clone of e08e842 with an empty HOME on 2026-12-26, which took 48.5 minutes on 8 cores for 368.6 minutes of CPU (see CPU time) and ended SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| function_typical, function_corners (ones density at +0.25 FS) | 0.61 to 0.64 | 0.625 | 0.625 | 0.625 | schematic |
-| power | at most 1.0 mW | 0.825 mW | 0.658 mW (no row) | 1.017 mW (no row) | schematic |
-| loop_error (own row) | at most 2 % | 0.333 % | 0.420 % | 0.309 % | schematic |
+| function_typical, function_corners (ones density at +0.25 FS) | 0.61 to 0.64 | 0.625 | 0.625 | 0.620 | schematic |
+| power | at most 1.0 mW | 0.825 mW | 0.658 mW (no row) | 1.016 mW (no row) | schematic |
+| loop_error (own row) | at most 2 % | 0.336 % | 0.425 % | 0.314 % | schematic |
 | wrong_decisions (own row) | 0 | 0 | 0 | 0 | schematic |
-| powerdown_current | at most 5 uA | 0.406 uA | 0.282 uA | 2.482 uA | schematic |
-| powerdown_clock_stopped (own row) | at most 5 uA | 0.092 uA | 0.007 uA | 2.062 uA | schematic |
-| wakeup_ready | at most 64 clocks | 56 | 56 | 56 | schematic |
-| wakeup_ota1 | at most 10 mV | 0.400 mV | 0.233 mV | 1.023 mV | schematic |
-| startup_ota2 | at most 10 mV | 0.407 mV | 0.262 mV | 1.005 mV | schematic |
+| powerdown_current | at most 5 uA | 0.410 uA | 0.284 uA | 2.487 uA | schematic |
+| powerdown_clock_stopped (own row) | at most 5 uA | 0.093 uA | 0.007 uA | 2.062 uA | schematic |
+| wakeup_ready (modulator bench) | at most 64 clocks | 56 | 56 | 56 | schematic |
+| wakeup_ota1 (modulator bench) | at most 10 mV | 0.009 mV | 0.053 mV | 0.033 mV | schematic |
+| startup_ota2 (modulator bench) | at most 10 mV | 0.012 mV | 0.040 mV | 0.019 mV | schematic |
 | ota1_settling | at most 0.05 % | 2.6e-4 % | 6.5e-4 % | 5.5e-5 % | schematic |
 | ota1_settling_mismatch (8 samples) | at most 0.05 % | 3.8e-4 % worst | | | schematic |
 | ota1_gain, ota1_gain_corners (own row) | at least 60 dB at ss_cold, 66 dB everywhere | 78.6 dB | 78.0 dB | 78.6 dB | schematic |
@@ -39,19 +39,23 @@ Every figure below is from the schematic (leaf cells as xschem netlists with est
 | stage2_memory (own row) | at most 0.5 % | 0.089 % | 0.085 % | 0.091 % | schematic |
 | stage2_step (own row) | 0.99 to 1.01 | 0.9969 | 0.9971 | 0.9968 | schematic |
 | comparator_decision (own row) | at most 10 ns | 0.54 ns | 1.28 ns | 0.35 ns | schematic |
-| sampler_sfdr | at least 76 dB | 126.77 dB | 118.15 dB | 114.60 dB | schematic |
-| sampler_sfdr_mismatch (8 samples) | at least 76 dB | 119.08 dB worst | | | schematic |
+| sampler_sfdr | at least 76 dB | 130.90 dB | 121.52 dB | 114.50 dB | schematic |
+| sampler_sfdr_mismatch (8 samples) | at least 76 dB | 126.71 dB worst | | | schematic |
 | sampler_stress | at most 1.0 | 1.171, missed | 1.196, missed | 1.114, missed | schematic |
-| sampler_advantage (stretch) | at least 6 dB | 14.17 dB | | | schematic |
+| sampler_advantage (stretch) | at least 6 dB | 14.12 dB | | | schematic |
 | sndr, model_agreement, model_sfdr | | not built | | | model |
 
-The stage2_sign and comparator_sign rows gave 0 at every corner, and the planted fault that shorts Cd2 only while its bottom plates float was caught by stage2_memory. The modulator runs restarted 1, 3 and 1 times at tt, ss_cold and ff_hot (bound 20). The mismatch samples of sampler_stress gave 1.170 to 1.175.
+The stage2_sign and comparator_sign rows gave 0 at every corner, and the planted fault that shorts Cd2 only while its bottom plates float was caught by stage2_memory. The modulator runs restarted 2, 0 and 1 times at tt, ss_cold and ff_hot (bound 20). The mismatch samples of sampler_stress gave 1.170 to 1.175.
+
+The wake-up rows come from the modulator runs, which start in power-down. READY's clock count is read from the sequencer's transistor deck and must equal the co-simulated sequencer's, or the run fails. The OTA outputs are read at the CLK edge that releases the reset. Where the bench's READY crosses half the supply, the release kick has already begun, and the same outputs read 4.47, 6.84 and 3.45 mV from their reset values for OTA1 (printed beside the rows, note "Common-mode start-up of the OTAs"). The retired wake-up deck read them at that crossing of its own READY, 0.40, 0.23 and 1.02 mV.
+
+The sampler_sfdr figures above about 110 dB move by several dB with any change of the integration's time grid, because their spurs are 0.2 to 1 uV against single held samples that move by up to 26 uV. The driven clock generator and the 20 ns longest step moved the held samples by at most 4.6, 16.9 and 3.8 uV against the bench with the whole generator (note "Simulation time of the whole macro"), and the stress figure by at most 0.0001.
 
 The sampler bench reads each held sample as the charge of the floating bottom node of Cs1, which is what phase 2 transfers (note "Order of the sampler's switches at the end of track"). The voltage across Cs1 at the same instant, which the bench read before, gives about 76 to 78 dB, because M1's turn-off lifts the top plate after the bottom plate has opened and the bottom node's parasitic takes a share of that step from Cs1 that the modulator never sees.
 
-sampler_advantage is a stretch row. In the comparison bench the two samplers read 117.42 dB (gate and well bootstrapped) and 103.25 dB (gate only). That bench reads before G returns, so the top-plate step does not reach it. The 14.17 dB is still not taken to show that the well bootstrap earns its place in the macro: the review of the first circuit found the two samplers equal at this switch size once the sequencing was right (84.97 and 84.80 dB), and the well bootstrap is kept for the terminal bound.
+sampler_advantage is a stretch row. In the comparison bench the two samplers read 117.44 dB (gate and well bootstrapped) and 103.32 dB (gate only). That bench reads before G returns, so the top-plate step does not reach it. The 14.12 dB is still not taken to show that the well bootstrap earns its place in the macro: the review of the first circuit found the two samplers equal at this switch size once the sequencing was right (84.97 and 84.80 dB), and the well bootstrap is kept for the terminal bound.
 
-sampler_stress is missed at every corner. In hold W sits at VDDA, so a 0 V input puts exactly VDD across M1's source and well, and every off device of the booster's plain logic sees exactly VDD, so the figure cannot fall below 1.0 in this topology. Three attempts are recorded in the note "Terminal stress in the sampler and booster". The worst device is now the HG latch's MGP, whose kick capacitor was enlarged so that HG sets at ss MOS, 1.08 V, -40 C with bcs capacitors. Rows that are not met, and every part not built yet, are listed in signoff/pending with their best figure and reason.
+sampler_stress is missed at every corner. In hold W sits at VDDA, so a 0 V input puts exactly VDD across M1's source and well, and every off device of the booster's plain logic sees exactly VDD, so the figure cannot fall below 1.0 in this topology. Three attempts are recorded in the note "Terminal stress in the sampler and booster". The worst device is now the HG latch's MGP, whose kick capacitor was enlarged so that HG sets at ss MOS, 1.08 V, -40 C with bcs capacitors. The stress reader also prints each well's junction: the n-wells of the booster PMOS on H and QP reach 2.01, 1.89 and 2.14 V above the substrate at tt, ss_cold and ff_hot (1.62 to 1.75 VDD), and the isolated p-wells stand at most 1.39 V under their deep n-well, far under the kit's 12 V junction rating (note "Terminal stress in the sampler and booster", section "Well junctions"). Rows that are not met, and every part not built yet, are listed in signoff/pending with their best figure and reason.
 
 ## Pins
 
@@ -92,7 +96,7 @@ make check    # the tcltest suites, then signoff run on every configuration in s
 | cells/ | xschem leaf schematics |
 | spice/ | hand-written levels above the leaves (sampler, modulator) and the loop capacitor arrays, typed out by spice/capacitors.tcl |
 | rtl/ | the wake-up sequencer, its synthesis script and the Verilog-to-SPICE writer |
-| benches/ | ngspice decks, the modulator command bench and their Tcl post scripts |
+| benches/ | ngspice decks and the command benches that write their own decks (modulator, power-down, sampler), with their shared Tcl |
 | tcl/ | measurement scripts: SFDR, terminal stress, settling, ones density |
 | tests/ | tcltest suites |
 | doc/ | the design review table and a note on each design failure |
@@ -100,15 +104,18 @@ make check    # the tcltest suites, then signoff run on every configuration in s
 
 ## CPU time
 
-Read from the CI run on 0637c73 (2026-12-26, 8 cores, one thread a run, method=gear). CPU minutes are each run's ngspice processes as sampled from /proc every 5 s during that run, points a clock are the bench's own print, and wall minutes are the time a run's folder was written over. Every deck runs at reltol=1e-4 except the modulator bench, which runs at reltol=1e-3 with its sequencer in Icarus and restarts from simulated points where ngspice stalls (note "Simulation time of the whole macro" in doc/).
+Read from the CI run on e08e842 (2026-12-26, 8 cores, one thread a run, method=gear). CPU minutes are the own user and system time of every process of a run (ngspice, Icarus inside it, and the bench's Tcl), sampled from /proc every second until it ended; wall minutes run from the start of the runs to the end of each. Every deck runs at reltol=1e-4 except the modulator bench, which runs at reltol=1e-3 with its sequencer in Icarus and restarts from simulated points where ngspice stalls (note "Simulation time of the whole macro" in doc/).
 
-| Bench | Clocks | Points a clock | CPU minutes a run | Wall minutes a run | Runs in CI |
-|---|---|---|---|---|---|
-| modulator | 260 | 449 to 459 | 36.5 to 39.3 | 75 to 78 | 3 |
-| wakeup | 56.5 | | 33.0 to 35.1 | 72 to 74 | 3 |
-| powerdown, powerdown_stopped | 28 and 20.5, two cases each | | 9.8 to 10.2 and 5.5 to 6.0 | | 6 |
-| sampler | 136 | 1160 to 1178 | 22.6 to 23.7 | 59 to 62 | 3 + 8 mismatch at tt |
-| sampler_compare | 136 | 1180 | 35.2 | 74 | 1 |
-| ota1_step, loops, dac, comparator | | | about 1 or less | | 3 each, 8 mismatch for ota1_step |
+| Bench | Runs in CI | Points a clock | CPU minutes a run | CPU minutes in all | Wall minutes | Priority |
+|---|---|---|---|---|---|---|
+| modulator, with the wake-up rows | 3 | 449 to 461 | 38.9 to 42.7 | 121.4 | 41.8 to 45.8 | normal |
+| sampler | 3 + 8 mismatch at tt | 1040 to 1068 | 15.6 to 16.7 | 176.6 | 46.8 to 47.9 | lowest |
+| sampler_compare | 1 | 1059 | 24.4 | 24.4 | 26.5 | normal |
+| powerdown | 3 | | 6.1 to 6.5 | 18.7 | 26.7 to 27.9 | lowest |
+| powerdown_stopped | 3 | | 3.6 to 3.9 | 11.3 | 18.2 to 19.2 | lowest |
+| ota1_step | 3 + 8 mismatch at tt | | 1.0 | 11.0 | 2.4 | normal |
+| dac, and its planted fault | 3 + 3 | | 0.6 to 0.7 | 3.9 | 1.7, 48.5 | normal |
+| ota1_loop, ota2_loop, comparator | 9 | | under 0.1 | 0.3 | 0.2 | normal |
+| netlists, tests and signoff itself | | | | 1.1 | | |
 
-CI took 80.3 minutes from clone to verdict, over the bound of 75 and far from the aim of 30. The Makefile now starts every long run at once (`signoff run -j 24`), so that sampler_compare no longer waits behind the sampler runs, and the runs share the cores. The runs took 565 minutes of CPU in all, so even a perfect packing on 8 cores needs about 71 minutes. Against the CI run on ac76fe3 (74.0 minutes, one run a core, so its wall minutes were close to CPU minutes) every bench that holds the sampler got slower: a sampler run took 23 minutes of CPU against 18 to 19, a modulator run 37 to 39 against 31 to 34 and a wake-up run 33 to 35 against 27 to 30. The third stress attempt added 17 MOS devices and about 5 % more points a clock to each sampler, and OTA1's input pair changed shape; how much of the growth each change costs was not measured. CI time is on the pending list. The clockgen bench carries no row, so `signoff run` does not run it; it is run with `signoff sim` while designing.
+CI took 48.5 minutes from clone to verdict, inside the bound of 50, for 368.6 minutes of CPU, over the bound of 340. The Makefile starts all 44 runs at once. The sampler and power-down runs take the lowest priority from their commands, so the three modulator runs kept a core each and ended at 42 to 46 minutes, and the sampler runs, which shared the remaining cores, ended within two minutes after them. The wake-up bench is retired (102 minutes of CPU in the CI run on 0637c73), the power-down benches run the sequencer in Icarus (30 minutes against 96), and a sampler run takes 16 minutes against 23. A sampler run took 13.9 to 15.1 minutes of CPU on a machine with spare cores, and 15.6 to 16.7 in CI, where 17 runs at the lowest priority shared four or five cores; the modulator runs likewise took 38.9 to 42.7 against 36.5 to 39.3 in the CI run on 0637c73. CI time stays on the pending list. The clockgen bench carries no row, so `signoff run` does not run it; it is run with `signoff sim` while designing.
