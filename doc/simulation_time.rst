@@ -465,3 +465,5 @@ The wake-up bench has since been retired and its rows are read from the modulato
 The CI run on e08e842 (clean clone, empty HOME, 2026-12-26) took 48.5 minutes for 368.6 minutes of CPU, against the bounds of 50 minutes and 340 minutes of CPU. The Makefile starts all 44 runs at once, and the sampler and power-down benches take the lowest priority from their commands in signoff/tisma.toml, so the three modulator runs kept a core each. sampler_compare keeps the normal priority: at the lowest it would have had a seventeenth of the spare cores and ended last. The modulator runs took 38.9, 39.8 and 42.7 minutes of CPU and ended at 41.8 to 45.8 minutes; the sampler runs took 15.6 to 16.7 minutes of CPU each and ended at 46.8 to 47.9 minutes, and the planted fault's three runs ended the run at 48.5. CPU was the own time of every process of each run, sampled from /proc every second.
 
 The CPU bound is missed by 29 minutes. Each sampler run took about 1.5 minutes more in CI than on a machine with spare cores (13.9 to 15.1 minutes), with the same points a clock, because 17 runs at the lowest priority shared four or five cores, and the modulator runs took 1.5 to 3.4 minutes more than in the CI run on 0637c73. Even with the sampler runs at their quiet-machine figure the total would be about 345 minutes. A further cut that keeps what the benches read is fewer devices in the sampler benches' long run, for example the STROBE chain, which nothing there reads; it was not tried.
+
+A second CI run, on c1685f3 an hour later, whose commits after e08e842 change only text, gave every figure to the last digit but took 52.5 minutes for 398.5 minutes of CPU: the modulator runs took 43.6 to 46.3 minutes, the sampler runs 16.5 to 17.8 and sampler_compare 25.7. The machine's speed alone moved the total by 8 %, so neither bound holds with margin, and both runs are over the CPU bound.
