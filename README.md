@@ -66,7 +66,7 @@ sampler_stress is missed at every corner. In hold W sits at VDDA, so a 0 V input
 | VWB | in | well bias reference, VDDA - 0.2 V |
 | IBIAS | in | bias current, 10 uA into the pin |
 | CLK | in | 5.12 MHz clock, phase 1 follows CLK high |
-| PD | in | power-down, high is off; it needs no clock edge to take effect |
+| PD | in | power-down, high is off; it needs no clock edge to take effect. Hold PD high while the supplies ramp; the sequencer has no power-on reset. |
 | READY | out | high once the wake-up count has finished and BS is valid |
 | BS | out | bitstream, changes after the rising CLK edge |
 | VDDA, VSSA | supply | analog 1.2 V |
