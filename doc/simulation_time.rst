@@ -467,3 +467,5 @@ The CI run on e08e842 (clean clone, empty HOME, 2026-12-26) took 48.5 minutes fo
 The CPU bound is missed by 29 minutes. Each sampler run took about 1.5 minutes more in CI than on a machine with spare cores (13.9 to 15.1 minutes), with the same points a clock, because 17 runs at the lowest priority shared four or five cores, and the modulator runs took 1.5 to 3.4 minutes more than in the CI run on 0637c73. Even with the sampler runs at their quiet-machine figure the total would be about 345 minutes. A further cut that keeps what the benches read is fewer devices in the sampler benches' long run, for example the STROBE chain, which nothing there reads; it was not tried.
 
 A second CI run, on c1685f3 an hour later, whose commits after e08e842 change only text, gave every figure to the last digit but took 52.5 minutes for 398.5 minutes of CPU: the modulator runs took 43.6 to 46.3 minutes, the sampler runs 16.5 to 17.8 and sampler_compare 25.7. The machine's speed alone moved the total by 8 %, so neither bound holds with margin, and both runs are over the CPU bound.
+
+The CI run on d8429d6 (clean clone, empty HOME, 2026-12-26 to 27), whose commits after e08e842 change only text, gave the same figures, restarts and points a clock to the digits the README prints, but took 88.5 minutes for 677.6 minutes of CPU on an 8-core machine that needed 1.6 to 1.9 times the CPU for each run: 79.7 to 84.4 minutes a modulator run, 26.5 to 28.0 a sampler run and 48.7 for sampler_compare. The modulator runs ended at 82.9 to 87.5 minutes and the sampler runs at 83.8 to 85.5, so the order of the runs held; the bounds are missed by the machine's speed on top of the CPU already over the bound.

@@ -14,7 +14,7 @@ Both integrators sample in phase 1 and integrate in phase 2, and the comparator 
 
 ## Results
 
-Every figure below is from the schematic (leaf cells as xschem netlists with estimated wire loads, the sequencer as synthesised kit cells). The modulator and power-down benches run the sequencer in Icarus and add its current from a transistor deck of the sequencer alone, which in the modulator bench also counts the clocks to READY. The sampler benches drive the clock generator's logic nodes from a short run of the whole generator in the same bench run and keep its own output stages (note "Simulation time of the whole macro"). No figure comes from an extracted layout or from the model yet. Every figure is from the CI run of `.ci/run` on a clean clone of e08e842 with an empty HOME on 2026-12-26, which took 48.5 minutes on 8 cores for 368.6 minutes of CPU and ended SIGNOFF OPEN. A second run on c1685f3, whose later commits change only text, gave the same figures in 52.5 minutes for 398.5 minutes of CPU (see CPU time).
+Every figure below is from the schematic (leaf cells as xschem netlists with estimated wire loads, the sequencer as synthesised kit cells). The modulator and power-down benches run the sequencer in Icarus and add its current from a transistor deck of the sequencer alone, which in the modulator bench also counts the clocks to READY. The sampler benches drive the clock generator's logic nodes from a short run of the whole generator in the same bench run and keep its own output stages (note "Simulation time of the whole macro"). No figure comes from an extracted layout or from the model yet. Every figure is from the CI run of `.ci/run` on a clean clone of e08e842 with an empty HOME on 2026-12-26, which took 48.5 minutes on 8 cores for 368.6 minutes of CPU and ended SIGNOFF OPEN. Two later runs, whose commits after e08e842 change only text, gave the same figures: on c1685f3 in 52.5 minutes for 398.5 minutes of CPU, and on d8429d6, the last CI run, on a slower machine in 88.5 minutes for 677.6 minutes of CPU (see CPU time).
 
 | Row | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
@@ -104,18 +104,18 @@ make check    # the tcltest suites, then signoff run on every configuration in s
 
 ## CPU time
 
-Read from the last CI run, on c1685f3 (2026-12-26, 8 cores, one thread a run, method=gear), whose circuits and benches are those of e08e842, the run that made every other figure; the two runs gave the same figures to the last digit. CPU minutes are the own user and system time of every process of a run (ngspice, Icarus inside it, and the bench's Tcl), sampled from /proc every second until it ended; wall minutes run from the start of the runs to the end of each. Every deck runs at reltol=1e-4 except the modulator bench, which runs at reltol=1e-3 with its sequencer in Icarus and restarts from simulated points where ngspice stalls (note "Simulation time of the whole macro" in doc/).
+Read from the last CI run, on d8429d6 (clean clone, empty HOME, 2026-12-26 to 27, 8 cores, one thread a run, method=gear), whose circuits and benches are those of e08e842, the run that made every other figure; it gave the same figures, restarts and points a clock to the digits printed here. CPU minutes are the own user and system time of every process of a run (ngspice, Icarus inside it, and the bench's Tcl), sampled from /proc every second until it ended; wall minutes run from the start of CI to the end of each run (the runs start 0.1 minutes in). Every deck runs at reltol=1e-4 except the modulator bench, which runs at reltol=1e-3 with its sequencer in Icarus and restarts from simulated points where ngspice stalls (note "Simulation time of the whole macro" in doc/).
 
 | Bench | Runs in CI | Points a clock | CPU minutes a run | CPU minutes in all | Wall minutes | Priority |
 |---|---|---|---|---|---|---|
-| modulator, with the wake-up rows | 3 | 449 to 461 | 43.6 to 46.3 | 134.2 | 47.0 to 49.7 | normal |
-| sampler | 3 + 8 mismatch at tt | 1040 to 1068 | 16.5 to 17.8 | 188.4 | 50.4 to 51.8 | lowest |
-| sampler_compare | 1 | 1059 | 25.7 | 25.7 | 28.0 | normal |
-| powerdown | 3 | | 6.4 to 6.8 | 19.8 | 28.7 to 29.7 | lowest |
-| powerdown_stopped | 3 | | 3.7 to 4.1 | 11.7 | 18.7 to 20.6 | lowest |
-| ota1_step | 3 + 8 mismatch at tt | | 1.1 to 1.2 | 12.6 | 2.7 | normal |
-| dac, and its planted fault | 3 + 3 | | 0.6 to 0.8 | 4.4 | 2.1, 52.4 | normal |
-| ota1_loop, ota2_loop, comparator | 9 | | under 0.1 | 0.3 | 0.2 | normal |
-| netlists, tests and signoff itself | | | | 1.4 | | |
+| modulator, with the wake-up rows | 3 | 449 to 461 | 79.7 to 84.4 | 244.5 | 82.9 to 87.5 | normal |
+| sampler | 3 + 8 mismatch at tt | 1040 to 1068 | 26.5 to 28.0 | 297.6 | 83.8 to 85.5 | lowest |
+| sampler_compare | 1 | 1059 | 48.7 | 48.7 | 51.4 | normal |
+| powerdown | 3 | | 11.4 to 12.0 | 34.9 | 50.2 to 51.9 | lowest |
+| powerdown_stopped | 3 | | 6.7 to 7.4 | 21.1 | 33.8 to 36.6 | lowest |
+| ota1_step | 3 + 8 mismatch at tt | | 1.9 to 2.1 | 22.0 | 4.0 to 4.5 | normal |
+| dac, and its planted fault | 3 + 3 | | 1.2; 0.9 | 6.4 | 2.8 to 3.0; 88.5 | normal |
+| ota1_loop, ota2_loop, comparator | 9 | | under 0.1 | 0.6 | 0.2 to 0.4 | normal |
+| netlists, tests and signoff itself | | | | 1.9 | | |
 
-This CI run took 52.5 minutes from clone to verdict for 398.5 minutes of CPU, over both bounds (50 minutes and 340 minutes of CPU). The run on e08e842 an hour earlier took 48.5 minutes for 368.6 minutes of CPU, with every run 5 to 10 % faster (modulator 38.9 to 42.7, sampler 15.6 to 16.7, sampler_compare 24.4), so the machine's speed alone moves the total by about 8 %. The Makefile starts all 44 runs at once. The sampler and power-down runs take the lowest priority from their commands, so the three modulator runs keep a core each, and the sampler runs, which share the remaining cores, end within two minutes after them. The wake-up bench is retired (102 minutes of CPU in the CI run on 0637c73), the power-down benches run the sequencer in Icarus (31 minutes against 96), and a sampler run takes 16 to 18 minutes against 23. A sampler run took 13.9 to 15.1 minutes of CPU on a machine with spare cores, against 15.6 to 17.8 in CI, where 17 runs at the lowest priority share four or five cores. CI time stays on the pending list. The clockgen bench carries no row, so `signoff run` does not run it; it is run with `signoff sim` while designing.
+This CI run took 88.5 minutes from clone to verdict for 677.6 minutes of CPU, over both bounds (50 minutes and 340 minutes of CPU) and inside CI's 120 minutes. Every run took 1.6 to 1.9 times the CPU it took in the CI run on c1685f3 (modulator 43.6 to 46.3, sampler 16.5 to 17.8, sampler_compare 25.7, ota1_step 1.1 to 1.2) for the same points a clock and the same restarts, so this machine is that much slower per point; the runs on e08e842 and c1685f3 took 48.5 minutes for 368.6 minutes of CPU and 52.5 minutes for 398.5. The Makefile starts all 44 runs at once. The sampler and power-down runs take the lowest priority from their commands, so the three modulator runs keep a core each, and the sampler runs, which share the remaining cores, end between them (83.8 to 85.5 minutes against 82.9 to 87.5). The wake-up bench is retired (102 minutes of CPU in the CI run on 0637c73), and the power-down benches run the sequencer in Icarus (31.5 minutes of CPU in the run on c1685f3, against 96 before). CI time stays on the pending list. The clockgen bench carries no row, so `signoff run` does not run it; it is run with `signoff sim` while designing.
