@@ -468,4 +468,4 @@ The CPU bound is missed by 29 minutes. Each sampler run took about 1.5 minutes m
 
 A second CI run, on c1685f3 an hour later, whose commits after e08e842 change only text, gave every figure to the last digit but took 52.5 minutes for 398.5 minutes of CPU: the modulator runs took 43.6 to 46.3 minutes, the sampler runs 16.5 to 17.8 and sampler_compare 25.7. The machine's speed alone moved the total by 8 %, so neither bound holds with margin, and both runs are over the CPU bound.
 
-The CI run on d8429d6 (clean clone, empty HOME, 2026-12-26 to 27), whose commits after e08e842 change only text, gave the same figures, restarts and points a clock to the digits the README prints, but took 88.5 minutes for 677.6 minutes of CPU on an 8-core machine that needed 1.6 to 1.9 times the CPU for each run: 79.7 to 84.4 minutes a modulator run, 26.5 to 28.0 a sampler run and 48.7 for sampler_compare. The modulator runs ended at 82.9 to 87.5 minutes and the sampler runs at 83.8 to 85.5, so the order of the runs held; the bounds are missed by the machine's speed on top of the CPU already over the bound.
+The CI run on d8429d6 (clean clone, empty HOME, 2026-12-26 to 27), whose commits after e08e842 change only text, gave the same figures, restarts and points a clock to the digits the README prints, but took 88.5 minutes for 677.6 minutes of CPU from the start of `.ci/run` to its verdict, on an 8-core machine that needed 1.6 to 1.9 times the CPU for each run of the modulator, sampler, sampler_compare, power-down and ota1_step benches: 79.7 to 84.4 minutes a modulator run, 26.5 to 28.0 a sampler run and 48.7 for sampler_compare. The modulator runs ended at 82.9 to 87.5 minutes and the sampler runs at 83.8 to 85.5, so the order of the runs held; the bounds are missed by the machine's speed on top of the CPU already over the bound.

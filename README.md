@@ -118,4 +118,4 @@ Read from the last CI run, on d8429d6 (clean clone, empty HOME, 2026-12-26 to 27
 | ota1_loop, ota2_loop, comparator | 9 | | under 0.1 | 0.6 | 0.2 to 0.4 | normal |
 | netlists, tests and signoff itself | | | | 1.9 | | |
 
-This CI run took 88.5 minutes from clone to verdict for 677.6 minutes of CPU, over both bounds (50 minutes and 340 minutes of CPU) and inside CI's 120 minutes. Every run took 1.6 to 1.9 times the CPU it took in the CI run on c1685f3 (modulator 43.6 to 46.3, sampler 16.5 to 17.8, sampler_compare 25.7, ota1_step 1.1 to 1.2) for the same points a clock and the same restarts, so this machine is that much slower per point; the runs on e08e842 and c1685f3 took 48.5 minutes for 368.6 minutes of CPU and 52.5 minutes for 398.5. The Makefile starts all 44 runs at once. The sampler and power-down runs take the lowest priority from their commands, so the three modulator runs keep a core each, and the sampler runs, which share the remaining cores, end between them (83.8 to 85.5 minutes against 82.9 to 87.5). The wake-up bench is retired (102 minutes of CPU in the CI run on 0637c73), and the power-down benches run the sequencer in Icarus (31.5 minutes of CPU in the run on c1685f3, against 96 before). CI time stays on the pending list. The clockgen bench carries no row, so `signoff run` does not run it; it is run with `signoff sim` while designing.
+This CI run took 88.5 minutes from the start of `.ci/run` to its verdict for 677.6 minutes of CPU, over both bounds (50 minutes and 340 minutes of CPU) and inside CI's 120 minutes. Each run of the modulator, sampler, sampler_compare, power-down and ota1_step benches took 1.6 to 1.9 times the CPU it took in the CI run on c1685f3 (modulator 43.6 to 46.3, sampler 16.5 to 17.8, sampler_compare 25.7, ota1_step 1.1 to 1.2) for the same points a clock and the same restarts, so this machine is that much slower per point; the runs on e08e842 and c1685f3 took 48.5 minutes for 368.6 minutes of CPU and 52.5 minutes for 398.5. The Makefile starts all 44 runs at once. The sampler and power-down runs take the lowest priority from their commands, so the three modulator runs keep a core each, and the sampler runs, which share the remaining cores, end between them (83.8 to 85.5 minutes against 82.9 to 87.5). The wake-up bench is retired (102 minutes of CPU in the CI run on 0637c73), and the power-down benches run the sequencer in Icarus (31.5 minutes of CPU in the run on c1685f3, against 96 before). CI time stays on the pending list. The clockgen bench carries no row, so `signoff run` does not run it; it is run with `signoff sim` while designing.
